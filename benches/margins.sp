@@ -1,4 +1,4 @@
-* margins testbench: saturation margins of add_sub and vi_conv at full scale
+* margins testbench: saturation margins of the channel at full scale
 
 * ======================================================================
 * margins.sp  Least Vds - Vdsat over nine DC input points
@@ -13,6 +13,8 @@ vdd vdd 0 {vdd}
 let cg_margin = 1
 let sink_margin = 1
 let vi_margin = 1
+let sq_margin = 1
+let out_margin = 1
 
 * x and y each at +FS, -FS and zero
 foreach xv 0.3 0.1 0.2
@@ -39,6 +41,30 @@ foreach xv 0.3 0.1 0.2
       end
     end
 
+    * squarers
+    foreach cell xsq1 xsq2
+      foreach device xm1 xm2
+        let m = @n.xdut.xcore.xcore.{$cell}.{$device}.nsg13_lv_nmos[vds] - @n.xdut.xcore.xcore.{$cell}.{$device}.nsg13_lv_nmos[vdss]
+        if m lt sq_margin
+          let sq_margin = m
+        end
+      end
+    end
+
+    * output stage sources, mirror copy, common gate and amplifier
+    foreach device xmq1 xmq2 xmz xmc2 xmcg xmload
+      let m = @n.xdut.xcore.xcore.xout.{$device}.nsg13_lv_pmos[vds] - @n.xdut.xcore.xcore.xout.{$device}.nsg13_lv_pmos[vdss]
+      if m lt out_margin
+        let out_margin = m
+      end
+    end
+    foreach device xmtia xmcent
+      let m = @n.xdut.xcore.xcore.xout.{$device}.nsg13_lv_nmos[vds] - @n.xdut.xcore.xcore.xout.{$device}.nsg13_lv_nmos[vdss]
+      if m lt out_margin
+        let out_margin = m
+      end
+    end
+
     * converter tails and pairs
     foreach cell xvix xviy
       foreach device xmt1 xmt2 xmpa xmpb xmna xmnb
@@ -54,8 +80,12 @@ end
 let cg_margin_mv   = 1e3*cg_margin
 let sink_margin_mv = 1e3*sink_margin
 let vi_margin_mv   = 1e3*vi_margin
+let sq_margin_mv   = 1e3*sq_margin
+let out_margin_mv  = 1e3*out_margin
 echo "cg_margin_mv = $&cg_margin_mv"
 echo "sink_margin_mv = $&sink_margin_mv"
 echo "vi_margin_mv = $&vi_margin_mv"
+echo "sq_margin_mv = $&sq_margin_mv"
+echo "out_margin_mv = $&out_margin_mv"
 .endc
 .end

@@ -12,10 +12,10 @@ vdd vdd 0 {vdd}
 .include benches/drive.inc
 
 * channel with the loop open
-xbias vdd 0 pbias nbias vcg nsink ncent bias_ref
+xbias vdd 0 pbias nbias vcg nsink ncent psq bias_ref
 xvix  vdd 0 xp xn pbias xpa xna xpb xnb vi_conv
 xviy  vdd 0 yp yn pbias ypa yna ypb ynb vi_conv
-xcore vdd 0 pbias nbias vcg nsink ncent xpa xna xpb xnb ypa yna ypb ynb
+xcore vdd 0 pbias nbias vcg nsink ncent psq xpa xna xpb xnb ypa yna ypb ynb
 + out fb tin spequad_core_open
 
 .include benches/load.inc

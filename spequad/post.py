@@ -19,6 +19,7 @@ CARRIER_HZ      = 250e3
 THD_TONE_HZ     = 100e3
 HARMONICS       = 10
 FEEDTHROUGH_PCT = 5
+QUADRATURE_DB   = 30
 SETTLE_BAND     = 0.01
 IREF_LOW        = 0.5
 IREF_HIGH       = 2.0
@@ -86,7 +87,9 @@ def demod(folder):
     result.add("inphase_mv", inphase * 1e3)
     result.add("inphase_ratio", inphase / fs)
     result.add("quadrature_mv", quadrature * 1e3)
-    result.add("quadrature_rejection_db", 20 * math.log10(abs(inphase) / abs(quadrature)))
+    rejection = 20 * math.log10(abs(inphase) / abs(quadrature))
+    result.add("quadrature_rejection_db", rejection)
+    result.add("quadrature_pass", 1 if rejection >= QUADRATURE_DB else 0)
     return result
 
 

@@ -5,7 +5,7 @@
 * ----------------------------------------------------------------------
 * Core with the transimpedance loop open between fb and tin
 * ----------------------------------------------------------------------
-.subckt spequad_core_open vdd vss pbias nbias vcg nsink ncent
+.subckt spequad_core_open vdd vss pbias nbias vcg nsink ncent psq
 + xpa xna xpb xnb ypa yna ypb ynb out fb tin
 
 * sum and difference cells; the difference cell takes y crossed
@@ -17,7 +17,7 @@ xsq1 vss sp sn sq1 squarer
 xsq2 vss dp dn sq2 squarer
 
 * output stage
-xout vdd vss pbias nbias ncent sq1 sq2 tin fb out out_stage
+xout vdd vss pbias nbias psq ncent sq1 sq2 tin fb out out_stage
 
 * estimated wire loads, about 100 um of Metal2 per net
 cwsp  sp  vss 20f
@@ -39,13 +39,14 @@ cwypb ypb vss 30f
 cwynb ynb vss 30f
 cwpb  pbias vss 100f
 cwns  nsink vss 100f
+cwpq  psq   vss 100f
 .ends spequad_core_open
 
 * ----------------------------------------------------------------------
 * Core as placed, loop closed
 * ----------------------------------------------------------------------
-.subckt spequad_core vdd vss pbias nbias vcg nsink ncent
+.subckt spequad_core vdd vss pbias nbias vcg nsink ncent psq
 + xpa xna xpb xnb ypa yna ypb ynb out
-xcore vdd vss pbias nbias vcg nsink ncent xpa xna xpb xnb ypa yna ypb ynb
+xcore vdd vss pbias nbias vcg nsink ncent psq xpa xna xpb xnb ypa yna ypb ynb
 + out tin tin spequad_core_open
 .ends spequad_core

@@ -64,7 +64,8 @@ def test_demod(capsys, tmp_path):
     code, figures, err = run(capsys, "demod", demod_folder(tmp_path))
     assert code == 0 and err == ""
     assert list(figures) == ["fs_mv", "quiescent_mv", "quiescent_offset_mv", "inphase_mv",
-                             "inphase_ratio", "quadrature_mv", "quadrature_rejection_db"]
+                             "inphase_ratio", "quadrature_mv", "quadrature_rejection_db",
+                             "quadrature_pass"]
     assert figures["fs_mv"] == pytest.approx(205)
     assert figures["quiescent_mv"] == pytest.approx(600)
     assert figures["quiescent_offset_mv"] == pytest.approx(20)
@@ -72,6 +73,18 @@ def test_demod(capsys, tmp_path):
     assert figures["inphase_ratio"] == pytest.approx(0.5, abs=1e-4)
     assert figures["quadrature_mv"] == pytest.approx(2.0, abs=0.01)
     assert figures["quadrature_rejection_db"] == pytest.approx(20 * math.log10(102.5 / 2), abs=0.05)
+    assert figures["quadrature_pass"] == 1
+
+
+def test_demod_quadrature_pass_at_30_db(capsys, tmp_path):
+    # 30 dB below 102.5 mV is 3.24 mV; either sign of the residual counts
+    demod_folder(tmp_path)
+    for residual, passed in ((0.0030, 1), (-0.0030, 1), (0.0035, 0), (-0.0035, 0)):
+        demod_wave(tmp_path / "demod_90.txt", 90, offset=residual)
+        _, figures, _ = run(capsys, "demod", tmp_path)
+        expected = 20 * math.log10(102.5 / abs(residual * 1e3))
+        assert figures["quadrature_rejection_db"] == pytest.approx(expected, abs=0.05)
+        assert figures["quadrature_pass"] == passed
 
 
 def test_demod_swapped_output(capsys, tmp_path):

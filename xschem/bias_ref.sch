@@ -12,6 +12,7 @@ C {opin.sym} 0 -610 0 0 {name=p4 lab=nbias}
 C {opin.sym} 0 -580 0 0 {name=p5 lab=vcg}
 C {opin.sym} 0 -550 0 0 {name=p6 lab=nsink}
 C {opin.sym} 0 -520 0 0 {name=p7 lab=ncent}
+C {opin.sym} 0 -490 0 0 {name=p8 lab=psq}
 T {beta multiplier} 200 -760 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -660 0 0 {name=MP1 l=2u w=12u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {3 uA: 4 um fingers at 1 uA, the pbias design point} 240 -720 0 0 0.2 0.2 {}
@@ -71,29 +72,29 @@ C {lab_pin.sym} 300 -350 0 0 {name=l34 lab=r2}
 C {sg13g2_pr/rppd.sym} 400 -380 0 0 {name=RR3 w=1u l=69.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 -410 0 0 {name=l35 lab=r2}
 C {lab_pin.sym} 400 -350 0 0 {name=l36 lab=rep}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 -380 0 0 {name=MNR l=6u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {squarer density: W 1 um against the squarer 1.2 um} 640 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -380 0 0 {name=MNR l=6u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {W 0.9 um: a squarer device at the same density carries 1.33 times its current, which lifts the summing nodes} 640 -420 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 -410 0 0 {name=l39 lab=rep}
 C {lab_pin.sym} 580 -380 0 0 {name=l40 lab=rep}
 C {lab_pin.sym} 620 -350 0 0 {name=l41 lab=vss}
 C {lab_pin.sym} 620 -380 0 0 {name=l42 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 -380 0 0 {name=MNRC l=6u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -380 0 0 {name=MNRC l=6u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {as MNR} 840 -420 0 0 0.2 0.2 {}
-C {lab_pin.sym} 820 -410 0 0 {name=l43 lab=ib}
+C {lab_pin.sym} 820 -410 0 0 {name=l43 lab=psq}
 C {lab_pin.sym} 780 -380 0 0 {name=l44 lab=rep}
 C {lab_pin.sym} 820 -350 0 0 {name=l45 lab=vss}
 C {lab_pin.sym} 820 -380 0 0 {name=l46 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -380 0 0 {name=MPI l=6u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {L 6 um holds the Ib copies within 1 % of each other; 8 fingers set the 2.5 R_L ratio} 1040 -440 0 0 0.2 0.2 {}
+T {L 6 um holds the Ib copies within 1 % of each other; 8 fingers set the 2.5 R_L ratio; psq feeds the output stage sources} 1040 -440 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1020 -410 0 0 {name=l47 lab=vdd}
-C {lab_pin.sym} 980 -380 0 0 {name=l48 lab=ib}
-C {lab_pin.sym} 1020 -350 0 0 {name=l49 lab=ib}
+C {lab_pin.sym} 980 -380 0 0 {name=l48 lab=psq}
+C {lab_pin.sym} 1020 -350 0 0 {name=l49 lab=psq}
 C {lab_pin.sym} 1020 -380 0 0 {name=l50 lab=vdd}
 T {sink gate: V-I quiescent plus Ib, half scale} 200 -280 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -200 0 0 {name=MPIS l=6u w=19u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {Ib/2 less 5 %, which offsets the DIBL excess of MNRC, MNS and the wide sinks} 240 -260 0 0 0.2 0.2 {}
 C {lab_pin.sym} 220 -230 0 0 {name=l51 lab=vdd}
-C {lab_pin.sym} 180 -200 0 0 {name=l52 lab=ib}
+C {lab_pin.sym} 180 -200 0 0 {name=l52 lab=psq}
 C {lab_pin.sym} 220 -170 0 0 {name=l53 lab=nsink}
 C {lab_pin.sym} 220 -200 0 0 {name=l54 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -200 0 0 {name=MPQS l=2u w=9.8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -124,7 +125,7 @@ C {lab_pin.sym} 820 -200 0 0 {name=l70 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -200 0 0 {name=MPIV l=6u w=19u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {as MPIS, so MNB sees the sink current mix} 1240 -260 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1220 -230 0 0 {name=l73 lab=vdd}
-C {lab_pin.sym} 1180 -200 0 0 {name=l74 lab=ib}
+C {lab_pin.sym} 1180 -200 0 0 {name=l74 lab=psq}
 C {lab_pin.sym} 1220 -170 0 0 {name=l75 lab=vcg}
 C {lab_pin.sym} 1220 -200 0 0 {name=l76 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -100 0 0 {name=MNCR l=0.5u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -145,23 +146,72 @@ C {lab_pin.sym} 1020 -30 0 0 {name=l85 lab=x}
 C {lab_pin.sym} 980 0 0 0 {name=l86 lab=nsink}
 C {lab_pin.sym} 1020 30 0 0 {name=l87 lab=vss}
 C {lab_pin.sym} 1020 0 0 0 {name=l88 lab=vss}
-T {centring replica} 200 40 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 200 100 0 0 {name=RC1 w=1u l=212.6u model=rppd body=vss spiceprefix=X b=0 m=1}
-T {two Rf segments above and below: Thevenin vdd/2 through Rf} 220 80 0 0 0.2 0.2 {}
+T {centring servo} 200 40 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 200 100 0 0 {name=RC1 w=0.5u l=222u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {two RF segments above and below: Thevenin vdd/2 through RF} 220 80 0 0 0.2 0.2 {}
 C {lab_pin.sym} 200 70 0 0 {name=l89 lab=vdd}
 C {lab_pin.sym} 200 130 0 0 {name=l90 lab=c1}
-C {sg13g2_pr/rppd.sym} 300 100 0 0 {name=RC2 w=1u l=212.6u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 300 100 0 0 {name=RC2 w=0.5u l=222u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 70 0 0 {name=l91 lab=c1}
-C {lab_pin.sym} 300 130 0 0 {name=l92 lab=ncent}
-C {sg13g2_pr/rppd.sym} 400 100 0 0 {name=RC3 w=1u l=212.6u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 400 70 0 0 {name=l93 lab=ncent}
+C {lab_pin.sym} 300 130 0 0 {name=l92 lab=nc}
+C {sg13g2_pr/rppd.sym} 400 100 0 0 {name=RC3 w=0.5u l=222u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 400 70 0 0 {name=l93 lab=nc}
 C {lab_pin.sym} 400 130 0 0 {name=l94 lab=c2}
-C {sg13g2_pr/rppd.sym} 500 100 0 0 {name=RC4 w=1u l=212.6u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 500 100 0 0 {name=RC4 w=0.5u l=222u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 500 70 0 0 {name=l95 lab=c2}
 C {lab_pin.sym} 500 130 0 0 {name=l96 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 100 0 0 {name=MNC l=0.5u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {same as the centring sink, 1:1} 640 140 0 0 0.2 0.2 {}
-C {lab_pin.sym} 620 70 0 0 {name=l97 lab=ncent}
-C {lab_pin.sym} 580 100 0 0 {name=l98 lab=ncent}
-C {lab_pin.sym} 620 130 0 0 {name=l99 lab=vss}
-C {lab_pin.sym} 620 100 0 0 {name=l100 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 100 0 0 {name=MZC l=6u w=28u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {copy of MZ, so MNCL also carries the common-gate standing current} 640 40 0 0 0.2 0.2 {}
+C {lab_pin.sym} 620 70 0 0 {name=l97 lab=vdd}
+C {lab_pin.sym} 580 100 0 0 {name=l98 lab=psq}
+C {lab_pin.sym} 620 130 0 0 {name=l99 lab=nc}
+C {lab_pin.sym} 620 100 0 0 {name=l100 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 100 0 0 {name=MNCL l=12u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {as MCENT; sinks what the Thevenin source and MZC deliver into nc} 840 140 0 0 0.2 0.2 {}
+C {lab_pin.sym} 820 70 0 0 {name=l101 lab=nc}
+C {lab_pin.sym} 780 100 0 0 {name=l102 lab=ncent}
+C {lab_pin.sym} 820 130 0 0 {name=l103 lab=vss}
+C {lab_pin.sym} 820 100 0 0 {name=l104 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 100 0 0 {name=MTR l=0.18u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MTIA replica: 20 pbias units against its 80; W 10 um rather than 8 offsets the DIBL of its lower drain} 1040 140 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1020 70 0 0 {name=l105 lab=vr}
+C {lab_pin.sym} 980 100 0 0 {name=l106 lab=vr}
+C {lab_pin.sym} 1020 130 0 0 {name=l107 lab=vss}
+C {lab_pin.sym} 1020 100 0 0 {name=l108 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 100 0 0 {name=MPR l=2u w=80u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {20 pbias units} 1240 40 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1220 70 0 0 {name=l109 lab=vdd}
+C {lab_pin.sym} 1180 100 0 0 {name=l110 lab=pbias}
+C {lab_pin.sym} 1220 130 0 0 {name=l111 lab=vr}
+C {lab_pin.sym} 1220 100 0 0 {name=l112 lab=vdd}
+T {error amplifier: holds nc at vr} 200 200 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 300 0 0 {name=MOT l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {one pbias unit, 1 uA tail} 240 240 0 0 0.2 0.2 {}
+C {lab_pin.sym} 220 270 0 0 {name=l113 lab=vdd}
+C {lab_pin.sym} 180 300 0 0 {name=l114 lab=pbias}
+C {lab_pin.sym} 220 330 0 0 {name=l115 lab=tail}
+C {lab_pin.sym} 220 300 0 0 {name=l116 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 300 0 0 {name=MOA l=4u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {PMOS pair for inputs near 0.3 to 0.45 V; 32 um2 for about 0.6 mV offset} 440 240 0 0 0.2 0.2 {}
+C {lab_pin.sym} 420 270 0 0 {name=l117 lab=tail}
+C {lab_pin.sym} 380 300 0 0 {name=l118 lab=nc}
+C {lab_pin.sym} 420 330 0 0 {name=l119 lab=oa}
+C {lab_pin.sym} 420 300 0 0 {name=l120 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 300 0 0 {name=MOB l=4u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {as MOA} 640 240 0 0 0.2 0.2 {}
+C {lab_pin.sym} 620 270 0 0 {name=l121 lab=tail}
+C {lab_pin.sym} 580 300 0 0 {name=l122 lab=vr}
+C {lab_pin.sym} 620 330 0 0 {name=l123 lab=ncent}
+C {lab_pin.sym} 620 300 0 0 {name=l124 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 300 0 0 {name=MOL1 l=8u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {long mirror load; ncent with MCENT and MNCL gates is the dominant pole} 840 340 0 0 0.2 0.2 {}
+C {lab_pin.sym} 820 270 0 0 {name=l125 lab=oa}
+C {lab_pin.sym} 780 300 0 0 {name=l126 lab=oa}
+C {lab_pin.sym} 820 330 0 0 {name=l127 lab=vss}
+C {lab_pin.sym} 820 300 0 0 {name=l128 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 300 0 0 {name=MOL2 l=8u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {as MOL1} 1040 340 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1020 270 0 0 {name=l129 lab=ncent}
+C {lab_pin.sym} 980 300 0 0 {name=l130 lab=oa}
+C {lab_pin.sym} 1020 330 0 0 {name=l131 lab=vss}
+C {lab_pin.sym} 1020 300 0 0 {name=l132 lab=vss}
