@@ -13,7 +13,7 @@ PYTHON   := $(CURDIR)/$(VENV)/bin/python
 export PDK
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all netlist test demod signoff plots check clean
+.PHONY: all netlist test demod signoff crossings plots check clean
 
 CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 
@@ -50,6 +50,17 @@ signoff: netlist $(VENV)/ready
 	echo "signoff/pending:"; \
 	sed 's/^/  /' signoff/pending; \
 	exit $$status
+
+# each block's shortest bench once at every crossing, outside CI
+CROSSINGS        := slow_hot fast_low fast_cold slow_bcs fast_wcs fast_low_wcs fast_low_cold_wcs
+CROSSING_BENCHES := bias margins stability bandwidth startup
+crossings: netlist $(VENV)/ready
+	@mkdir -p build/crossings
+	@for corner in $(CROSSINGS); do \
+	    for bench in $(CROSSING_BENCHES); do \
+	        signoff sim signoff/crossings.toml $$bench --corner $$corner | head -n 1 || exit 1; \
+	    done; \
+	done | tee build/crossings/summary.txt
 
 # datasheet plots from the last whole run
 plots: $(VENV)/ready

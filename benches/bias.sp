@@ -17,7 +17,7 @@ let iref_ua = 1e6*@n.xdut.xbias.xmn2.nsg13_lv_nmos[ids]
 echo "iref_ua = $&iref_ua"
 
 * replica diode (W = 0.9 um) against the squarer devices (W = 1.2 um)
-let squarer = (@n.xdut.xcore.xcore.xsq1.xm1.nsg13_lv_nmos[ids] + @n.xdut.xcore.xcore.xsq1.xm2.nsg13_lv_nmos[ids] + @n.xdut.xcore.xcore.xsq2.xm1.nsg13_lv_nmos[ids] + @n.xdut.xcore.xcore.xsq2.xm2.nsg13_lv_nmos[ids])/4
+let squarer = (@n.xdut.xcore.xsq1.xm1.nsg13_lv_nmos[ids] + @n.xdut.xcore.xsq1.xm2.nsg13_lv_nmos[ids] + @n.xdut.xcore.xsq2.xm1.nsg13_lv_nmos[ids] + @n.xdut.xcore.xsq2.xm2.nsg13_lv_nmos[ids])/4
 let replica_density_ratio = (@n.xdut.xbias.xmnr.nsg13_lv_nmos[ids]/0.9)/(squarer/1.2)
 let squarer_ua = 1e6*squarer
 echo "replica_density_ratio = $&replica_density_ratio"
@@ -25,7 +25,7 @@ echo "squarer_ua = $&squarer_ua"
 
 * add_sub input level over the sink Vdsat
 let vb = v(xdut.xpa)
-let vb_over_vdsat_mv = 1e3*(vb - @n.xdut.xcore.xcore.xsum.xmsap.nsg13_lv_nmos[vdss])
+let vb_over_vdsat_mv = 1e3*(vb - @n.xdut.xcore.xsum.xmsap.nsg13_lv_nmos[vdss])
 echo "vb_over_vdsat_mv = $&vb_over_vdsat_mv"
 .endc
 .end

@@ -30,11 +30,11 @@ foreach xv 0.3 0.1 0.2
     * common-gate devices and sinks
     foreach cell xsum xdiff
       foreach side ap bp an bn
-        let m = @n.xdut.xcore.xcore.{$cell}.xmcg{$side}.nsg13_lv_nmos[vds] - @n.xdut.xcore.xcore.{$cell}.xmcg{$side}.nsg13_lv_nmos[vdss]
+        let m = @n.xdut.xcore.{$cell}.xmcg{$side}.nsg13_lv_nmos[vds] - @n.xdut.xcore.{$cell}.xmcg{$side}.nsg13_lv_nmos[vdss]
         if m lt cg_margin
           let cg_margin = m
         end
-        let m = @n.xdut.xcore.xcore.{$cell}.xms{$side}.nsg13_lv_nmos[vds] - @n.xdut.xcore.xcore.{$cell}.xms{$side}.nsg13_lv_nmos[vdss]
+        let m = @n.xdut.xcore.{$cell}.xms{$side}.nsg13_lv_nmos[vds] - @n.xdut.xcore.{$cell}.xms{$side}.nsg13_lv_nmos[vdss]
         if m lt sink_margin
           let sink_margin = m
         end
@@ -44,7 +44,7 @@ foreach xv 0.3 0.1 0.2
     * squarers
     foreach cell xsq1 xsq2
       foreach device xm1 xm2
-        let m = @n.xdut.xcore.xcore.{$cell}.{$device}.nsg13_lv_nmos[vds] - @n.xdut.xcore.xcore.{$cell}.{$device}.nsg13_lv_nmos[vdss]
+        let m = @n.xdut.xcore.{$cell}.{$device}.nsg13_lv_nmos[vds] - @n.xdut.xcore.{$cell}.{$device}.nsg13_lv_nmos[vdss]
         if m lt sq_margin
           let sq_margin = m
         end
@@ -53,13 +53,13 @@ foreach xv 0.3 0.1 0.2
 
     * output stage sources, mirror copy, common gate and amplifier
     foreach device xmq1 xmq2 xmz xmc2 xmcg xmload
-      let m = @n.xdut.xcore.xcore.xout.{$device}.nsg13_lv_pmos[vds] - @n.xdut.xcore.xcore.xout.{$device}.nsg13_lv_pmos[vdss]
+      let m = @n.xdut.xcore.xout.{$device}.nsg13_lv_pmos[vds] - @n.xdut.xcore.xout.{$device}.nsg13_lv_pmos[vdss]
       if m lt out_margin
         let out_margin = m
       end
     end
     foreach device xmtia xmcent
-      let m = @n.xdut.xcore.xcore.xout.{$device}.nsg13_lv_nmos[vds] - @n.xdut.xcore.xcore.xout.{$device}.nsg13_lv_nmos[vdss]
+      let m = @n.xdut.xcore.xout.{$device}.nsg13_lv_nmos[vds] - @n.xdut.xcore.xout.{$device}.nsg13_lv_nmos[vdss]
       if m lt out_margin
         let out_margin = m
       end

@@ -16,7 +16,8 @@ xbias vdd 0 pbias nbias vcg nsink ncent psq bias_ref
 xvix  vdd 0 xp xn pbias xpa xna xpb xnb vi_conv
 xviy  vdd 0 yp yn pbias ypa yna ypb ynb vi_conv
 xcore vdd 0 pbias nbias vcg nsink ncent psq xpa xna xpb xnb ypa yna ypb ynb
-+ out fb tin spequad_core_open
++ out fb tin spequad_core
+xnets 0 pbias nsink psq xpa xna xpb xnb ypa yna ypb ynb spequad_nets
 
 .include benches/load.inc
 

@@ -2,10 +2,9 @@
 * spequad_core.spice  Multiplier core: adder-subtractors, squarers, output
 * ======================================================================
 
-* ----------------------------------------------------------------------
-* Core with the transimpedance loop open between fb and tin
-* ----------------------------------------------------------------------
-.subckt spequad_core_open vdd vss pbias nbias vcg nsink ncent psq
+* fb and tin are separate ports so that the stability testbench can open
+* the transimpedance loop; the level above joins them.
+.subckt spequad_core vdd vss pbias nbias vcg nsink ncent psq
 + xpa xna xpb xnb ypa yna ypb ynb out fb tin
 
 * sum and difference cells; the difference cell takes y crossed
@@ -19,7 +18,9 @@ xsq2 vss dp dn sq2 squarer
 * output stage
 xout vdd vss pbias nbias psq ncent sq1 sq2 tin fb out out_stage
 
-* estimated wire loads, about 100 um of Metal2 per net
+* Estimated wire loads, about 100 um of Metal2 per net. They are dropped
+* from the netlist that layout is compared with, and the extracted core
+* replaces them.
 cwsp  sp  vss 20f
 cwsn  sn  vss 20f
 cwdp  dp  vss 20f
@@ -27,26 +28,4 @@ cwdn  dn  vss 20f
 cwsq1 sq1 vss 20f
 cwsq2 sq2 vss 20f
 cwtin tin vss 10f
-
-* estimated wire loads of the inputs, about 150 um from the V-I converters
-cwxpa xpa vss 30f
-cwxna xna vss 30f
-cwxpb xpb vss 30f
-cwxnb xnb vss 30f
-cwypa ypa vss 30f
-cwyna yna vss 30f
-cwypb ypb vss 30f
-cwynb ynb vss 30f
-cwpb  pbias vss 100f
-cwns  nsink vss 100f
-cwpq  psq   vss 100f
-.ends spequad_core_open
-
-* ----------------------------------------------------------------------
-* Core as placed, loop closed
-* ----------------------------------------------------------------------
-.subckt spequad_core vdd vss pbias nbias vcg nsink ncent psq
-+ xpa xna xpb xnb ypa yna ypb ynb out
-xcore vdd vss pbias nbias vcg nsink ncent psq xpa xna xpb xnb ypa yna ypb ynb
-+ out tin tin spequad_core_open
 .ends spequad_core

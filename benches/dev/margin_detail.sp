@@ -34,16 +34,16 @@ foreach xv 0.3 0.1 0.2
     * common-gate devices and sinks
     foreach cell xsum xdiff
       foreach side ap bp an bn
-        let vds = @n.xdut.xcore.xcore.{$cell}.xmcg{$side}.nsg13_lv_nmos[vds]
-        let vdsat = @n.xdut.xcore.xcore.{$cell}.xmcg{$side}.nsg13_lv_nmos[vdss]
+        let vds = @n.xdut.xcore.{$cell}.xmcg{$side}.nsg13_lv_nmos[vds]
+        let vdsat = @n.xdut.xcore.{$cell}.xmcg{$side}.nsg13_lv_nmos[vdss]
         if vds - vdsat lt cg_margin
           let cg_margin = vds - vdsat
         end
         if vdsat gt cg_vdsat_max
           let cg_vdsat_max = vdsat
         end
-        let vds = @n.xdut.xcore.xcore.{$cell}.xms{$side}.nsg13_lv_nmos[vds]
-        let vdsat = @n.xdut.xcore.xcore.{$cell}.xms{$side}.nsg13_lv_nmos[vdss]
+        let vds = @n.xdut.xcore.{$cell}.xms{$side}.nsg13_lv_nmos[vds]
+        let vdsat = @n.xdut.xcore.{$cell}.xms{$side}.nsg13_lv_nmos[vdss]
         if vds - vdsat lt sink_margin
           let sink_margin = vds - vdsat
         end
@@ -61,7 +61,7 @@ foreach xv 0.3 0.1 0.2
 
     * summing nodes and squarers
     foreach node sp sn dp dn
-      let v = v(xdut.xcore.xcore.{$node})
+      let v = v(xdut.xcore.{$node})
       if v lt sum_min
         let sum_min = v
       end
@@ -71,7 +71,7 @@ foreach xv 0.3 0.1 0.2
     end
     foreach cell xsq1 xsq2
       foreach device xm1 xm2
-        let m = @n.xdut.xcore.xcore.{$cell}.{$device}.nsg13_lv_nmos[vds] - @n.xdut.xcore.xcore.{$cell}.{$device}.nsg13_lv_nmos[vdss]
+        let m = @n.xdut.xcore.{$cell}.{$device}.nsg13_lv_nmos[vds] - @n.xdut.xcore.{$cell}.{$device}.nsg13_lv_nmos[vdss]
         if m lt squarer_margin
           let squarer_margin = m
         end
@@ -87,9 +87,9 @@ alter vyp dc = 0.2
 alter vyn dc = 0.2
 op
 let vb_quiescent_mv  = 1e3*v(xdut.xpa)
-let sum_quiescent_mv = 1e3*v(xdut.xcore.xcore.sp)
-let ib_ua = 1e6*@n.xdut.xcore.xcore.xsum.xmcgap.nsg13_lv_nmos[ids]
-let squarer_ua = 1e6*@n.xdut.xcore.xcore.xsq1.xm1.nsg13_lv_nmos[ids]
+let sum_quiescent_mv = 1e3*v(xdut.xcore.sp)
+let ib_ua = 1e6*@n.xdut.xcore.xsum.xmcgap.nsg13_lv_nmos[ids]
+let squarer_ua = 1e6*@n.xdut.xcore.xsq1.xm1.nsg13_lv_nmos[ids]
 let idd_op_ua = -1e6*i(vdd)
 
 let cg_margin_mv      = 1e3*cg_margin
