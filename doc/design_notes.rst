@@ -117,20 +117,31 @@ cannot help. The three recorded attempts are listed in the next table
      - 46.6 / 55.8
      - all rows met; bandwidth 20.28 MHz at slow
 
-More squarer current lifts the summing node but also the common-mode
-current into the output stage, which lowers the transimpedance loop gain.
-That costs full-scale output (184 mV at typical, was 204 mV), bandwidth
-at slow and quiescent offset at fast, and it sets the limit of this
-trade. The common-gate margin at fast_low stays 3.4 mV short and is
-listed as open. Margin-only sweeps put the balance of MNCR near 1.05 to
-1.1 um, which has not had a whole run.
+More squarer current lifts the summing node but also, in the first output
+stage, the common-mode current into the transimpedance stage, which
+lowered its loop gain. That set the limit of this trade until the output
+stage was reworked (section 3). Its squarer quiescent current now comes
+from DC sources, so a fourth attempt raised the squarer density instead:
+the replica diode went from W = 1 um (against a squarer device of 1.2 um)
+to 0.9 um, which lifts every summing node by about 20 mV. The common-gate
+margin at fast_low (ff, 1.08 V, 85 C, wcs) is then 68.2 mV and the sink
+margin 56.2 mV, both met, in ``make crossings``.
 
 3. Output stage
 ===============
 
-Each failure met while the output stage was sized is listed below with
-its cause and fix. Figures are from schematic runs of the development
-testbenches in benches/dev and of the stability testbench.
+The first output stage mirrored each squarer current 1:2 and cancelled
+the two copies at tin, one through an NMOS return mirror in weak
+inversion. About 60 uA of that DC did no work, the three mirrors set
+the quiescent output (sigma 41 to 44 mV over 30 samples) and the gain
+mismatch behind the 90-degree output, and the mirror outputs loaded tin
+so that the x path reached only 19.1 MHz at ff, 1.32 V, 85 C with wcs
+resistors. The reworked stage takes each squarer's quiescent current
+from PMOS DC sources (MQ1, MQ2) on a line that copies the squarer
+replica (psq), forms the difference in one PMOS mirror (MD2 into sq1)
+and passes it into tin through a common gate (MCG) with a standing
+current from MZ. The failures met on the way are listed in the next
+table, with schematic figures from ``signoff sim`` runs.
 
 .. list-table::
    :header-rows: 1
@@ -139,35 +150,119 @@ testbenches in benches/dev and of the stability testbench.
    * - Failure
      - Cause
      - Fix
-   * - The sq1 path gain was 5 % low at typical and 8 % low at fast, so
-       quadrature rejection was 30.9 dB at typical and 29.4 dB at fast.
-     - The return mirror diode MND (then W = 20 um, L = 1 um) has Vds
-       equal to its own Vgs while its copy MNO is held at the tin
-       voltage, 0.18 to 0.35 V, close to Vdsat at fast.
-     - MND and MNO widened to 60 um at L = 1 um (weak inversion) and a
-       0.2 kohm rppd (RC) placed in the MND drain to trim the path gain.
-       Rejection was 41.9 dB or more at every corner and crossing. After
-       the margin changes of section 2 the sign-off run gives 39.5 dB
-       least (fast).
-   * - After the widening the quiescent output rose by 45 mV.
-     - The Vgs of the wide MND (0.23 V) lies below tin (0.275 V), so MNO
-       sinks about 0.8 uA more than the sq1 copy delivers.
-     - MBAL, one pbias unit (1 uA), sources the difference into tin.
-   * - A feedback capacitor Cf across Rf gave no phase margin that was
-       needed and cost bandwidth (38 fF took the closed loop from 28.9 to
-       22.5 MHz at typical).
-     - The loop gain is about 6, so the loop crosses unity near 17 MHz
-       with 69 degrees or more of margin and no compensation is needed.
-     - Cf removed. Phase margin was 69 to 77 degrees at every corner and
-       crossing, and 78.7 to 80.8 degrees in the sign-off run after the
-       margin changes of section 2.
-   * - The closed-loop bandwidth of the transimpedance stage is 25 to
-       31 MHz against a 40 MHz budget.
-     - The TIA device at L = 0.5 um and the mirror outputs on tin hold
-       the loop gain near 6.
-     - Not fixed in this cut. The x path still meets the bandwidth row
-       on the schematic; a longer TIA device or a higher tin voltage is
-       the next step.
+   * - A centring diode at the density of a short-channel TIA device gave
+       a quiescent sigma of 71 mV.
+     - At 1.5 uA/um the diode for a 4 uA centring current is a 0.7 um2
+       device, and its mismatch reaches the output through RF.
+     - A servo in bias_ref: an error amplifier holds node nc, fed by the
+       Thevenin vdd/2 through RF, at the gate level of a 10 um replica
+       of the TIA device, by driving MNCL. MCENT copies MNCL at
+       L = 12 um. Centring contributes about 5 mV of sigma.
+   * - With the long-channel MCENT the transimpedance loop kept only 47 to
+       49 degrees of phase margin.
+     - tin lost the conductance that had damped the loop.
+     - CF of about 10 fF across RF: 60 to 66 degrees at every corner and
+       crossing, with the x path above 28 MHz.
+   * - sq1 sat 104 mV above sq2 at slow, and the even term of the output
+       reached 0.9 % of full scale.
+     - The replica that sets pcas ran at other densities than MD2 and
+       MCG, and channel-length modulation in the squarers and the mirror
+       turned the difference into a 3.6 % gain mismatch between the two
+       paths.
+     - MRD and MRC at the densities of MD2 and MCG. The two paths then
+       differ by 0.5 to 1.7 % (section 3.2).
+   * - pcas taken from sq2 itself, so that sq1 follows sq2 in signal too,
+       left MCG in triode at slow.
+     - sq2 sat at 0.55 V at slow with MD2 at L = 1.5 um.
+     - MD2 at L = 0.5 um lifted sq2 by 43 mV, but the 2 nm length
+       mismatch of the model is not averaged over fingers, and the mirror
+       offset grew from 6 to 13 mV. Kept: the DC replica, MD2 and MC2 at
+       W = 48 um, L = 1 um. The remaining 1.3 % loss, squarer output
+       conductance against the moving diode node, shows as an even term
+       of 0.2 to 0.4 % of full scale.
+   * - A second servo form, with the replica TIA device as a common-source
+       stage and an NMOS-input amplifier holding its drain at vdd/2, came
+       up in a state with the replica off.
+     - The amplifier output could not fall below its tail node, about
+       0.3 V, where MNCL still conducts more than the Thevenin source
+       delivers.
+     - Not kept. The diode replica stays, with W = 10 um instead of 8 um
+       to offset the DIBL of its drain, 0.2 to 0.3 V below the TIA
+       drain. The quiescent output then lies within -9 to +19 mV of
+       vdd/2 at every corner and crossing (crossings.toml).
+   * - An RC filter between pbias and the MLOAD gate was tried against the
+       output signal that MLOAD's Cgd couples into pbias.
+     - That coupling costs about 1.5 MHz of x-path bandwidth.
+     - Phase margin rose by 5 degrees but the bandwidth did not move, so
+       the filter was not kept.
+
+The per-node budget of the x path at slow is given in the next table,
+from ``benches/dev/node_poles.sp`` (R at 100 kHz, C from the admittance
+at 100 MHz) and the bandwidth testbench, on the schematic with estimated
+wire loads.
+
+================================  ========  ========  =========
+Node                              R (kohm)  C (fF)    Pole (MHz)
+================================  ========  ========  =========
+Summing pair (half differential)  38.7      110       37.3
+Mirror diode sq2                  4.94      566       56.9
+Common gate input sq1             9.54      94        178
+tin, loop closed                  7.67      89        232
+Transimpedance tin to out                             36.8
+x path, bandwidth testbench                           30.9
+================================  ========  ========  =========
+
+The V-I outputs (xpa, xna) fall 3 dB at 137 MHz, because the larger V-I
+pair loads the 1 kohm source with its gate capacitance. The mirror diode
+carries only squarer 2's path, so its pole counts about half in the x
+path.
+
+The output-stage offsets were split with the kit's mismatch switch
+(mm_ok = 0 on every other device) over 30 samples at typical. The front
+end (V-I converters, add_sub and squarers) gives 15.4 mV of sigma, of
+which the add_sub sinks give 10.8 mV and the squarers 12 mV, the mirror
+MD2 and MC2 7.4 mV, the centring servo 4.6 mV and the DC sources 2.2 mV.
+The whole channel gives 17 to 19 mV at the locked corners, against 20 mV.
+
+3.1 V-I converter split
+-----------------------
+
+The a/b split of the V-I converter was 0.79 % of a copy's full-scale
+current at slow over 30 samples with pair halves of W = 14 um,
+L = 3 um, against the 0.5 % line of the feedthrough budget. Halves of
+24 um by 5 um gave 0.47 % over the 30 samples of the row but 0.62 and
+0.74 % (two sides) over 100 samples, so the 30-sample figure was luck.
+The third attempt, 40 um by 10 um at W/L 4, gives 0.32 and 0.38 % over
+100 samples and keeps 92 mV of tail headroom at slow and 85 C. 32 um by
+8 um gave 0.39 and 0.47 %, and 20 um by 8 um lost the tail headroom
+(48.6 mV) at slow and 85 C.
+
+3.2 Path gains
+--------------
+
+``benches/dev/path_gain.sp`` steps x alone to full scale, so that both
+squarers move by the same current, and reads how much of that step
+reaches tin through the common gate. The figures are given in the next
+table for the locked corners and the crossings of crossings.toml.
+
+==================  ===========  ==============  ============  ============
+Corner              Step (nA)    Squarers (%)    Paths (%)     sq1 - sq2 (mV)
+==================  ===========  ==============  ============  ============
+typical             451          0.58            -1.36         9
+slow                503          0.80            -1.68         28
+fast                332          0.35            -0.87         -29
+slow_hot            311          0.48            -0.84         -20
+fast_low            327          0.30            -0.54         -44
+fast_cold           530          0.51            -1.58         18
+slow_bcs            465          0.81            -1.63         22
+fast_wcs            366          0.40            -0.98         -22
+fast_low_wcs        357          0.42            -0.75         -35
+fast_low_cold_wcs   576          0.63            -1.57         14
+==================  ===========  ==============  ============  ============
+
+The squarer column is the difference of the two squarer steps, which
+comes from the sq2 diode node moving against the squarer output
+conductance. The path column adds the mirror's own error.
 
 4. Testbenches
 ==============
