@@ -53,7 +53,7 @@ signoff: netlist $(VENV)/ready
 
 # each block's shortest bench once at every crossing, outside CI
 CROSSINGS        := slow_hot fast_low fast_cold slow_bcs fast_wcs fast_low_wcs fast_low_cold_wcs
-CROSSING_BENCHES := bias margins stability bandwidth startup
+CROSSING_BENCHES := bias margins stability servo bandwidth startup
 crossings: netlist $(VENV)/ready
 	@mkdir -p build/crossings
 	@for corner in $(CROSSINGS); do \

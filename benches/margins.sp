@@ -15,6 +15,7 @@ let sink_margin = 1
 let vi_margin = 1
 let sq_margin = 1
 let out_margin = 1
+let bias_margin = 1
 
 * x and y each at +FS, -FS and zero
 foreach xv 0.3 0.1 0.2
@@ -58,10 +59,24 @@ foreach xv 0.3 0.1 0.2
         let out_margin = m
       end
     end
-    foreach device xmtia xmcent
+    foreach device xmtia xmcent xmrs
       let m = @n.xdut.xcore.xout.{$device}.nsg13_lv_nmos[vds] - @n.xdut.xcore.xout.{$device}.nsg13_lv_nmos[vdss]
       if m lt out_margin
         let out_margin = m
+      end
+    end
+
+    * centring servo
+    foreach device xmot xmoa xmob xmzc xmpr
+      let m = @n.xdut.xbias.{$device}.nsg13_lv_pmos[vds] - @n.xdut.xbias.{$device}.nsg13_lv_pmos[vdss]
+      if m lt bias_margin
+        let bias_margin = m
+      end
+    end
+    foreach device xmncl xmol2
+      let m = @n.xdut.xbias.{$device}.nsg13_lv_nmos[vds] - @n.xdut.xbias.{$device}.nsg13_lv_nmos[vdss]
+      if m lt bias_margin
+        let bias_margin = m
       end
     end
 
@@ -82,10 +97,12 @@ let sink_margin_mv = 1e3*sink_margin
 let vi_margin_mv   = 1e3*vi_margin
 let sq_margin_mv   = 1e3*sq_margin
 let out_margin_mv  = 1e3*out_margin
+let bias_margin_mv = 1e3*bias_margin
 echo "cg_margin_mv = $&cg_margin_mv"
 echo "sink_margin_mv = $&sink_margin_mv"
 echo "vi_margin_mv = $&vi_margin_mv"
 echo "sq_margin_mv = $&sq_margin_mv"
 echo "out_margin_mv = $&out_margin_mv"
+echo "bias_margin_mv = $&bias_margin_mv"
 .endc
 .end

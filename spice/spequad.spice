@@ -31,7 +31,7 @@ cwpq  psq   vss 100f
 .subckt spequad vdd vss xp xn yp yn out
 
 * bias
-xbias vdd vss pbias nbias vcg nsink ncent psq bias_ref
+xbias vdd vss pbias nbias vcg nsink ncent psq nc nc bias_ref
 
 * V-I converters, two copies of each output
 xvix vdd vss xp xn pbias xpa xna xpb xnb vi_conv

@@ -13,6 +13,9 @@ C {opin.sym} 0 -580 0 0 {name=p5 lab=vcg}
 C {opin.sym} 0 -550 0 0 {name=p6 lab=nsink}
 C {opin.sym} 0 -520 0 0 {name=p7 lab=ncent}
 C {opin.sym} 0 -490 0 0 {name=p8 lab=psq}
+C {opin.sym} 0 -460 0 0 {name=p9 lab=nc}
+C {ipin.sym} 0 -430 0 0 {name=p10 lab=ncs}
+T {nc and ncs are joined one level up; they are two ports so that a testbench can open the servo loop} 40 -400 0 0 0.2 0.2 {}
 T {beta multiplier} 200 -760 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -660 0 0 {name=MP1 l=2u w=12u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {3 uA: 4 um fingers at 1 uA, the pbias design point} 240 -720 0 0 0.2 0.2 {}
@@ -191,18 +194,18 @@ C {lab_pin.sym} 220 270 0 0 {name=l113 lab=vdd}
 C {lab_pin.sym} 180 300 0 0 {name=l114 lab=pbias}
 C {lab_pin.sym} 220 330 0 0 {name=l115 lab=tail}
 C {lab_pin.sym} 220 300 0 0 {name=l116 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 300 0 0 {name=MOA l=4u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {PMOS pair for inputs near 0.3 to 0.45 V; 32 um2 for about 0.6 mV offset} 440 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 300 0 0 {name=MOA l=4u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {PMOS pair for inputs near 0.3 to 0.45 V, well at the tail for tail headroom at slow; 64 um2 for about 0.5 mV offset} 440 240 0 0 0.2 0.2 {}
 C {lab_pin.sym} 420 270 0 0 {name=l117 lab=tail}
-C {lab_pin.sym} 380 300 0 0 {name=l118 lab=nc}
+C {lab_pin.sym} 380 300 0 0 {name=l118 lab=ncs}
 C {lab_pin.sym} 420 330 0 0 {name=l119 lab=oa}
-C {lab_pin.sym} 420 300 0 0 {name=l120 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 300 0 0 {name=MOB l=4u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 300 0 0 {name=l120 lab=tail}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 300 0 0 {name=MOB l=4u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {as MOA} 640 240 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 270 0 0 {name=l121 lab=tail}
 C {lab_pin.sym} 580 300 0 0 {name=l122 lab=vr}
 C {lab_pin.sym} 620 330 0 0 {name=l123 lab=ncent}
-C {lab_pin.sym} 620 300 0 0 {name=l124 lab=vdd}
+C {lab_pin.sym} 620 300 0 0 {name=l124 lab=tail}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 300 0 0 {name=MOL1 l=8u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {long mirror load; ncent with MCENT and MNCL gates is the dominant pole} 840 340 0 0 0.2 0.2 {}
 C {lab_pin.sym} 820 270 0 0 {name=l125 lab=oa}
@@ -215,3 +218,9 @@ C {lab_pin.sym} 1020 270 0 0 {name=l129 lab=ncent}
 C {lab_pin.sym} 980 300 0 0 {name=l130 lab=oa}
 C {lab_pin.sym} 1020 330 0 0 {name=l131 lab=vss}
 C {lab_pin.sym} 1020 300 0 0 {name=l132 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 300 0 0 {name=MCN l=16u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {about 9 pF of gate to vdd on ncent, for 60 degrees or more of servo phase margin against the pole at nc} 1240 240 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1220 270 0 0 {name=l133 lab=vdd}
+C {lab_pin.sym} 1180 300 0 0 {name=l134 lab=ncent}
+C {lab_pin.sym} 1220 330 0 0 {name=l135 lab=vdd}
+C {lab_pin.sym} 1220 300 0 0 {name=l136 lab=vdd}

@@ -49,11 +49,11 @@ C {lab_pin.sym} 480 -160 0 0 {name=l18 lab=sq2}
 C {lab_pin.sym} 520 -130 0 0 {name=l19 lab=sq1}
 C {lab_pin.sym} 520 -160 0 0 {name=l20 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 -160 0 0 {name=MCG l=0.5u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {common gate into tin; weak inversion for a small Vdsat above tin at slow} 840 -220 0 0 0.2 0.2 {}
+T {common gate into tin; weak inversion for a small Vdsat above tin at slow; own well at its source, so its lower Vth keeps MRS saturated} 840 -220 0 0 0.2 0.2 {}
 C {lab_pin.sym} 820 -190 0 0 {name=l21 lab=sq1}
 C {lab_pin.sym} 780 -160 0 0 {name=l22 lab=pcas}
 C {lab_pin.sym} 820 -130 0 0 {name=l23 lab=tin}
-C {lab_pin.sym} 820 -160 0 0 {name=l24 lab=vdd}
+C {lab_pin.sym} 820 -160 0 0 {name=l24 lab=sq1}
 T {common-gate bias} 1100 -460 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -360 0 0 {name=MRD l=1u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {MD2 at its density from 1 uA: the level of sq2} 1140 -420 0 0 0.2 0.2 {}
@@ -62,11 +62,11 @@ C {lab_pin.sym} 1080 -360 0 0 {name=l26 lab=rd}
 C {lab_pin.sym} 1120 -330 0 0 {name=l27 lab=rd}
 C {lab_pin.sym} 1120 -360 0 0 {name=l28 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -260 0 0 {name=MRC l=0.5u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {MCG at its density, so sq1 settles at the level of sq2} 1140 -300 0 0 0.2 0.2 {}
+T {MCG at its density and in its own well, so sq1 settles at the level of sq2} 1140 -300 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1120 -290 0 0 {name=l29 lab=rd}
 C {lab_pin.sym} 1080 -260 0 0 {name=l30 lab=pcas}
 C {lab_pin.sym} 1120 -230 0 0 {name=l31 lab=pcas}
-C {lab_pin.sym} 1120 -260 0 0 {name=l32 lab=vdd}
+C {lab_pin.sym} 1120 -260 0 0 {name=l32 lab=rd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -160 0 0 {name=MRS l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {one nbias unit, 1 uA} 1140 -200 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1120 -190 0 0 {name=l33 lab=pcas}

@@ -7,7 +7,7 @@
 * ----------------------------------------------------------------------
 vss vss 0 0
 vdd vdd 0 {vdd}
-xbias vdd vss pbias nbias vcg nsink ncent psq bias_ref
+xbias vdd vss pbias nbias vcg nsink ncent psq nc nc bias_ref
 
 * ----------------------------------------------------------------------
 * Converter, gates through 1 kohm, outputs held at vb
