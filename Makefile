@@ -6,6 +6,8 @@ PDK      ?= ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS    := bias_ref vi_conv add_sub squarer out_stage
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
+MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUTS  := squarer add_sub
 VENV     := build/venv
 PYTHON   := $(CURDIR)/$(VENV)/bin/python
 
@@ -13,7 +15,7 @@ PYTHON   := $(CURDIR)/$(VENV)/bin/python
 export PDK
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all netlist test demod signoff crossings plots check clean
+.PHONY: all netlist layout test demod signoff crossings plots check clean
 
 CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 
@@ -27,6 +29,14 @@ build/xschem/%.spice: xschem/%.sch
 	cd build/xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	    --tcl 'set top_is_subckt 1; set undo_type memory' -o . ../../$<
 	@grep -q '^\.subckt $*' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+layout: $(LAYOUTS:%=build/layout/%.gds)
+
+# Magic leaves EXTBlock out of its GDS, so it is added over rppd after
+build/layout/%.gds build/layout/%.mag: layout/%.tcl layout/extblock.py
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
+	klayout -zz -r layout/extblock.py -rd gds=build/layout/$*.gds
 
 $(VENV)/ready: requirements.txt
 	python3 -m venv $(VENV)

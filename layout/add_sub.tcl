@@ -1,0 +1,321 @@
+# ======================================================================
+# add_sub.tcl  Layout of the current adder-subtractor
+# ======================================================================
+
+proc rect {layer x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+# via1 with 0.05 um of both metals on every side
+proc via {x y} {
+    rect m1 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    rect m2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+proc vline {layer x y1 y2 {half 0.13}} {
+    rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+}
+
+proc hline {layer y x1 x2 {half 0.15}} {
+    rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+}
+
+proc tap {x1 x2 y} {
+    rect psd $x1 [expr {$y - 0.23}] $x2 [expr {$y + 0.23}]
+    rect psc [expr {$x1 + 0.15}] [expr {$y - 0.08}] [expr {$x2 - 0.15}] [expr {$y + 0.08}]
+    rect m1 [expr {$x1 + 0.02}] [expr {$y - 0.13}] [expr {$x2 - 0.02}] [expr {$y + 0.13}]
+}
+
+proc pin {name x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    label $name c m2
+    select area label
+    port make
+    select clear
+}
+
+# The generators draw at the origin of the edit cell, so each device is
+# drawn once in a cell of its own, then placed and flattened.
+proc device {name generator parameters} {
+    load $name -force
+    sg13g2::${generator}_draw [dict merge [sg13g2::${generator}_defaults] $parameters]
+}
+
+proc place {name x y} {
+    box values ${x}um ${y}um ${x}um ${y}um
+    flatten -doinplace [getcell $name child 0 0]
+}
+
+# With pads on one side only, the diffusion sits 0.095 um off the origin.
+proc nmos {name x low high} {
+    set offset [expr {[string match *top $name] ? 0.095 : -0.095}]
+    place $name $x [expr {($low + $high) / 2 + $offset}]
+}
+
+# ----------------------------------------------------------------------
+# Floorplan
+# ----------------------------------------------------------------------
+
+set width  127.4
+
+# sink rows, pads on the outer side of each row
+set sinkx     56.55
+set sinkpitch 10.38
+set row2      {1.5 21.5}
+set row1      {23.0 43.0}
+proc sinkterm {i} {expr {$::sinkx + ($i - 5) * $::sinkpitch}}
+proc sinkgate {i} {expr {$::sinkx + ($i - 4.5) * $::sinkpitch}}
+set sinkleft  [expr {[sinkterm 0] - 0.15}]
+set sinkright [expr {[sinkterm 10] + 0.15}]
+set pad2      [expr {[lindex $row2 0] - 0.22}]
+set pad1      [expr {[lindex $row1 1] + 0.22}]
+
+# taps and rails
+set tapbottom 0.53
+set tapmiddle 22.25
+set taptop    43.93
+set vssrail   22.25
+set vddrail   44.9
+
+# drain tracks over the rows and their joints at the left edge
+set track1 [dict create ap 39.0 bp 39.8 an 40.6 bn 41.4]
+set track2 [dict create ap 11.0 bp 11.8 an 12.6 bn 13.4]
+set margin [dict create ap 0.8  bp 1.6  an 2.4  bn 3.2]
+
+# channel between the sinks and the loads
+set nsinkline 109.2
+set vcgline   109.9
+
+# Each load is four segments in series. A segment is 34.55 um rather
+# than a quarter of 139 um because every segment adds two contact
+# resistances of 35 ohm, and the shorter body brings the series total
+# back to the 36 kohm of one 139 um resistor.
+set reslength 34.55
+set respitch  1.48
+set resleft   111.6
+set rescentre 18.505
+proc resx {k} {expr {$::resleft + $k * $::respitch}}
+set headtop    [expr {$rescentre + $reslength / 2 + 0.28}]
+set headbottom [expr {$rescentre - $reslength / 2 - 0.28}]
+
+# common-gate row above the loads
+set cgrow      {38.0 43.0}
+set groups     {113.87 116.88 119.89 122.90}
+set dummyleft  111.30
+set dummyright 125.48
+set cgpad      [expr {[lindex $cgrow 1] + 0.22}]
+set cgdummypad [expr {[lindex $cgrow 0] - 0.22}]
+set outptrack  36.75
+set outntrack  37.7
+set vddline    126.7
+
+# ----------------------------------------------------------------------
+# Devices
+# ----------------------------------------------------------------------
+
+set mos {conn_gates 0 viasrc 0 viadrn 0 viagate 0 doports 0}
+device add_sub_sink_top    sg13_lv_nmos [concat $mos {w 20 l 10 nf 10 topc 1 botc 0}]
+device add_sub_sink_bottom sg13_lv_nmos [concat $mos {w 20 l 10 nf 10 topc 0 botc 1}]
+device add_sub_cg_top      sg13_lv_nmos [concat $mos {w 5 l 0.5 nf 2 topc 1 botc 0}]
+device add_sub_cg_bottom   sg13_lv_nmos [concat $mos {w 5 l 0.5 nf 1 topc 0 botc 1}]
+device add_sub_loads       rppd [list w 1 l $reslength nx 10 guard 0 bar 0 vias 0 doports 0]
+
+load add_sub -force
+snap internal
+
+# ----------------------------------------------------------------------
+# Sinks
+# ----------------------------------------------------------------------
+
+# Ten fingers a row, a dummy at each end. Row 1 holds AP BP AN BN and
+# row 2 BN AN BP AP, two fingers each about a shared drain, so the four
+# devices share one centroid.
+nmos add_sub_sink_top    $sinkx {*}$row1
+nmos add_sub_sink_bottom $sinkx {*}$row2
+set drains1 [dict create ap 2 bp 4 an 6 bn 8]
+set drains2 [dict create bn 2 an 4 bp 6 ap 8]
+
+tap $sinkleft $sinkright $tapbottom
+tap $sinkleft $sinkright $tapmiddle
+tap $sinkleft 126.2      $taptop
+
+# sources to the middle tap, the outer ones also to the outer taps
+foreach i {0 1 3 5 7 9 10} {
+    vline m1 [sinkterm $i] [expr {[lindex $row2 1] - 0.07}] [expr {[lindex $row1 0] + 0.07}]
+}
+foreach i {0 10} {
+    vline m1 [sinkterm $i] $tapbottom [expr {[lindex $row2 0] + 0.07}]
+    vline m1 [sinkterm $i] [expr {[lindex $row1 1] - 0.07}] $taptop
+}
+
+# dummy gates to the outer sources
+foreach pad [list $pad2 $pad1] {
+    rect m1 [expr {[sinkterm 0] - 0.13}] [expr {$pad - 0.08}] \
+        [expr {[sinkgate 0] + 4.0}] [expr {$pad + 0.08}]
+    rect m1 [expr {[sinkgate 9] - 4.0}] [expr {$pad - 0.08}] \
+        [expr {[sinkterm 10] + 0.13}] [expr {$pad + 0.08}]
+}
+
+# nsink: M2 straps over the pads, joined in the channel
+foreach pad [list $pad2 $pad1] {
+    for {set i 1} {$i <= 8} {incr i} {
+        via [sinkgate $i] $pad
+    }
+    hline m2 $pad [expr {[sinkgate 1] - 0.15}] [expr {$nsinkline + 0.15}]
+    via $nsinkline $pad
+}
+vline m1 $nsinkline [expr {$pad2 - 0.15}] [expr {$pad1 + 0.15}] 0.15
+rect m2 [expr {$nsinkline - 0.2}] 0 [expr {$nsinkline + 0.2}] $pad2
+
+# vss rail over the middle tap
+hline m2 $vssrail 0 $width 0.35
+for {set x 5.0} {$x < $sinkright - 0.3} {set x [expr {$x + 1.0}]} {
+    rect via1 [expr {$x - 0.1}] [expr {$vssrail - 0.1}] [expr {$x + 0.1}] [expr {$vssrail + 0.1}]
+}
+
+# ----------------------------------------------------------------------
+# Sink drains
+# ----------------------------------------------------------------------
+
+# The row 1 tracks run on to the common-gate row and end at the left
+# edge as pins. The row 2 tracks join them there.
+foreach net {ap bp an bn} {
+    set y1 [dict get $track1 $net]
+    set y2 [dict get $track2 $net]
+    set xm [dict get $margin $net]
+    set x2 [sinkterm [dict get $drains2 $net]]
+    via [sinkterm [dict get $drains1 $net]] $y1
+    via $x2 $y2
+    via $xm $y1
+    via $xm $y2
+    hline m2 $y2 [expr {$xm - 0.15}] [expr {$x2 + 0.15}]
+    vline m1 $xm $y2 $y1 0.15
+}
+
+# ----------------------------------------------------------------------
+# Common-gate row
+# ----------------------------------------------------------------------
+
+# Groups of two fingers about a shared drain, in the order BP AP, AN BN,
+# BN AN, AP BP, so that the four devices share one centroid.
+foreach x $groups {
+    nmos add_sub_cg_top $x {*}$cgrow
+}
+set sources   {{bp ap} {an bn} {bn an} {ap bp}}
+set drainsout {outp outn outn outp}
+
+# sources to the drain tracks of row 1
+set reach [dict create]
+foreach x $groups pair $sources {
+    foreach net $pair side {-0.88 0.88} {
+        set xs [expr {$x + $side}]
+        via $xs [dict get $track1 $net]
+        if {![dict exists $reach $net] || [dict get $reach $net] < $xs} {
+            dict set reach $net $xs
+        }
+    }
+}
+foreach net {ap bp an bn} {
+    hline m2 [dict get $track1 $net] 0 [expr {[dict get $reach $net] + 0.15}]
+}
+
+# drains down to the output tracks
+foreach x $groups net $drainsout {
+    set y [expr {$net == "outp" ? $outptrack : $outntrack}]
+    vline m1 $x [expr {$y - 0.15}] [expr {[lindex $cgrow 0] + 0.07}]
+    via $x $y
+}
+
+# vcg: strap over the top pads, then down the channel to the bottom edge
+rect m1 [expr {$vcgline - 0.15}] [expr {$cgpad - 0.08}] \
+    [expr {[lindex $groups 3] + 0.67}] [expr {$cgpad + 0.08}]
+vline m1 $vcgline 0.15 [expr {$cgpad + 0.08}] 0.15
+via $vcgline 0.3
+rect m2 [expr {$vcgline - 0.2}] 0 [expr {$vcgline + 0.2}] 0.6
+
+# end dummies, pads below, tied to the dummy loads
+foreach x [list $dummyleft $dummyright] {
+    nmos add_sub_cg_bottom $x {*}$cgrow
+    rect m1 [expr {$x - 0.57}] [expr {$cgdummypad - 0.08}] \
+        [expr {$x + 0.57}] [expr {$cgdummypad + 0.08}]
+    foreach side {-0.44 0.44} {
+        vline m1 [expr {$x + $side}] [expr {$cgdummypad - 0.08}] [expr {[lindex $cgrow 0] + 0.07}]
+    }
+}
+
+# ----------------------------------------------------------------------
+# Loads
+# ----------------------------------------------------------------------
+
+# Ten segments with a dummy at each end. RLP is segments 1 4 5 8 and
+# RLN segments 2 3 6 7, so the two loads share one centroid.
+place add_sub_loads [resx 4.5] $rescentre
+
+proc bridge {k1 k2 y} {
+    rect m1 [expr {[resx $k1] + 0.48}] [expr {$y - 0.08}] [expr {[resx $k2] - 0.48}] [expr {$y + 0.08}]
+}
+proc jumper {k1 k2 y} {
+    via [resx $k1] $y
+    via [resx $k2] $y
+    hline m2 $y [expr {[resx $k1] - 0.15}] [expr {[resx $k2] + 0.15}]
+}
+
+# series joints
+jumper 1 4 $headbottom
+jumper 5 8 $headbottom
+bridge 2 3 $headbottom
+bridge 6 7 $headbottom
+bridge 4 5 $headtop
+jumper 3 6 $headtop
+
+# vdd: segments 7 and 8, over the right dummy and up to the rail
+bridge 7 8 $headtop
+via [resx 8] $headtop
+hline m2 $headtop [expr {[resx 8] - 0.15}] [expr {$vddline + 0.15}]
+via $vddline $headtop
+vline m1 $vddline $headtop [expr {$vddrail + 0.15}] 0.15
+via $vddline $vddrail
+hline m2 $vddrail 0 $width 0.4
+
+# outputs: segment 1 to outp, segment 2 to outn
+via [resx 1] $headtop
+rect m2 [expr {[resx 1] - 0.15}] $headtop [expr {[resx 1] + 0.15}] $outptrack
+vline m1 [resx 2] $headtop $outntrack
+via [resx 2] $outntrack
+hline m2 $outptrack [expr {[resx 1] - 0.15}] $width
+hline m2 $outntrack [expr {[resx 2] - 0.15}] $width
+
+# dummy loads shorted by a line beside them, tied to the vss rail
+foreach x [list [expr {$dummyleft - 0.44}] [expr {$dummyright + 0.44}]] \
+        head [list [expr {[resx 0] + 0.4}] [expr {[resx 9] - 0.4}]] {
+    vline m1 $x [expr {$headbottom - 0.08}] [expr {[lindex $cgrow 0] + 0.07}]
+    foreach y [list $headbottom $headtop] {
+        rect m1 [expr {min($x, $head)}] [expr {$y - 0.08}] [expr {max($x, $head)}] [expr {$y + 0.08}]
+    }
+    via $x $vssrail
+}
+
+# ----------------------------------------------------------------------
+# Pins
+# ----------------------------------------------------------------------
+
+pin vdd   0 [expr {$vddrail - 0.4}] $width [expr {$vddrail + 0.4}]
+pin vss   0 [expr {$vssrail - 0.35}] $width [expr {$vssrail + 0.35}]
+pin vcg   [expr {$vcgline - 0.2}] 0 [expr {$vcgline + 0.2}] 0.3
+pin nsink [expr {$nsinkline - 0.2}] 0 [expr {$nsinkline + 0.2}] 0.3
+foreach net {ap an bp bn} {
+    set y [dict get $track1 $net]
+    pin $net 0 [expr {$y - 0.15}] 0.5 [expr {$y + 0.15}]
+}
+foreach net {outp outn} y [list $outptrack $outntrack] {
+    pin $net [expr {$width - 0.5}] [expr {$y - 0.15}] $width [expr {$y + 0.15}]
+}
+
+select top cell
+file mkdir build/layout
+cd build/layout
+save add_sub
+gds write add_sub
+quit -noprompt
