@@ -146,8 +146,9 @@ about 7.4 uA), 800 um2 sinks with vb about 0.1 V above their Vdsat, and
 V-I pair halves of 14 um by 3 um. Their review worked cases at the locked
 corners and at crossings run outside CI (ff at 1.32 V, 85 C with wcs;
 ff at 1.08 V, 0 C with wcs; ff at 1.32 V, 0 C; ss at 1.08 V with bcs; ss
-at 85 C). The findings are listed in the next table. None is fixed in
-this cut, and each stands on the pending list.
+at 85 C). The findings are listed in the next table. None was fixed in
+the first cut. The reworked output stage of section 4 answers 13 to 16,
+and 17 stands on the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -207,3 +208,125 @@ corners), stability (76 to 87 degrees), THD (0.52 to 1.40 %), the
 saturation margins at the new crossings (71 mV or more), the replica
 density (0.93 to 1.07) and the in-phase output (57.4 mV or more, the
 least at ss, 1.32 V, 85 C).
+
+4. Review of the reworked output stage
+======================================
+
+A later reading of the first cut measured five cases on the schematic,
+listed in the next table (R1 to R5). They led to the reworked output
+stage: the squarer quiescent current from DC sources on the replica line
+psq, one PMOS mirror (MD2, MC2) that forms the squarer difference at sq1,
+a common gate MCG into tin, a short-channel TIA device, a long-channel
+centring sink MCENT set by a servo in bias_ref, and 400 um2 V-I pair
+halves. Figures of the fix are from ``signoff run`` of spequad.toml and
+crossings.toml on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - x-path bandwidth 20.3 MHz at slow before any layout, 19.1 and
+       19.4 MHz at the ff crossings with wcs resistors.
+     - high
+     - TIA at 80 uA with L = 0.18 um, no mirror outputs loading tin, CF
+       for damping: 28.7 MHz or more at every locked corner and crossing.
+     - bandwidth row; own row bandwidth (at least 25 MHz) in
+       crossings.toml
+   * - R2
+     - Typical, zero input. The two 1:2 mirror paths carried about 60 uA
+       that only cancelled at tin, out of 277 uA.
+     - medium
+     - Squarer DC from MQ1 and MQ2, one mirror path. 272 uA in all, with
+       the TIA at 80 uA and the servo.
+     - supply_current
+   * - R3
+     - 30 mismatch samples. Quadrature rejection 31.4 dB least at slow,
+       about 30 dB at 3 sigma.
+     - high
+     - One mirror path, with sq1 held at the sq2 level: 35.9 dB least
+       over 100 samples at slow and fast.
+     - own row quadrature_yield (100 samples, slow and fast)
+   * - R4
+     - 30 mismatch samples. Quiescent output sigma 41 to 44 mV.
+     - high
+     - One mirror, long-channel MCENT, servo against a TIA replica:
+       17.3, 16.6 and 15.5 mV at typical, slow and fast.
+     - own row quiescent_sigma (30 samples, every locked corner)
+   * - R5
+     - tin at 0.18 V at fast with x = y = +FS (MND 23 mV), common-gate
+       margin 46.6 mV at ff, 1.08 V, 85 C, wcs, a/b split sigma 0.79 %.
+     - medium
+     - tin lifted by the L = 0.18 um TIA device, MND and MNO gone,
+       replica density raised, V-I halves of 40 um by 10 um: output
+       stage 72 mV, common gate 68 mV, split 0.24 %.
+     - own rows out_margin, cg_margin (crossings.toml) and ab_split
+
+The reworked stage was then given, with the specification and the plan,
+to a reviewer who had no part in it, who worked the cases in the next
+table on the schematic at the locked corners and ten crossings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 18
+     - The pending row of the a/b split stood after the split was met,
+       which fails the sign-off run.
+     - high
+     - Row removed from the pending list.
+     - signoff run of spequad.toml
+   * - 19
+     - Centring servo opened at the amplifier input: phase margin 43.8
+       degrees at ff, 1.32 V, 0 C, and 26 % overshoot on a 0.2 uA step
+       into nc. A second pole sits at nc, where the RF Thevenin meets the
+       amplifier gate.
+     - medium
+     - About 9 pF of PMOS gate on ncent (MCN). nc and the amplifier
+       input ncs became two ports of bias_ref so that a testbench can
+       open the loop: 60.8 to 69.6 degrees.
+     - own row servo_margin (servo bench) in spequad.toml and
+       crossings.toml
+   * - 20
+     - MRS 39.2 mV of Vds - Vdsat at slow and 16.1 mV at ss, 1.08 V,
+       0 C, bcs; the servo tail MOT 50.0 and 26.1 mV. Neither was in a
+       margin row.
+     - low
+     - MCG and MRC in wells tied to their sources, which lifts pcas by
+       their body effect; the servo pair (now 16 um by 4 um) in a well
+       tied to its tail. MRS then keeps 72 mV and the servo 84 mV at the
+       worst crossing.
+     - own rows out_margin and bias_margin (crossings.toml)
+   * - 21
+     - Quiescent output sigma 21.1 mV over 30 samples at ff, 1.32 V,
+       0 C, bcs, against the 20 mV of the locked corners. Single samples
+       reach +55 mV.
+     - low
+     - None that is cheap: MD2 and MC2 at 96 um by 2 um halve their
+       share but take the x path to 20 MHz at ff, 1.08 V, 85 C, wcs. The
+       crossing is listed as open.
+     - pending item crossing_fast_cold_sigma
+   * - 22
+     - Datasheet, design notes and pending list described the first
+       output stage.
+     - low
+     - Rewritten with the reworked stage.
+     - none (documents)
+
+The same review found no fault in the TIA loop (59 to 69 degrees at 11
+corners, with and without full-scale inputs), the common-gate standing
+current (MCG keeps 1.7 uA or more at full scale), the saturation margins
+of the signal devices, the servo's start-up and its states (with MNCL
+off, nc rests above vr, so the loop recovers), the supply current
+(272 uA), THD (0.47 to 1.34 %) and the in-phase output (56.1 mV least,
+at ss, 1.08 V, 85 C, bcs).
