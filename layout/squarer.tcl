@@ -2,30 +2,7 @@
 # squarer.tcl  Layout of the squarer pair
 # ======================================================================
 
-proc rect {layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-proc via {x y} {
-    rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-}
-
-proc vline {layer x y1 y2 {half 0.13}} {
-    rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
-}
-
-proc hline {layer y x1 x2 {half 0.15}} {
-    rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
-}
-
-proc pin {name x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    label $name c m2
-    select area label
-    port make
-    select clear
-}
+source [file join [file dirname [info script]] common.tcl]
 
 # ----------------------------------------------------------------------
 # Floorplan
@@ -131,9 +108,5 @@ pin inp 0 [expr {$padrow - 0.15}] 0.5 [expr {$padrow + 0.15}]
 pin inn 0 [expr {$inn - 0.15}] 0.5 [expr {$inn + 0.15}]
 pin out [expr {$width - 0.5}] [expr {$out - 0.15}] $width [expr {$out + 0.15}]
 
-select top cell
-file mkdir build/layout
-cd build/layout
-save squarer
-gds write squarer
+write_cell squarer
 quit -noprompt
