@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS    := bias_ref vi_conv add_sub squarer out_stage
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUTS  := squarer add_sub
+LAYOUTS  := squarer add_sub out_stage
 VENV     := build/venv
 PYTHON   := $(CURDIR)/$(VENV)/bin/python
 

@@ -1,0 +1,497 @@
+# ======================================================================
+# out_stage.tcl  Layout of the output stage
+# ======================================================================
+
+proc rect {layer x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+# via1 with 0.05 um of both metals on every side
+proc via {x y} {
+    rect m1 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    rect m2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+# via2 to via4, from Metal2 up to Metal5
+proc stack {x y} {
+    foreach cut {via2 via3 via4} metal {m3 m4 m5} {
+        rect $metal [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+        rect $cut [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    }
+}
+
+proc vline {layer x y1 y2 {half 0.13}} {
+    rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+}
+
+proc hline {layer y x1 x2 {half 0.15}} {
+    rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+}
+
+# substrate tie (psd) or well tie (nsd)
+proc tap {type x1 x2 y} {
+    set contact [expr {$type == "psd" ? "psc" : "nsc"}]
+    rect $type $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
+    rect $contact [expr {$x1 + 0.15}] [expr {$y - 0.08}] [expr {$x2 - 0.15}] [expr {$y + 0.08}]
+    rect m1 [expr {$x1 + 0.02}] [expr {$y - 0.13}] [expr {$x2 - 0.02}] [expr {$y + 0.13}]
+}
+
+proc pin {name x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    label $name c m2
+    select area label
+    port make
+    select clear
+}
+
+# The generators draw at the origin of the edit cell, so each device is
+# drawn once in a cell of its own, then placed and flattened.
+proc device {name generator parameters} {
+    load $name -force
+    sg13g2::${generator}_draw [dict merge [sg13g2::${generator}_defaults] $parameters]
+}
+
+proc place {name x y} {
+    box values ${x}um ${y}um ${x}um ${y}um
+    flatten -doinplace [getcell $name child 0 0]
+}
+
+# Fingers of length l sit at a pitch of l + 0.38 um. A device is placed
+# by its first terminal and the bottom of its diffusion, which lies
+# 0.095 um further from the origin on the side without pads.
+proc pitch {l} {expr {$l + 0.38}}
+proc mos {name first bottom w l nf {pads top}} {
+    set offset [expr {$pads == "top" ? 0.095 : -0.095}]
+    place $name [expr {$first + $nf * [pitch $l] / 2}] [expr {$bottom + $w / 2.0 + $offset}]
+}
+
+# Terminal strips end 0.07 um inside the diffusion, and the pads lie
+# from 0.14 to 0.30 um above it.
+proc padrow {bottom w} {expr {$bottom + $w + 0.22}}
+proc strap {bottom w x1 x2} {
+    rect m1 $x1 [expr {$bottom + $w + 0.14}] $x2 [expr {$bottom + $w + 0.30}]
+}
+proc padvia {x bottom w} {
+    rect m1 [expr {$x - 0.15}] [expr {$bottom + $w + 0.14}] [expr {$x + 0.15}] [expr {$bottom + $w + 0.45}]
+    via $x [expr {$bottom + $w + 0.30}]
+}
+proc down {x bottom tapy} {
+    vline m1 $x [expr {$tapy - 0.13}] [expr {$bottom + 0.07}]
+}
+proc up {x bottom w} {
+    vline m1 $x [expr {$bottom + $w - 0.07}] [expr {$bottom + $w + 0.30}]
+}
+
+# Dummy gate over field at a row end, tied to the well tap below. The
+# end terminal can be a drain, so the dummy has no diffusion.
+proc dummy {x1 x2 bottom w} {
+    set centre [expr {($x1 + $x2) / 2}]
+    rect poly $x1 [expr {$bottom - 0.62}] $x2 [expr {$bottom + $w + 0.37}]
+    rect pc [expr {$centre - 0.08}] [expr {$bottom - 0.55}] [expr {$centre + 0.08}] [expr {$bottom - 0.39}]
+    vline m1 $centre [expr {$bottom - 1.03}] [expr {$bottom - 0.34}]
+}
+
+# ----------------------------------------------------------------------
+# Floorplan
+# ----------------------------------------------------------------------
+
+set width  97.8
+set height 44.2
+
+# left column rows, a well tap 0.9 um below each
+set rows [dict create mz 3.7 qa 9.5 qb 15.3 mirror 21.1 load1 26.9 load2 32.7 load3 38.5]
+set tapleft   3.0
+set tapright  60.3
+set vddspine  61.5
+set outjoint  62.3
+
+# joints at the left edge
+set sq2line  0.6
+set sq1line  1.4
+set gateline 2.2
+
+# bias lines above the vss rail
+set nbiasrow 1.35
+set ncentrow 1.95
+
+# squarer DC sources
+set sourcelength 6.0
+set sourcefirst  9.23
+proc sourceterm {i} {expr {$::sourcefirst + $i * [pitch $::sourcelength]}}
+set sourcenets [dict create \
+    mz {vdd sq1 vdd sq1 vdd sq1 vdd sq1} \
+    qa {vdd sq1 vdd sq2 vdd sq1 vdd sq2} \
+    qb {vdd sq2 vdd sq1 vdd sq2 vdd sq1}]
+
+# mirror, terminals 0 and 26 belong to the end dummies
+set mirrorfirst 3.3
+proc mirrorterm {i} {expr {$::mirrorfirst + $i * [pitch 1.0]}}
+set mirrordrains {sq1 sq2 sq2 sq1 sq1 sq2 sq2 sq1 sq1 sq2 sq2 sq1}
+set mrdfirst 42.0
+set rdrow    22.94
+
+# load rows: bottom, first terminal, fingers, gate joint
+set upperloads {30.3 36.1}
+set loadgate   88.9
+set loadvdd    63.6
+set loads {}
+foreach row {load1 load2 load3} {
+    lappend loads [dict get $rows $row] 3.3 20 $gateline
+}
+foreach bottom $upperloads {
+    lappend loads $bottom 64.5 10 $loadgate
+}
+set pbiasrow [padrow [dict get $rows load2] 4]
+set outrow   41.8
+
+# right part, bottom up
+set mrsfirst    65.0
+set mcgfirst    72.08
+set mtiafirst   78.5
+set mcentfirst  64.55
+set mrcfirst    66.0
+set nmosbottom  1.3
+set mcgbottom   2.2
+set mcgtap      1.34
+set mcentbottom {8.2 16.1}
+set mrcbottom   23.74
+set nbiasjoint  63.6
+set ncentjoint  62.8
+set pcasline    70.5
+set pcasrow     25.0
+set tinline     76.93
+set vssline     89.9
+set outline     97.3
+set tinrow      6.6
+set mtiarow     3.3
+set mcgrow      3.0
+set cf          {86.4 3.3}
+set cfout       89.0
+set fbstack     84.8
+set fbrow       1.6
+
+# Six segments of 36.77 um rather than six of 37 um, because each
+# segment adds two contact heads of 70 ohm and the shorter body keeps
+# the series total at the value of one 222 um resistor.
+set reslength 36.77
+set rescentre {93.85 20.095}
+proc resx {k} {expr {[lindex $::rescentre 0] + ($k - 2.5) * 0.98}}
+set headbottom [expr {[lindex $rescentre 1] - $reslength / 2 - 0.28}]
+set headtop    [expr {[lindex $rescentre 1] + $reslength / 2 + 0.28}]
+
+# ----------------------------------------------------------------------
+# Devices
+# ----------------------------------------------------------------------
+
+set mos {conn_gates 0 viasrc 0 viadrn 0 viagate 0 doports 0}
+device out_stage_source sg13_lv_pmos [concat $mos {w 4 l 6 nf 7 topc 1 botc 0}]
+device out_stage_mirror sg13_lv_pmos [concat $mos {w 4 l 1 nf 24 topc 1 botc 0}]
+device out_stage_end    sg13_lv_pmos [concat $mos {w 4 l 1 nf 1 topc 0 botc 1}]
+device out_stage_load20 sg13_lv_pmos [concat $mos {w 4 l 2 nf 20 topc 1 botc 0}]
+device out_stage_load10 sg13_lv_pmos [concat $mos {w 4 l 2 nf 10 topc 1 botc 0}]
+device out_stage_mrd    sg13_lv_pmos [concat $mos {w 3 l 1 nf 2 topc 1 botc 0}]
+device out_stage_mcg    sg13_lv_pmos [concat $mos {w 4 l 0.5 nf 4 topc 1 botc 0}]
+device out_stage_mrc    sg13_lv_pmos [concat $mos {w 3 l 0.5 nf 1 topc 1 botc 0}]
+device out_stage_mrs    sg13_lv_nmos [concat $mos {w 2 l 2 nf 1 topc 1 botc 0}]
+device out_stage_mtia   sg13_lv_nmos [concat $mos {w 4 l 0.18 nf 8 topc 1 botc 0}]
+device out_stage_mcent  sg13_lv_nmos [concat $mos {w 6 l 12 nf 2 topc 1 botc 0}]
+device out_stage_rf     rppd [list w 0.5 l $reslength nx 6 guard 0 bar 0 vias 0 doports 0]
+device out_stage_cf     cap_cmim {w 2.58 l 2.58 doports 0}
+
+load out_stage -force
+snap internal
+
+# ----------------------------------------------------------------------
+# Wells, taps and rails
+# ----------------------------------------------------------------------
+
+rect nwell 2.6 2.3 60.6 42.85
+rect nwell 64.0 28.9 88.8 40.7
+dict for {row bottom} $rows {
+    set y [expr {$bottom - 0.9}]
+    tap nsd $tapleft $tapright $y
+    hline m1 $y [expr {$tapright - 0.5}] [expr {$vddspine + 0.15}] 0.13
+}
+vline m1 $vddspine 2.67 [expr {$height - 0.25}] 0.15
+vline m1 $loadvdd [expr {[lindex $upperloads 0] - 1.03}] [expr {$height - 0.25}] 0.15
+
+# vdd rail, tied to both vdd lines
+set y [expr {$height - 0.4}]
+hline m2 $y 0 $width 0.4
+rect m1 58.0 [expr {$y - 0.35}] [expr {$loadvdd + 1.2}] [expr {$y + 0.35}]
+for {set x 58.4} {$x < $loadvdd + 1.1} {set x [expr {$x + 0.6}]} {
+    rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+# vss rail over a substrate tie along the bottom edge
+tap psd 0.4 [expr {$width - 0.4}] 0.4
+hline m2 0.4 0 $width 0.4
+for {set x 1.0} {$x < $width - 0.5} {set x [expr {$x + 1.0}]} {
+    rect via1 [expr {$x - 0.1}] 0.3 [expr {$x + 0.1}] 0.5
+}
+
+# ----------------------------------------------------------------------
+# Squarer DC sources
+# ----------------------------------------------------------------------
+
+# MQ1 and MQ2 share rows qa and qb, AABBAAB over BBAABBA. Both centroids
+# fall at the middle of the rows, 0.83 um apart across them, because
+# seven fingers cannot split evenly over two rows. MZ has row mz.
+dict for {row nets} $sourcenets {
+    set bottom [dict get $rows $row]
+    mos out_stage_source $sourcefirst $bottom 4 $sourcelength 7
+    dummy 3.0 [expr {[sourceterm 0] - 0.23}] $bottom 4
+    dummy [expr {[sourceterm 7] + 0.23}] [expr {[sourceterm 7] + 6.23}] $bottom 4
+    strap $bottom 4 [expr {$gateline - 0.15}] [expr {[sourceterm 7] - 0.21}]
+    set tracks [expr {$row == "mz" ? {sq1 2.0} : {sq1 1.1 sq2 2.9}}]
+    foreach net $nets i {0 1 2 3 4 5 6 7} {
+        if {$net == "vdd"} {
+            down [sourceterm $i] $bottom [expr {$bottom - 0.9}]
+        } else {
+            via [sourceterm $i] [expr {$bottom + [dict get $tracks $net]}]
+        }
+    }
+    dict for {net offset} $tracks {
+        set y [expr {$bottom + $offset}]
+        set joint [expr {$net == "sq1" ? $sq1line : $sq2line}]
+        hline m2 $y [expr {$joint - 0.15}] [expr {[sourceterm 7] + 0.15}]
+        via $joint $y
+    }
+}
+set sq1row [expr {[dict get $rows mz] + 2.0}]
+set sq2row [expr {[dict get $rows qa] + 2.9}]
+hline m2 $sq1row 0 $sq1line
+hline m2 $sq2row 0 $sq2line
+
+# psq joint and pin
+vline m1 $gateline [expr {[padrow [dict get $rows mz] 4] - 0.15}] \
+    [expr {[padrow [dict get $rows qb] 4] + 0.15}] 0.15
+set psqrow [padrow [dict get $rows qa] 4]
+via $gateline $psqrow
+hline m2 $psqrow 0 $gateline
+
+# ----------------------------------------------------------------------
+# Mirror
+# ----------------------------------------------------------------------
+
+# Twelve fingers each of MC2 (sq1) and MD2 (sq2), two about each drain,
+# in the order ABBAABBAABBA between two dummy fingers
+set bottom [dict get $rows mirror]
+set tapy   [expr {$bottom - 0.9}]
+mos out_stage_mirror [mirrorterm 1] $bottom 4 1.0 24
+mos out_stage_end    [mirrorterm 0] $bottom 4 1.0 1 bottom
+mos out_stage_end    [mirrorterm 25] $bottom 4 1.0 1 bottom
+foreach i {0 25} {
+    rect m1 [expr {[mirrorterm $i] - 0.13}] [expr {$tapy - 0.13}] \
+        [expr {[mirrorterm [expr {$i + 1}]] + 0.13}] [expr {$bottom - 0.14}]
+}
+for {set i 0} {$i <= 26} {incr i} {
+    if {$i % 2 == 1 || $i == 0 || $i == 26} {
+        down [mirrorterm $i] $bottom $tapy
+    }
+}
+foreach net $mirrordrains k {0 1 2 3 4 5 6 7 8 9 10 11} {
+    set offset [expr {$net == "sq1" ? 1.1 : 2.9}]
+    via [mirrorterm [expr {2 + 2 * $k}]] [expr {$bottom + $offset}]
+}
+foreach offset {1.1 2.9} joint [list $sq1line $sq2line] {
+    set y [expr {$bottom + $offset}]
+    hline m2 $y [expr {$joint - 0.15}] [expr {[mirrorterm 24] + 0.15}]
+    via $joint $y
+}
+
+# gates to sq2 by a stub down to the sq2 track
+strap $bottom 4 [expr {[mirrorterm 1] + 0.21}] [expr {[mirrorterm 25] - 0.21}]
+set stub [expr {[mirrorterm 12] + 0.69}]
+padvia $stub $bottom 4
+vline m2 $stub [expr {$bottom + 2.75}] [expr {$bottom + 4.45}] 0.15
+
+# sq1 and sq2 joints
+vline m1 $sq1line [expr {$sq1row - 0.15}] [expr {$bottom + 1.25}] 0.15
+vline m1 $sq2line [expr {$sq2row - 0.15}] [expr {$bottom + 3.05}] 0.15
+
+# MRD beside the mirror, diode connected
+mos out_stage_mrd $mrdfirst $bottom 3 1.0 2
+set rd [expr {$mrdfirst + [pitch 1.0]}]
+down $mrdfirst $bottom $tapy
+down [expr {$rd + [pitch 1.0]}] $bottom $tapy
+strap $bottom 3 [expr {$mrdfirst + 0.21}] [expr {$rd + [pitch 1.0] - 0.21}]
+up $rd $bottom 3
+via $rd $rdrow
+
+# ----------------------------------------------------------------------
+# Load
+# ----------------------------------------------------------------------
+
+# 60 fingers in the left column and 20 above the sink
+foreach {bottom first nf gate} $loads {
+    set tapy [expr {$bottom - 0.9}]
+    set last [expr {$first + $nf * [pitch 2.0]}]
+    mos out_stage_load$nf $first $bottom 4 2.0 $nf
+    if {$gate == $loadgate} {
+        tap nsd 64.4 88.4 $tapy
+        hline m1 $tapy [expr {$loadvdd - 0.15}] 64.5 0.13
+    }
+    strap $bottom 4 [expr {min($gate - 0.15, $first + 0.21)}] [expr {max($gate + 0.15, $last - 0.21)}]
+    for {set i 0} {$i <= $nf} {incr i} {
+        set x [expr {$first + $i * [pitch 2.0]}]
+        if {$i % 2 == 0} {
+            down $x $bottom $tapy
+        } else {
+            via $x [expr {$bottom + 2.0}]
+        }
+    }
+    set y [expr {$bottom + 2.0}]
+    hline m2 $y [expr {min($outjoint, $first + [pitch 2.0]) - 0.15}] [expr {max($outjoint, $last - [pitch 2.0]) + 0.15}]
+    via $outjoint $y
+}
+vline m1 $outjoint [expr {[dict get $rows load1] + 1.85}] [expr {$outrow + 0.15}] 0.15
+via $outjoint $outrow
+hline m2 $outrow [expr {$outjoint - 0.15}] $width
+
+# pbias joints and pin
+vline m1 $gateline [expr {[padrow [dict get $rows load1] 4] - 0.15}] \
+    [expr {[padrow [dict get $rows load3] 4] + 0.15}] 0.15
+vline m1 $loadgate [expr {[padrow [lindex $upperloads 0] 4] - 0.15}] \
+    [expr {[padrow [lindex $upperloads 1] 4] + 0.15}] 0.15
+via $gateline $pbiasrow
+via $loadgate $pbiasrow
+hline m2 $pbiasrow 0 $loadgate
+
+# ----------------------------------------------------------------------
+# Common gate and its bias
+# ----------------------------------------------------------------------
+
+hline m2 $nbiasrow 0 [expr {$nbiasjoint + 0.15}]
+hline m2 $ncentrow 0 [expr {$ncentjoint + 0.15}]
+
+# MRS, source to the bottom tap, gate to nbias
+mos out_stage_mrs $mrsfirst $nmosbottom 2 2.0 1
+set pcas [expr {$mrsfirst + [pitch 2.0]}]
+down $mrsfirst $nmosbottom 0.4
+via $nbiasjoint $nbiasrow
+vline m1 $nbiasjoint $nbiasrow [padrow $nmosbottom 2] 0.15
+strap $nmosbottom 2 [expr {$nbiasjoint - 0.15}] [expr {$pcas - 0.21}]
+
+# pcas from the MRS drain to the MCG gates and up to MRC
+hline m1 2.3 $pcas [expr {$pcasline + 0.15}]
+vline m1 $pcasline 2.15 [padrow $mcgbottom 4] 0.15
+
+# MCG in a well of its own, tied to sq1
+set mcglast [expr {$mcgfirst + 4 * [pitch 0.5]}]
+rect nwell 71.6 0.87 76.1 6.85
+tap nsd 72.0 75.7 $mcgtap
+mos out_stage_mcg $mcgfirst $mcgbottom 4 0.5 4
+strap $mcgbottom 4 [expr {$pcasline - 0.15}] [expr {$mcglast - 0.21}]
+padvia $pcasline $mcgbottom 4
+foreach i {0 2 4} {
+    set x [expr {$mcgfirst + $i * [pitch 0.5]}]
+    down $x $mcgbottom $mcgtap
+    via $x $sq1row
+}
+foreach i {1 3} {
+    via [expr {$mcgfirst + $i * [pitch 0.5]}] $mcgrow
+}
+hline m2 $sq1row $sq1line [expr {$mcglast + 0.15}]
+hline m2 $mcgrow [expr {$mcgfirst + [pitch 0.5] - 0.15}] [expr {$tinline + 0.15}]
+
+# MRC in a well of its own, tied to rd, diode connected
+set mrcdrain [expr {$mrcfirst + [pitch 0.5]}]
+rect nwell 65.54 22.48 67.34 27.05
+tap nsd 65.85 67.03 $rdrow
+mos out_stage_mrc $mrcfirst $mrcbottom 3 0.5 1
+down $mrcfirst $mrcbottom $rdrow
+via $mrcfirst $rdrow
+hline m2 $rdrow [expr {$rd - 0.15}] [expr {$mrcfirst + 0.15}]
+strap $mrcbottom 3 [expr {$mrcfirst + 0.21}] [expr {$mrcdrain + 0.13}]
+up $mrcdrain $mrcbottom 3
+via $mrcdrain $pcasrow
+hline m2 $pcasrow [expr {$mrcdrain - 0.15}] [expr {$pcasline + 0.15}]
+vline m2 $pcasline [padrow $mcgbottom 4] [expr {$pcasrow + 0.15}] 0.15
+
+# ----------------------------------------------------------------------
+# Centring sink
+# ----------------------------------------------------------------------
+
+# two rows of two fingers, the drain (tin) in the middle of each
+set mcentlast [expr {$mcentfirst + 2 * [pitch 12.0]}]
+foreach bottom $mcentbottom {
+    set tapy [expr {$bottom - 0.9}]
+    mos out_stage_mcent $mcentfirst $bottom 6 12.0 2
+    tap psd 64.5 89.5 $tapy
+    hline m1 $tapy 89.0 [expr {$vssline + 0.15}] 0.13
+    down $mcentfirst $bottom $tapy
+    down $mcentlast $bottom $tapy
+    via $tinline [expr {$bottom + 3.0}]
+    strap $bottom 6 [expr {$ncentjoint - 0.15}] [expr {$mcentlast - 0.21}]
+}
+via $ncentjoint $ncentrow
+vline m1 $ncentjoint $ncentrow [expr {[padrow [lindex $mcentbottom 1] 6] + 0.15}] 0.15
+vline m1 $vssline 0.27 [expr {[lindex $mcentbottom 1] - 0.77}] 0.15
+
+# ----------------------------------------------------------------------
+# Transimpedance stage
+# ----------------------------------------------------------------------
+
+# MTIA, sources to the bottom tap, drains to out, gates to tin
+mos out_stage_mtia $mtiafirst $nmosbottom 4 0.18 8
+for {set i 0} {$i <= 8} {incr i} {
+    set x [expr {$mtiafirst + $i * [pitch 0.18]}]
+    if {$i % 2 == 0} {
+        down $x $nmosbottom 0.4
+    } else {
+        via $x $mtiarow
+    }
+}
+hline m2 $mtiarow [expr {$mtiafirst + [pitch 0.18] - 0.15}] [expr {$outline + 0.15}]
+strap $nmosbottom 4 [expr {$tinline - 0.15}] [expr {$mtiafirst + 8 * [pitch 0.18] - 0.15}]
+padvia $tinline $nmosbottom 4
+
+# tin wire and pin
+vline m2 $tinline [expr {$mcgrow - 0.15}] [expr {[lindex $mcentbottom 1] + 3.15}] 0.15
+hline m2 $tinrow [expr {$tinline - 0.15}] $width
+
+# CF, top plate to out on TopMetal1, bottom plate to fb
+lassign $cf x y
+place out_stage_cf $x $y
+rect m6 [expr {$x + 0.6}] [expr {$y - 0.82}] [expr {$cfout + 0.63}] [expr {$y + 0.82}]
+rect via5 [expr {$cfout - 0.31}] [expr {$y - 0.31}] [expr {$cfout + 0.31}] [expr {$y + 0.31}]
+stack $cfout $y
+stack $fbstack $fbrow
+hline m2 $fbrow [expr {$fbstack - 0.2}] $width
+
+# RF, six segments in series
+place out_stage_rf {*}$rescentre
+foreach {k y} [list 0 $headtop 2 $headtop 4 $headtop 1 $headbottom 3 $headbottom] {
+    rect m1 [expr {[resx $k] + 0.2}] [expr {$y - 0.08}] [expr {[resx [expr {$k + 1}]] - 0.2}] [expr {$y + 0.08}]
+}
+via [resx 0] $headbottom
+rect m1 [expr {[resx 5] + 0.2}] [expr {$headbottom - 0.08}] [expr {$outline + 0.15}] [expr {$headbottom + 0.08}]
+
+# out up the right edge to the load rows
+vline m1 $outline [expr {$headbottom - 0.08}] [expr {$outrow + 0.15}] 0.15
+via $outline $mtiarow
+via $outline $outrow
+
+# ----------------------------------------------------------------------
+# Pins
+# ----------------------------------------------------------------------
+
+# in the order of the schematic's ports
+pin vdd 0 [expr {$height - 0.8}] $width $height
+pin vss 0 0 $width 0.8
+foreach net {pbias nbias psq ncent sq1 sq2} y [list $pbiasrow $nbiasrow $psqrow $ncentrow $sq1row $sq2row] {
+    pin $net 0 [expr {$y - 0.15}] 0.5 [expr {$y + 0.15}]
+}
+foreach net {tin fb out} y [list $tinrow $fbrow $outrow] {
+    pin $net [expr {$width - 0.5}] [expr {$y - 0.15}] $width [expr {$y + 0.15}]
+}
+
+select top cell
+file mkdir build/layout
+cd build/layout
+save out_stage
+gds write out_stage
+quit -noprompt
