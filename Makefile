@@ -30,13 +30,26 @@ build/xschem/%.spice: xschem/%.sch
 	    --tcl 'set top_is_subckt 1; set undo_type memory' -o . ../../$<
 	@grep -q '^\.subckt $*' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
 
-layout: $(LAYOUTS:%=build/layout/%.gds)
+layout: $(LAYOUTS:%=build/layout/%.gds) build/layout/spequad_core.gds build/spice/spequad_core.spice
 
-# Magic leaves EXTBlock out of its GDS, so it is added over rppd after
-build/layout/%.gds build/layout/%.mag: layout/%.tcl layout/extblock.py
+# Magic would load an old .mag of the same name and draw over it, so that
+# is removed first. Magic leaves EXTBlock out of its GDS, so it is added
+# over rppd after.
+build/layout/%.gds build/layout/%.mag: layout/%.tcl layout/common.tcl layout/extblock.py
 	@mkdir -p build/layout
+	rm -f build/layout/$*.mag build/layout/$*.gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
 	klayout -zz -r layout/extblock.py -rd gds=build/layout/$*.gds
+
+# the core places the leaves' .mag files, so they are built first
+build/layout/spequad_core.gds: $(LAYOUTS:%=build/layout/%.gds)
+
+# The netlist that the drawn core is compared with: the leaves and the
+# core without its estimated wire loads (the cw capacitors).
+build/spice/spequad_core.spice: spice/spequad_core.spice $(LAYOUTS:%=build/xschem/%.spice)
+	@mkdir -p build/spice
+	{ cat $(LAYOUTS:%=build/xschem/%.spice); grep -v '^cw' $<; } > $@
+	@! grep -q '^[cC]' $@ || { echo "capacitor left in $@"; rm -f $@; exit 1; }
 
 $(VENV)/ready: requirements.txt
 	python3 -m venv $(VENV)
@@ -72,11 +85,13 @@ crossings: netlist $(VENV)/ready
 	    done; \
 	done | tee build/crossings/summary.txt
 
-# datasheet plots from the last whole run
-plots: $(VENV)/ready
-	$(PYTHON) -m spequad.plots build/signoff/spequad doc/figures
+# datasheet plots from the last whole run, and a picture of the drawn core
+plots: $(VENV)/ready build/layout/spequad_core.gds
+	$(PYTHON) -m spequad.plots build/signoff/spequad doc/figures --source "extracted core"
+	klayout -zz -r layout/snapshot.py -rd gds=build/layout/spequad_core.gds \
+	    -rd png=doc/figures/core_layout.png -rd width=1200
 
-check: netlist test signoff
+check: netlist layout test signoff
 
 clean:
 	rm -rf build

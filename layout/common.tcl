@@ -42,12 +42,15 @@ proc place {name x y} {
     flatten -doinplace [getcell $name child 0 0]
 }
 
-# cells are written to build/layout under their own name, since save with
-# a path renames the cell
+# Cells are written to build/layout under their own name, because save
+# with a path renames the cell.
+set layoutdir [file normalize build/layout]
+file mkdir $layoutdir
+addpath $layoutdir
+
 proc write_cell {name} {
     select top cell
-    file mkdir build/layout
-    cd build/layout
+    cd $::layoutdir
     save $name
     gds write $name
 }

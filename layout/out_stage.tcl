@@ -2,17 +2,7 @@
 # out_stage.tcl  Layout of the output stage
 # ======================================================================
 
-proc rect {layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-# via1 with 0.05 um of both metals on every side
-proc via {x y} {
-    rect m1 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-    rect m2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-    rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-}
+source [file join [file dirname [info script]] common.tcl]
 
 # via2 to via4, from Metal2 up to Metal5
 proc stack {x y} {
@@ -22,40 +12,12 @@ proc stack {x y} {
     }
 }
 
-proc vline {layer x y1 y2 {half 0.13}} {
-    rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
-}
-
-proc hline {layer y x1 x2 {half 0.15}} {
-    rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
-}
-
 # substrate tie (psd) or well tie (nsd)
 proc tap {type x1 x2 y} {
     set contact [expr {$type == "psd" ? "psc" : "nsc"}]
     rect $type $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
     rect $contact [expr {$x1 + 0.15}] [expr {$y - 0.08}] [expr {$x2 - 0.15}] [expr {$y + 0.08}]
     rect m1 [expr {$x1 + 0.02}] [expr {$y - 0.13}] [expr {$x2 - 0.02}] [expr {$y + 0.13}]
-}
-
-proc pin {name x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    label $name c m2
-    select area label
-    port make
-    select clear
-}
-
-# The generators draw at the origin of the edit cell, so each device is
-# drawn once in a cell of its own, then placed and flattened.
-proc device {name generator parameters} {
-    load $name -force
-    sg13g2::${generator}_draw [dict merge [sg13g2::${generator}_defaults] $parameters]
-}
-
-proc place {name x y} {
-    box values ${x}um ${y}um ${x}um ${y}um
-    flatten -doinplace [getcell $name child 0 0]
 }
 
 # Fingers of length l sit at a pitch of l + 0.38 um. A device is placed
@@ -489,9 +451,5 @@ foreach net {tin fb out} y [list $tinrow $fbrow $outrow] {
     pin $net [expr {$width - 0.5}] [expr {$y - 0.15}] $width [expr {$y + 0.15}]
 }
 
-select top cell
-file mkdir build/layout
-cd build/layout
-save out_stage
-gds write out_stage
+write_cell out_stage
 quit -noprompt

@@ -307,15 +307,55 @@ def wide_spaces(shapes, metals):
 # Command line
 # ----------------------------------------------------------------------
 
-def measure(path, cell_name=None, metals=METALS):
+def measure(path, cell_name=None, metals=METALS, netlist=None):
     layout = read_layout(path)
     cell = find_cell(layout, path, cell_name)
+    if netlist is not None:
+        check_ports(layout, cell, path, netlist)
     shapes = Shapes(layout, cell, path)
     shapes.require({**dict.fromkeys(LATCHUP_LAYERS, "LU.b"),
                     **dict.fromkeys(metals, "the space check")})
     figures = latchup(shapes)
     space_figures, notes = wide_spaces(shapes, metals)
     return figures + space_figures, notes
+
+
+# ----------------------------------------------------------------------
+# Extracted netlist of the same cell
+# ----------------------------------------------------------------------
+
+def subckt_ports(path, cell_name):
+    """Port names of .subckt cell_name in a SPICE netlist."""
+    path = Path(path)
+    if not path.is_file():
+        raise LayoutError(f"{path}: netlist not found")
+    lines = []
+    for line in path.read_text(errors="replace").splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    for line in lines:
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell_name:
+            return [word for word in words[2:] if "=" not in word]
+    raise LayoutError(f"{path}: no .subckt {cell_name}")
+
+
+def check_ports(layout, cell, path, netlist):
+    """Fail unless the cell's port labels are the ports of its extraction."""
+    labels = set()
+    for index in layout.layer_indexes():
+        for shape in cell.shapes(index).each():
+            if shape.is_text():
+                labels.add(shape.text_string)
+    ports = set(subckt_ports(netlist, cell.name))
+    if labels != ports:
+        missing = " ".join(sorted(ports - labels)) or "none"
+        extra = " ".join(sorted(labels - ports)) or "none"
+        raise LayoutError(
+            f"{path}: labels of cell {cell.name} are not the ports of {netlist} "
+            f"(not labelled: {missing}; labels that are no port: {extra})")
 
 
 def format_value(value):
@@ -333,10 +373,13 @@ def main(argv=None):
     parser.add_argument("--cell", help="cell to check, by default the only top cell")
     parser.add_argument("--metals", nargs="+", choices=METALS, default=list(METALS),
                         help="metal layers of the space check, all by default")
+    parser.add_argument("--netlist",
+                        help="extracted netlist of the cell, whose ports the labels must be")
     arguments = parser.parse_args(argv)
 
     try:
-        figures, notes = measure(Path(arguments.gds), arguments.cell, tuple(arguments.metals))
+        figures, notes = measure(Path(arguments.gds), arguments.cell, tuple(arguments.metals),
+                                 arguments.netlist)
     except LayoutError as error:
         print(f"{parser.prog}: {error}", file=sys.stderr)
         return 1

@@ -455,6 +455,61 @@ def test_metals_option_narrows_the_layers(capsys, tmp_path):
     assert "topmetal2_wide_edges" not in figures
 
 
+# ----------------------------------------------------------------------
+# Labels against the extracted netlist
+# ----------------------------------------------------------------------
+
+def labelled_gds(path, labels):
+    write_gds(path, {})
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.cell(CELL)
+    index = layout.layer(10, 25)
+    for number, name in enumerate(labels):
+        top.shapes(index).insert(db.DText(name, db.DTrans(db.DVector(-100 + number, -40))))
+    layout.write(str(path))
+    return path
+
+
+def write_netlist(path, ports, cell=CELL):
+    head, rest = ports[:2], ports[2:]
+    lines = ["* extracted", f".subckt {cell} {' '.join(head)}"]
+    lines += [f"+ {name}" for name in rest]
+    lines += ["X0 a b vss vss sg13_lv_nmos w=1u l=1u", ".ends"]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_labels_match_the_netlist_ports(capsys, tmp_path):
+    gds = labelled_gds(tmp_path / "core.gds", ["vdd", "vss", "out", "tin"])
+    netlist = write_netlist(tmp_path / "core.spice", ["vdd", "vss", "tin", "out"])
+    code, figures, err = run(capsys, gds, "--cell", CELL, "--netlist", str(netlist))
+    assert code == 0, err
+    assert figures["lub_distance_um"] == pytest.approx(BASE_LUB_UM, abs=0.01)
+
+
+@pytest.mark.parametrize("labels, ports, message", [
+    (["vdd", "vss", "out"], ["vdd", "vss", "out", "tin"], "not labelled: tin; labels that are no port: none"),
+    (["vdd", "vss", "out", "fb"], ["vdd", "vss", "out"], "not labelled: none; labels that are no port: fb"),
+])
+def test_labels_differ_from_the_netlist_ports(capsys, tmp_path, labels, ports, message):
+    gds = labelled_gds(tmp_path / "core.gds", labels)
+    netlist = write_netlist(tmp_path / "core.spice", ports)
+    fails(capsys, gds, message, options=("--cell", CELL, "--netlist", str(netlist)))
+
+
+def test_netlist_of_another_cell(capsys, tmp_path):
+    gds = labelled_gds(tmp_path / "core.gds", ["vdd", "vss"])
+    netlist = write_netlist(tmp_path / "core.spice", ["vdd", "vss"], cell="other")
+    fails(capsys, gds, f"no .subckt {CELL}", options=("--cell", CELL, "--netlist", str(netlist)))
+
+
+def test_missing_netlist(capsys, tmp_path):
+    gds = labelled_gds(tmp_path / "core.gds", ["vdd", "vss"])
+    fails(capsys, gds, "netlist not found",
+          options=("--cell", CELL, "--netlist", str(tmp_path / "none.spice")))
+
+
 def test_command_line(tmp_path):
     path = write_gds(tmp_path / "core.gds", beside("Metal1", 0.5, 5, 0.25, 0.2, 3))
     command = [sys.executable, "-m", "spequad.layout_rules", str(path), "--cell", CELL]
