@@ -237,6 +237,17 @@ The third attempt, 40 um by 10 um at W/L 4, gives 0.32 and 0.38 % over
 8 um gave 0.39 and 0.47 %, and 20 um by 8 um lost the tail headroom
 (48.6 mV) at slow and 85 C.
 
+The larger pair has a side effect on the response. Its gate capacitance
+bypasses the pair's own source resistance (2/gm, about 23 kohm against
+the 17 kohm of RD) at high frequency, so the V-I transconductance rises
+by 1.2 dB before its pole and the x path by 1.7 dB near 17 MHz at typical
+(schematic), where the halves of 14 um by 3 um gave a flat response.
+CF of 15 or 19 fF still left 1.5 and 1.3 dB, so the rise does not come
+from the transimpedance loop. About 0.7 dB of it is MLOAD's Cgd coupling
+the output into pbias and the V-I tails; a 1 nF capacitor on pbias in a
+development run took the rise to 1.0 dB. The response is flat at the
+carrier and its harmonics, so no change was made.
+
 3.2 Path gains
 --------------
 
@@ -264,7 +275,92 @@ The squarer column is the difference of the two squarer steps, which
 comes from the sq2 diode node moving against the squarer output
 conductance. The path column adds the mirror's own error.
 
-4. Testbenches
+4. Layout
+=========
+
+Each leaf is drawn by one Magic script in layout/ with the kit's device
+generators, and layout/spequad_core.tcl places the leaves and routes
+them into the drawn core. The core is checked with the kit's KLayout
+deck, signoff's LVS and the own rule measurement. The failures met while
+the leaves and the core were drawn are listed in the next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Every add_sub device landed at the origin, and Magic reported 19
+       output problems.
+     - The generators reset the box and draw at the origin of the edit
+       cell.
+     - Each device is drawn in a cell of its own, placed with getcell and
+       flattened (place in layout/common.tcl).
+   * - The GDS top cell was named build/layout/squarer.
+     - save with a path renames the cell.
+     - The scripts change into build/layout and save by name.
+   * - LVS found no rppd in add_sub ("has no EXTBlock, so it is no
+       device"), although the KLayout deck passed.
+     - Magic writes rppd without EXTBlock (111/0).
+     - layout/extblock.py copies the resistor's pSD, which already
+       encloses the poly by 0.18 um, to 111/0 after each GDS write.
+   * - The squarer's outline reached 0.01 um below its origin.
+     - pSD grown from the tie passed the rail.
+     - A narrower tie.
+   * - Splitting each load into four segments put outp 3.3 mV low.
+     - Six more contact heads of about 35 ohm.
+     - Segments of 34.55 um instead of 34.75 um, so the series total is
+       36 kohm again; the drawn length is 0.58 % short, inside the 1 %
+       that LVS allows.
+   * - outp and outn were coupled by 2.6 fF.
+     - Their tracks ran 0.25 um apart.
+     - Wider spacing: 1.07 fF.
+   * - A tie on one side of each 20 um sink row would leave the far edge
+       of the row 20.4 um from a tie.
+     - The kit's LU.b check only asks that each N+ shape touch the grown
+       tie, so it passes this.
+     - Ties on both sides of each sink row; the own rule measurement
+       (spequad.layout_rules) checks every point of N+.
+   * - MRC was drawn 0.5 um low, its gate poly crossed its well tap, and
+       Magic wrote a varactor (nBuLay and ThickGateOx) into the GDS.
+     - Tcl integer division: w / 2 with w = 3 gives 1.
+     - w / 2.0. Caught in a layer dump before any check ran.
+   * - A dummy finger beside MQ1, MQ2 or MZ would have been a real device.
+     - With 7 fingers each row ends on a drain, and signoff drops a dummy
+       only when its drain, gate and source are one net.
+     - Poly dummies over field, tied to the tap. The mirror MD2 and MC2
+       has even finger counts and keeps real dummy fingers.
+   * - The extracted out_stage lost 3.7 degrees of transimpedance phase
+       margin against the schematic (57.5 against 61.2 at typical).
+     - RF is drawn as six segments, so its capacitance to substrate is
+       spread along it instead of lumped at its two ends as one rppd
+       instance has it. The wiring of tin and fb costs only 0.2 degrees.
+     - None needed, 12 degrees remain above the 45 degree row. The
+       segmented form is the closer model of the real resistor.
+   * - The core script could not find the leaves' ports with findlabel.
+     - findlabel needs a window, which Magic in batch has not.
+     - The script reads the rlabel lines of each leaf's .mag. Their unit
+       is 10 nm times the file's magscale ratio (add_sub has none,
+       squarer and out_stage 1 2).
+   * - The second core build held a copy of every Metal3 line at half its
+       coordinates.
+     - load of a cell whose .mag already exists reads it, so the script
+       drew over the output of the run before.
+     - make removes the old .mag and .gds of a cell before Magic runs.
+   * - Metal3 and Metal4 pads of the stacked vias were below the least
+       area (M3.d, M4.d), and vias at 0.35 um pitch broke V2.b and V3.b.
+     - 0.3 um pads standing alone between a via2 and a via3 have
+       0.09 um2, against 0.144 um2.
+     - 0.4 um pads, and one common pad under vias at 0.45 um pitch.
+   * - signoff refused the figures of the rule measurement ("the command
+       never read $SIGNOFF_NETLIST").
+     - A command bench must work on the netlist that signoff made.
+     - The measurement takes the extracted netlist and fails unless the
+       labels of the drawn cell are exactly the ports of its extraction,
+       so its figures belong to the cell that was extracted.
+
+5. Testbenches
 ==============
 
 The failures below were met in the testbenches themselves.

@@ -218,8 +218,8 @@ stage: the squarer quiescent current from DC sources on the replica line
 psq, one PMOS mirror (MD2, MC2) that forms the squarer difference at sq1,
 a common gate MCG into tin, a short-channel TIA device, a long-channel
 centring sink MCENT set by a servo in bias_ref, and 400 um2 V-I pair
-halves. Figures of the fix are from ``signoff run`` of spequad.toml and
-crossings.toml on the schematic.
+halves. Figures of the fix are from ``signoff run`` of spequad.toml (on
+the extracted core) and crossings.toml (on the schematic).
 
 .. list-table::
    :header-rows: 1
@@ -235,7 +235,8 @@ crossings.toml on the schematic.
        19.4 MHz at the ff crossings with wcs resistors.
      - high
      - TIA at 80 uA with L = 0.18 um, no mirror outputs loading tin, CF
-       for damping: 28.7 MHz or more at every locked corner and crossing.
+       for damping: 29.5 MHz or more on the schematic at every locked
+       corner and crossing, 31.4 MHz or more on the extracted core.
      - bandwidth row; own row bandwidth (at least 25 MHz) in
        crossings.toml
    * - R2
@@ -249,14 +250,14 @@ crossings.toml on the schematic.
      - 30 mismatch samples. Quadrature rejection 31.4 dB least at slow,
        about 30 dB at 3 sigma.
      - high
-     - One mirror path, with sq1 held at the sq2 level: 35.9 dB least
-       over 100 samples at slow and fast.
+     - One mirror path, with sq1 held at the sq2 level: 38.5 dB least
+       over 100 samples at slow and fast, on the extracted core.
      - own row quadrature_yield (100 samples, slow and fast)
    * - R4
      - 30 mismatch samples. Quiescent output sigma 41 to 44 mV.
      - high
      - One mirror, long-channel MCENT, servo against a TIA replica:
-       17.3, 16.6 and 15.5 mV at typical, slow and fast.
+       17.6, 16.7 and 15.6 mV at typical, slow and fast.
      - own row quiescent_sigma (30 samples, every locked corner)
    * - R5
      - tin at 0.18 V at fast with x = y = +FS (MND 23 mV), common-gate
@@ -264,7 +265,7 @@ crossings.toml on the schematic.
      - medium
      - tin lifted by the L = 0.18 um TIA device, MND and MNO gone,
        replica density raised, V-I halves of 40 um by 10 um: output
-       stage 72 mV, common gate 68 mV, split 0.24 %.
+       stage 71 mV, common gate 68 mV, split 0.24 %.
      - own rows out_margin, cg_margin (crossings.toml) and ab_split
 
 The reworked stage was then given, with the specification and the plan,
@@ -304,8 +305,8 @@ table on the schematic at the locked corners and ten crossings.
      - low
      - MCG and MRC in wells tied to their sources, which lifts pcas by
        their body effect; the servo pair (now 16 um by 4 um) in a well
-       tied to its tail. MRS then keeps 72 mV and the servo 84 mV at the
-       worst crossing.
+       tied to its tail. The output stage, MRS with it, then keeps 71 mV
+       and the servo 74 mV at the worst crossing.
      - own rows out_margin and bias_margin (crossings.toml)
    * - 21
      - Quiescent output sigma 21.1 mV over 30 samples at ff, 1.32 V,

@@ -23,31 +23,44 @@ difference of the two squarer currents into a voltage.
 
 ## 2. Results
 
-The figures below come from one sign-off run, `make signoff` (signoff
-1.6c, `signoff run signoff/spequad.toml`), on the schematic netlists with
-estimated wire loads, since no block is drawn yet. Corners: typical (tt,
-1.2 V, 27 C), slow (ss, 1.08 V, 0 C, wcs) and fast (ff, 1.32 V, 85 C,
-bcs). All figures are from the schematic netlists (source: schematic).
+The figures below come from one sign-off run of each configuration
+(signoff 1.6c, `signoff run signoff/NAME.toml`). In spequad.toml the
+multiplier core is simulated from its drawn and extracted layout, with
+the bias reference and the V-I converters as schematics, which is why
+signoff marks these rows "on the schematic". Corners: typical (tt, 1.2 V,
+27 C), slow (ss, 1.08 V, 0 C, wcs) and fast (ff, 1.32 V, 85 C, bcs).
 
 | Figure | Limit | typical | slow | fast |
 |---|---|---|---|---|
-| In-phase output (mV) | at least 55 | 93.0 | 112.1 | 63.4 |
-| In-phase output over FS | 0.47 to 0.53 at typical | 0.505 | 0.511 | 0.500 |
-| Full-scale output FS (mV) | none, design target 210 at typical | 184.3 | 219.3 | 127.0 |
-| Quadrature rejection (dB) | at least 30 | 42.0 | 45.9 | 39.5 |
-| THD, x 100 kHz full scale (%) | at most 2 (stretch 1 at typical) | 0.92 | 1.49 | 0.55 |
-| x-path bandwidth (MHz) | at least 20 (stretch 50) | 21.7 | 20.3 | 24.0 |
-| Supply current (uA) | at most 300 at typical | 276.9 | | |
-| Phase margin (deg) | at least 45 | 80.8 | 78.7 | 80.7 |
-| Start-up time after a 10 us ramp (us) | at most 20 | 11.7 | 13.6 | 11.0 |
-| Quiescent output less VDD/2 (mV) | within 50 | -18.0 | 15.8 | -46.6 |
+| In-phase output (mV) | at least 55 | 93.2 | 114.0 | 62.4 |
+| In-phase output over FS | 0.47 to 0.53 at typical | 0.511 | | |
+| Full-scale output FS (mV) | none, design target 210 at typical | 182.5 | 221.5 | 123.2 |
+| Quadrature rejection (dB) | at least 30 | 48.5 | 56.9 | 49.9 |
+| THD, x 100 kHz full scale (%) | at most 2 (stretch 1 at typical) | 0.83 | 1.36 | 0.45 |
+| x-path bandwidth (MHz) | at least 20 (stretch 50) | 34.9 | 31.4 | 37.8 |
+| Supply current (uA) | at most 300 at typical | 271.9 | | |
+| TIA phase margin (deg) | at least 45 | 59.0 | 58.7 | 60.5 |
+| Centring servo phase margin (deg) | at least 45 | 64.6 | 67.3 | 64.8 |
+| Start-up time after a 10 us ramp (us) | at most 20 | 12.7 | 13.5 | 11.2 |
+| Quiescent output less VDD/2 (mV) | within 50 | 8.5 | 16.8 | -3.3 |
+| Quiescent output sigma, 30 samples (mV) | at most 20 | 17.6 | 16.7 | 15.6 |
 
-Feedthrough is judged at slow, 1.08 V, over 100 fixed-seed mismatch
-samples: 99 and 98 of 100 samples stay below 5 % of FS for x (0 and
-85 C), and 100 of 100 for y, against at least 95. THD and bandwidth are
-to be judged on the extracted core, which is not drawn yet; the 50 MHz
-bandwidth stretch goal is missed. The list of open items is
-signoff/pending.
+Over 100 fixed-seed mismatch samples at slow and at fast every sample
+keeps quadrature rejection above 30 dB (38.5 dB least). Feedthrough at
+slow, 1.08 V, over 100 samples: 99 of 100 (x) and 100 of 100 (y) at 0 and
+85 C stay below 5 % of FS, against at least 95. The 50 MHz bandwidth
+stretch goal is missed.
+
+The drawn core (signoff/spequad_core.toml) has no DRC error in the kit's
+KLayout deck, matches its netlist in LVS, keeps every N+ area within
+10.63 um of a substrate tie and every space beside wide metal 0.06 um
+above its rule, by the project's own measurement. Both layout faults
+are caught. The schematic rows at the locked corners and seven crossings
+of process, supply, temperature and passives (signoff/crossings.toml)
+are all met, with a bandwidth of 29.5 MHz or more and saturation margins
+of 56 mV or more. The datasheet gives the whole set, and signoff/pending
+lists what is open: the Verilog-A model and its fault, the vcg signal,
+the quiescent sigma at one crossing and a gap in the kit's deck.
 
 ## 3. Use
 
@@ -57,7 +70,9 @@ xschem, a Python environment in build/venv from requirements.txt).
 | Command | What it does |
 |---|---|
 | `make demod` | Main job: the demod testbench at the typical corner, printing its figures |
-| `bash .ci/run` | Installs what CI uses, then `make check`: netlists, pytest, `signoff run` on each configuration in signoff/, and the open items of signoff/pending |
+| `make layout` | Draws the leaves and the core with Magic into build/layout, and writes the netlist that LVS compares with |
+| `make crossings` | Each block's shortest bench once at every crossing of signoff/crossings.toml, outside CI |
+| `bash .ci/run` | Installs what CI uses, then `make check`: netlists, layout, pytest, `signoff run` on each configuration in signoff/, and the open items of signoff/pending |
 
 `make check` is the test command. It fails when pytest fails or when a
 sign-off run ends in SIGNOFF FAIL.
@@ -65,7 +80,7 @@ sign-off run ends in SIGNOFF FAIL.
 ## 4. Tools
 
 The project needs the sign-off command `signoff` (`signoff help`), with
-ngspice, xschem and the IHP SG13G2 kit in `$PDK_ROOT`. The last line of a
+ngspice, xschem, Magic, KLayout and the IHP SG13G2 kit in `$PDK_ROOT`. The last line of a
 `signoff run` is its verdict, and only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is on the list of open
 items in signoff/pending. Every package named by the specification is
@@ -77,8 +92,9 @@ served here, so none stands in for another.
 |---|---|
 | xschem/ | leaf cells: bias_ref, vi_conv, add_sub, squarer, out_stage |
 | spice/ | spequad_core and spequad, hand-written |
+| layout/ | Magic scripts of the leaves and of the core, their shared helpers, and KLayout scripts for EXTBlock and the layout picture |
 | benches/ | ngspice testbenches run by signoff; benches/dev holds the development benches of the blocks |
-| spequad/ | Python measurements (post scripts of the benches) and plots |
+| spequad/ | Python measurements (post scripts of the benches), the own layout rule measurement, and plots |
 | tests/ | pytest tests, their inputs in tests/cases, planted faults in tests/faults |
-| signoff/ | sign-off configuration, the locked limits and corners, the open items |
+| signoff/ | sign-off configurations (spequad, spequad_core, crossings), the locked limits and corners, the open items |
 | doc/ | datasheet, design review, design notes, plots |
