@@ -275,6 +275,39 @@ The squarer column is the difference of the two squarer steps, which
 comes from the sq2 diode node moving against the squarer output
 conductance. The path column adds the mirror's own error.
 
+3.3 Crossings
+-------------
+
+``make crossings`` runs each block's shortest bench once at every
+crossing of crossings.toml, outside CI, on the schematic: bias
+(bias_ref), margins (add_sub, squarers, output stage, V-I converters,
+servo), stability and servo (the two loops), bandwidth and startup. The
+run of the final design gives the figures in the next table; every block
+works at every crossing and no row is missed, so no case needed mending
+beyond the rework of section 3. The earlier misses at these crossings
+(finding 13 to 16 of the design review and the common-gate margin of
+section 2) are kept as rows of crossings.toml.
+
+==================  =======  =======  =======  =======  =======  =======  =======  =======  =======
+Crossing            Density  CG (mV)  Sink     Out      Servo    TIA PM   Servo    BW       Start
+                    ratio             (mV)     (mV)     (mV)     (deg)    PM       (MHz)    (us)
+==================  =======  =======  =======  =======  =======  =======  =======  =======  =======
+slow_hot            1.003    137.7    76.3     125.6    111.4    64.9     69.6     30.1     12.5
+fast_low            1.071    96.2     63.0     102.1    76.8     64.3     67.9     35.7     11.2
+fast_cold           0.977    181.5    93.8     169.1    180.9    59.5     60.8     40.0     12.2
+slow_bcs            0.934    205.1    93.7     72.0     83.7     59.7     67.9     38.6     12.7
+fast_wcs            1.074    118.9    71.9     71.4     84.6     63.9     64.3     31.2     11.2
+fast_low_wcs        1.091    68.2     56.2     90.8     74.1     65.3     67.4     29.5     11.4
+fast_low_cold_wcs   0.976    116.7    72.6     144.0    150.9    61.4     64.3     31.6     13.3
+==================  =======  =======  =======  =======  =======  =======  =======  =======  =======
+
+slow_hot is ss, 1.08 V, 85 C, wcs; fast_low is ff, 1.08 V, 85 C, bcs;
+fast_cold is ff, 1.32 V, 0 C, bcs; slow_bcs is ss, 1.08 V, 0 C, bcs;
+fast_wcs is ff, 1.32 V, 85 C, wcs; fast_low_wcs and fast_low_cold_wcs are
+ff at 1.08 V, 85 C and 0 C, wcs. The squarer and V-I converter margins
+are 134 mV and 92 mV or more. The quiescent sigma at fast_cold (21.1 mV
+over 30 samples, design review finding 21) stays open.
+
 4. Layout
 =========
 
