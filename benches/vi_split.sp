@@ -1,25 +1,29 @@
-* vi_split testbench: a/b copy mismatch of one V-I converter at zero input
+* vi_split testbench: a/b copy mismatch of the x V-I converter at zero input
 
 * ======================================================================
-* vi_split.sp  V-I converter copy mismatch
+* vi_split.sp  V-I converter copy mismatch in the whole channel
 * ======================================================================
 
+.include spice/spequad.spice
+
+.param xdc=0 xamp=0 fx=1k phx=0 xac=0
+.param ydc=0 yamp=0 fy=1k
 vdd vdd 0 {vdd}
+.include benches/drive.inc
 
-* pbias from a 1 uA design-point diode
-xpbias pbias pbias vdd vdd sg13_lv_pmos w=4u l=2u
-ipbias pbias 0 1u
+* channel with 0 V probes between the x converter and the core inputs
+xbias vdd 0 pbias nbias vcg nsink ncent psq nc nc bias_ref
+xvix  vdd 0 xp xn pbias vxpa vxna vxpb vxnb vi_conv
+xviy  vdd 0 yp yn pbias ypa yna ypb ynb vi_conv
+vopa  vxpa xpa 0
+vona  vxna xna 0
+vopb  vxpb xpb 0
+vonb  vxnb xnb 0
+xcore vdd 0 pbias nbias vcg nsink ncent psq xpa xna xpb xnb ypa yna ypb ynb
++ out tin tin spequad_core
+xnets 0 pbias nsink psq xpa xna xpb xnb ypa yna ypb ynb spequad_nets
 
-* inputs through 1 kohm; 0 V sources at the add_sub input level stand in
-* for its low-impedance common-gate inputs and read the copy currents
-vcm cm 0 0.2
-rinp cm inp 1k
-rinn cm inn 1k
-xdut vdd 0 inp inn pbias opa ona opb onb vi_conv
-vopa opa 0 0.24
-vona ona 0 0.24
-vopb opb 0 0.24
-vonb onb 0 0.24
+.include benches/load.inc
 
 * split as a share of one copy's full-scale signal current, 2.5 uA
 .control

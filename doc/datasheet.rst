@@ -103,9 +103,10 @@ at slow, 38.5 dB at fast), against at least 95 of 100. Feedthrough is
 judged at slow, 1.08 V, at 0 and 85 C over 100 samples: 99 of 100
 samples stay below 5 % of FS for x and 100 of 100 for y at both
 temperatures, against at least 95 (the worst x sample reaches 5.44 %).
-The sigma of the V-I converter a/b copy mismatch is 0.24 % of a copy's
+The sigma of the V-I converter a/b copy mismatch is 0.32 % of a copy's
 full-scale current over 30 samples at slow, against the 0.5 % line of
-the feedthrough budget. The stretch goals give THD 0.83 % at typical (at
+the feedthrough budget (vi_split bench in the whole channel, run with
+``signoff sim signoff/spequad.toml vi_split --corner slow``). The stretch goals give THD 0.83 % at typical (at
 most 1 %, met) and a bandwidth of 31.4 to 37.8 MHz (at least 50 MHz,
 missed).
 
@@ -290,7 +291,7 @@ bias         operating point at zero input                    replica_density_ra
 margins      nine DC input points                             cg_margin_mv, sink_margin_mv,
                                                               sq_margin_mv, out_margin_mv,
                                                               vi_margin_mv, bias_margin_mv
-vi_split     one V-I converter at zero input                  ab_split_pct
+vi_split     whole channel at zero input, x copies probed      ab_split_pct
 rules        drawn GDS of the core and its extraction         lub_distance_um,
                                                               wide_space_margin_um
 ===========  ===============================================  ============================

@@ -233,7 +233,11 @@ L = 3 um, against the 0.5 % line of the feedthrough budget. Halves of
 24 um by 5 um gave 0.47 % over the 30 samples of the row but 0.62 and
 0.74 % (two sides) over 100 samples, so the 30-sample figure was luck.
 The third attempt, 40 um by 10 um at W/L 4, gives 0.32 and 0.38 % over
-100 samples and keeps 92 mV of tail headroom at slow and 85 C. 32 um by
+100 samples and keeps 92 mV of tail headroom at slow and 85 C. The
+vi_split bench was then changed to probe the copies in the whole channel,
+with the real bias and the core as the load, instead of a stand-in pbias
+diode and ideal sources at the outputs; the row's 30 samples give 0.32 %
+there. 32 um by
 8 um gave 0.39 and 0.47 %, and 20 um by 8 um lost the tail headroom
 (48.6 mV) at slow and 85 C.
 
@@ -405,6 +409,15 @@ The failures below were met in the testbenches themselves.
    * - Failure
      - Cause
      - Fix
+   * - Values of one operating point were lost at the next one in the
+       development decks.
+     - Each op makes a new plot, so a let vector of the first op is not
+       seen after the second.
+     - Earlier points are read as op1.name.
+   * - String tests such as ``if $node eq 'sum'`` in a control loop read
+       the word as a vector and stopped the deck.
+     - ngspice compares vectors, not words, in if.
+     - Parallel word lists (set names = ( ... )) indexed by a number.
    * - Values computed with let in an ngspice control block were lost
        at the next analysis.
      - let vectors belong to the plot of the analysis that made them.

@@ -265,7 +265,7 @@ the extracted core) and crossings.toml (on the schematic).
      - medium
      - tin lifted by the L = 0.18 um TIA device, MND and MNO gone,
        replica density raised, V-I halves of 40 um by 10 um: output
-       stage 71 mV, common gate 68 mV, split 0.24 %.
+       stage 71 mV, common gate 68 mV, split 0.32 %.
      - own rows out_margin, cg_margin (crossings.toml) and ab_split
 
 The reworked stage was then given, with the specification and the plan,
