@@ -253,9 +253,9 @@ Saturation headroom in the adder-subtractor is the tightest constraint.
 The summing nodes sit at one squarer Vgs and swing about +-0.18 V at full
 scale, while vb must stay above the sink Vdsat. At ff, 1.08 V, 85 C with
 wcs passives the common-gate devices keep 68 mV and the sinks 56 mV of
-Vds - Vdsat. In the output stage, sq2 sits one PMOS Vsg below the supply
-and tin one TIA Vgs above ground, and the common gate between them keeps
-71 mV or more.
+Vds - Vdsat (schematic, signoff/crossings.toml). In the output stage, sq2 sits one PMOS Vsg below the supply
+and tin one TIA Vgs above ground, and the output-stage devices between
+them keep 71 mV or more (schematic, same run).
 
 The squarers follow the square law only approximately at the overdrive
 that this headroom allows. Their fourth-order term is not cancelled by
@@ -265,7 +265,7 @@ it as a cubic coefficient.
 
 The full-scale output follows the squarer beta, RF and the transimpedance
 loop gain, of which only the resistor ratios track. FS spreads from 0.67
-of typical at fast to 1.21 of typical at slow.
+of typical at fast to 1.21 of typical at slow (extracted core, section 4).
 
 7. Verification
 ===============

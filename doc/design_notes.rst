@@ -190,6 +190,19 @@ table, with schematic figures from ``signoff sim`` runs.
        to offset the DIBL of its drain, 0.2 to 0.3 V below the TIA
        drain. The quiescent output then lies within -9 to +19 mV of
        vdd/2 at every corner and crossing (crossings.toml).
+   * - The centring servo kept only 43.8 degrees of phase margin at ff,
+       1.32 V, 0 C (found in the design review, finding 19).
+     - A second pole at nc, where the RF Thevenin meets the amplifier
+       gate, too close to the crossing set by ncent.
+     - About 9 pF of PMOS gate on ncent (MCN), and nc and ncs made two
+       ports so that benches/servo.sp opens the loop: 60.8 degrees or
+       more at every corner and crossing (schematic, crossings.toml).
+   * - MRS held 16 mV and the servo tail 26 mV of Vds - Vdsat at ss,
+       1.08 V, 0 C, bcs (design review, finding 20).
+     - pcas sat one body-effected Vsg below sq1, and the servo pair's
+       source one Vsg above its inputs.
+     - MCG and MRC in wells tied to their sources, and the servo pair
+       (16 um by 4 um) in a well tied to its tail: 72 mV and 84 mV there.
    * - An RC filter between pbias and the MLOAD gate was tried against the
        output signal that MLOAD's Cgd couples into pbias.
      - That coupling costs about 1.5 MHz of x-path bandwidth.

@@ -10,7 +10,7 @@ C {ipin.sym} 0 -160 0 0 {name=p2 lab=inp}
 C {ipin.sym} 0 -120 0 0 {name=p3 lab=inn}
 C {iopin.sym} 0 -80 0 0 {name=p4 lab=out}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=M1 l=6u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {W/L 0.2; Vgs about 0.67 V at 7.4 uA, which lifts the summing nodes} 240 40 0 0 0.2 0.2 {}
+T {W/L 0.2; Vgs about 0.69 V at 7.9 uA, which lifts the summing nodes} 240 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 220 -30 0 0 {name=l1 lab=out}
 C {lab_pin.sym} 180 0 0 0 {name=l2 lab=inp}
 C {lab_pin.sym} 220 30 0 0 {name=l3 lab=vss}
