@@ -10,12 +10,15 @@ MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS  := squarer add_sub out_stage
 VENV     := build/venv
 PYTHON   := $(CURDIR)/$(VENV)/bin/python
+OSDI     := build/model/spequad.osdi
+MODEL_RUN := build/signoff/spequad.sim.model/spec/model/typical
 
 # post scripts of the benches call python3 from the path
 export PDK
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all netlist layout test demod signoff crossings plots check clean
+.PHONY: all netlist layout model test demod signoff crossings plots check clean
+.PHONY: model-fit phase-sweep linearity spectrum thd-amplitude records
 
 CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 
@@ -51,6 +54,12 @@ build/spice/spequad_core.spice: spice/spequad_core.spice $(LAYOUTS:%=build/xsche
 	{ cat $(LAYOUTS:%=build/xschem/%.spice); grep -v '^cw' $<; } > $@
 	@! grep -q '^[cC]' $@ || { echo "capacitor left in $@"; rm -f $@; exit 1; }
 
+model: $(OSDI)
+
+$(OSDI): model/spequad.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+
 $(VENV)/ready: requirements.txt
 	python3 -m venv $(VENV)
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
@@ -60,11 +69,11 @@ test: $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
 
 # main job: the demod bench at the typical corner
-demod: netlist $(VENV)/ready
+demod: netlist model $(VENV)/ready
 	signoff sim signoff/spequad.toml demod --corner typical
 
 # every configuration whole; SIGNOFF FAIL exits 1
-signoff: netlist $(VENV)/ready
+signoff: netlist model $(VENV)/ready
 	@status=0; \
 	for config in $(CONFIGS); do \
 	    echo "signoff run $$config"; \
@@ -85,13 +94,43 @@ crossings: netlist $(VENV)/ready
 	    done; \
 	done | tee build/crossings/summary.txt
 
-# datasheet plots from the last whole run, and a picture of the drawn core
-plots: $(VENV)/ready build/layout/spequad_core.gds
-	$(PYTHON) -m spequad.plots build/signoff/spequad doc/figures --source "extracted core"
+# datasheet plots from the last whole run and a schematic bandwidth run,
+# and a picture of the drawn core
+plots: netlist model $(VENV)/ready build/layout/spequad_core.gds
+	signoff sim signoff/spequad.toml bandwidth --schematic --corner typical,slow,fast \
+	    --out build/signoff/bandwidth_schematic
+	$(PYTHON) -m spequad.plots run build/signoff/spequad doc/figures --source "extracted core" \
+	    --schematic build/signoff/bandwidth_schematic
 	klayout -zz -r layout/snapshot.py -rd gds=build/layout/spequad_core.gds \
 	    -rd png=doc/figures/core_layout.png -rd width=1200
 
-check: netlist layout test signoff
+# ----------------------------------------------------------------------
+# Records on the Verilog-A model, fitted at typical, outside CI
+# ----------------------------------------------------------------------
+
+model-fit: netlist layout model $(VENV)/ready
+	signoff sim signoff/spequad.toml model --corner typical
+	@test -f $(MODEL_RUN)/fit.json || { echo "no fit in $(MODEL_RUN)"; exit 1; }
+
+phase-sweep: model-fit
+	$(PYTHON) -m spequad.model sweep $(MODEL_RUN) build/model/runs/sweep --count 64
+
+linearity: model-fit
+	$(PYTHON) -m spequad.model linearity $(MODEL_RUN) build/model/runs/linearity --count 41
+
+spectrum: model-fit
+	$(PYTHON) -m spequad.model spectrum $(MODEL_RUN) build/model/runs/spectrum --count 200
+
+# THD of the transistors (extracted core) at six amplitudes, against the model
+thd-amplitude: spectrum
+	signoff sim signoff/spequad.toml thd --corner typical,slow,fast \
+	    --at xamp=0.05,0.1,0.15,0.2,0.25,0.3 --out build/signoff/thd_amplitude
+	$(PYTHON) -m spequad.plots thd build/signoff/thd_amplitude/spec/values.csv \
+	    doc/records/spectrum.csv doc/figures
+
+records: phase-sweep linearity spectrum thd-amplitude
+
+check: netlist layout model test signoff
 
 clean:
 	rm -rf build

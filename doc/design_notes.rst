@@ -449,3 +449,39 @@ The failures below were met in the testbenches themselves.
        .param into its point file.
      - A .param is not visible to let in a control block.
      - The design current (3 uA) is written as a literal.
+
+6. Model
+========
+
+The failures below were met while the model testbench and its fit were
+built. Figures are from runs of the model testbench at typical with the
+extracted core (``signoff sim signoff/spequad.toml model``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - A one-pole fit to the complex x-path response put the pole at
+       2.1 MHz, against a -3 dB frequency of 38 MHz.
+     - Seen from the pins, the x path lags about 52 ns at 250 kHz while
+       its magnitude stays flat to 10 MHz. No single pole holds both.
+     - The pole is set from the magnitude (the -3 dB frequency), and the
+       lag is printed apart as delay_ns. x and y lag alike, so the
+       demodulated output does not depend on it.
+   * - The DC grid of the transistors was refused as having no row at
+       y = 0.12 V.
+     - Gate current through the 1 kohm sources moves the pin voltages
+       about 0.7 uV from the set levels.
+     - Grid levels are merged within 0.1 mV.
+   * - The phase testbench stopped with "phases: no such variable".
+     - ``source`` reads a file as a netlist, so a list of phases set in
+       it never reached the control block.
+     - The run folder's phases.inc sets the count with .csparam, and a
+       while loop steps the phase.
+   * - Records named phase_$&index.txt were all written to one file
+       named phase_.
+     - wrdata does not expand $& inside a word.
+     - The name is formed first with ``set record = phase_{$&index}.txt``.

@@ -2,6 +2,7 @@
 # measure.py  Readers and signal measurements of bench outputs
 # ======================================================================
 
+import bisect
 import math
 from pathlib import Path
 
@@ -64,13 +65,13 @@ def _number(path, number, field):
     return value
 
 
-def read_waveform(path, scale="time"):
-    """Read a file written by wrdata with wr_singlescale and wr_vecnames."""
+def read_table(path, scale=None):
+    """Names and rows of a wrdata file, its first column named scale if given."""
     lines = _fields(path)
 
     # header
     number, names = lines[0]
-    if names[0] != scale:
+    if scale is not None and names[0] != scale:
         raise MeasurementError(
             f"{path}: line {number}: header starts with '{names[0]}', not '{scale}'")
     repeated = sorted({name for name in names if names.count(name) > 1})
@@ -86,7 +87,12 @@ def read_waveform(path, scale="time"):
         rows.append([_number(path, number, field) for field in fields])
     if not rows:
         raise MeasurementError(f"{path}: no data rows below the header")
-    data = np.array(rows)
+    return names, np.array(rows), lines
+
+
+def read_waveform(path, scale="time"):
+    """Read a file written by wrdata with wr_singlescale and wr_vecnames."""
+    names, data, lines = read_table(path, scale)
 
     # scale order
     steps = np.diff(data[:, 0])
@@ -257,3 +263,71 @@ def settle_time(time, values, final, band=0.01):
     if not outside.size:
         return float(time[0]), True
     return float(time[outside[-1]]), bool(outside[-1] != values.size - 1)
+
+
+# ----------------------------------------------------------------------
+# Noise totals
+# ----------------------------------------------------------------------
+
+class NoiseTotals:
+    """Integrated noise of a .noise run: whole circuit and each generator."""
+
+    def __init__(self, input_total, output_total, generators):
+        self.input_total = input_total
+        self.output_total = output_total
+        self.generators = generators
+
+
+def noise_totals(path):
+    """Read 'name = value' lines printed from the noise2 plot.
+
+    Generator names hold spaces (r3_cmc resistors) and the kit repeats
+    some of them, so a repeated name keeps its first value.
+    """
+    values = {}
+    for number, fields in _fields(path):
+        line = " ".join(fields)
+        if " = " not in line:
+            raise MeasurementError(f"{path}: line {number}: no 'name = value'")
+        name, field = line.rsplit(" = ", 1)
+        values.setdefault(name, _number(path, number, field))
+
+    missing = [name for name in ("inoise_total", "onoise_total") if name not in values]
+    if missing:
+        raise MeasurementError(f"{path}: no entry for {' '.join(missing)}")
+    prefix = "onoise_total_"
+    generators = {name[len(prefix):]: value for name, value in values.items()
+                  if name.startswith(prefix)}
+    if not generators:
+        raise MeasurementError(f"{path}: no generator totals")
+    return NoiseTotals(values["inoise_total"], values["onoise_total"], generators)
+
+
+def resistor_share(totals):
+    """Share of the output noise power from r3_cmc resistors, and their count.
+
+    A device is a name that other generators extend with '_' or ' '. A
+    resistor is a device with a 'resistance thermal noise' generator.
+    """
+    names = sorted(totals.generators)
+    devices = {}
+    for name in names:
+        start = bisect.bisect_right(names, name)
+        for other in names[start:]:
+            if not other.startswith(name):
+                break
+            if other[len(name)] in ("_", " "):
+                devices.setdefault(name, []).append(other)
+    # a device's own generators are not devices of their own
+    parts = {part for members in devices.values() for part in members}
+    devices = {name: members for name, members in devices.items() if name not in parts}
+    if not devices:
+        raise MeasurementError("no device totals among the generators")
+
+    power = sum(totals.generators[name] ** 2 for name in devices)
+    if power <= 0:
+        raise MeasurementError("device noise totals are all zero")
+    resistors = [name for name, members in devices.items()
+                 if any("resistance thermal noise" in member for member in members)]
+    share = sum(totals.generators[name] ** 2 for name in resistors) / power
+    return float(share), len(resistors)

@@ -3,6 +3,7 @@
 # ======================================================================
 
 import argparse
+import csv
 import sys
 from pathlib import Path
 
@@ -37,17 +38,60 @@ def demod(spec, out, source):
            out / "demod.png")
 
 
-def bandwidth(spec, out, source):
+def response(wave):
+    magnitude = np.hypot(wave.column("out_re"), wave.column("out_im"))
+    return 20 * np.log10(magnitude / magnitude[0])
+
+
+def bandwidth(spec, out, source, schematic=None):
     figure, axis = plt.subplots(figsize=(6, 3.2))
     for corner in CORNERS:
         wave = read_waveform(spec / "bandwidth" / corner / "bw.txt", scale="frequency")
-        response = np.hypot(wave.column("out_re"), wave.column("out_im"))
-        axis.semilogx(wave.scale, 20 * np.log10(response / response[0]), label=corner)
+        drawn = axis.semilogx(wave.scale, response(wave), label=f"{corner}, {source}")
+        if schematic is not None:
+            wave = read_waveform(schematic / "bandwidth" / corner / "bw.txt", scale="frequency")
+            axis.semilogx(wave.scale, response(wave), linestyle="--",
+                          color=drawn[0].get_color(), label=f"{corner}, schematic")
     axis.axhline(-3, color="grey", linewidth=0.8, linestyle="--")
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("gain (dB, to 10 kHz)")
     axis.set_ylim(-20, 3)
-    finish(figure, axis, f"x-path response, y at full scale ({source})", out / "bandwidth.png")
+    finish(figure, axis, "x-path response, y at full scale", out / "bandwidth.png")
+
+
+def thd_amplitude(values, spectrum, out):
+    """THD against x amplitude: transistors from a signoff values.csv, model from spectrum.csv."""
+    measured = {}
+    try:
+        for row in csv.DictReader(open(values)):
+            if row["row"] != "thd":
+                continue
+            corner, setting = row["where"].split()
+            amplitude = float(setting.removeprefix("xamp="))
+            measured.setdefault(corner, []).append((amplitude, float(row["value"])))
+        model = [(float(row["x_peak_mv"]) / 1e3, float(row["thd_pct"]))
+                 for row in csv.DictReader(line for line in open(spectrum)
+                                           if not line.startswith("#"))]
+    except FileNotFoundError as error:
+        raise MeasurementError(f"{error.filename}: file not found") from None
+    except (KeyError, ValueError) as error:
+        raise MeasurementError(f"{values} or {spectrum}: unexpected row ({error})") from None
+    if not measured or not model:
+        raise MeasurementError(f"{values} or {spectrum}: no THD rows")
+
+    figure, axis = plt.subplots(figsize=(6, 3.2))
+    for corner in CORNERS:
+        points = sorted(measured.get(corner, []))
+        if not points:
+            raise MeasurementError(f"{values}: no THD rows at {corner}")
+        axis.plot([a * 1e3 for a, _ in points], [v for _, v in points], "o-",
+                  label=f"{corner}, extracted core")
+    axis.plot([a * 1e3 for a, _ in model], [v for _, v in model], "k--", label="model, typical")
+    axis.axhline(2, color="grey", linewidth=0.8, linestyle=":")
+    axis.set_xlabel("x amplitude (mV peak, differential)")
+    axis.set_ylabel("THD (%)")
+    finish(figure, axis, "THD against amplitude, x at 100 kHz, y at full scale",
+           out / "thd_amplitude.png")
 
 
 def startup(spec, out, source):
@@ -62,15 +106,29 @@ def startup(spec, out, source):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m spequad.plots")
-    parser.add_argument("run", type=Path, help="signoff run folder, such as build/signoff/spequad")
-    parser.add_argument("out", type=Path, help="folder for the PNG files")
-    parser.add_argument("--source", default="schematic", help="netlist the run simulated")
+    commands = parser.add_subparsers(dest="command", required=True)
+    run = commands.add_parser("run", help="plots of a whole signoff run")
+    run.add_argument("run", type=Path, help="signoff run folder, such as build/signoff/spequad")
+    run.add_argument("out", type=Path, help="folder for the PNG files")
+    run.add_argument("--source", default="schematic", help="netlist the run simulated")
+    run.add_argument("--schematic", type=Path,
+                     help="signoff folder of a schematic bandwidth run, drawn dashed")
+    sweep = commands.add_parser("thd", help="THD against amplitude")
+    sweep.add_argument("values", type=Path, help="values.csv of a thd run with --at xamp=...")
+    sweep.add_argument("spectrum", type=Path, help="spectrum.csv of the model")
+    sweep.add_argument("out", type=Path, help="folder for the PNG file")
     args = parser.parse_args(argv)
 
     args.out.mkdir(parents=True, exist_ok=True)
     try:
-        for plot in (demod, bandwidth, startup):
-            plot(args.run / "spec", args.out, args.source)
+        if args.command == "thd":
+            thd_amplitude(args.values, args.spectrum, args.out)
+            return 0
+        spec = args.run / "spec"
+        demod(spec, args.out, args.source)
+        bandwidth(spec, args.out, args.source,
+                  args.schematic / "spec" if args.schematic else None)
+        startup(spec, args.out, args.source)
     except MeasurementError as error:
         print(f"python3 -m spequad.plots: {error}", file=sys.stderr)
         return 1

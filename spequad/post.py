@@ -12,8 +12,8 @@ from pathlib import Path
 import numpy as np
 
 from spequad.measure import (MeasurementError, bandwidth, cycle_mean, harmonics,
-                             loop_margins, middlebrook, read_points, read_waveform,
-                             settle_time, thd)
+                             loop_margins, middlebrook, noise_totals, read_points,
+                             read_waveform, resistor_share, settle_time, thd)
 
 CARRIER_HZ      = 250e3
 THD_TONE_HZ     = 100e3
@@ -23,6 +23,7 @@ QUADRATURE_DB   = 30
 SETTLE_BAND     = 0.01
 IREF_LOW        = 0.5
 IREF_HIGH       = 2.0
+NOISE_HZ        = CARRIER_HZ
 
 CORNERS = ("pp", "pn", "np", "nn")
 
@@ -205,6 +206,27 @@ def startup(folder):
     return result
 
 
+def noise(folder):
+    result = Result()
+    path = folder / "noise.txt"
+    wave = read_waveform(path, scale="frequency")
+    frequency = wave.scale
+    if not frequency[0] <= NOISE_HZ <= frequency[-1]:
+        raise MeasurementError(f"{path}: sweep does not reach {NOISE_HZ:.4g} Hz")
+    density = float(np.interp(NOISE_HZ, frequency, wave.column("in_density")))
+
+    totals_path = folder / "noise_totals.txt"
+    totals = noise_totals(totals_path)
+    with blame(totals_path):
+        share, count = resistor_share(totals)
+    result.add("in_density_nv", density * 1e9)
+    result.add("in_total_uv", totals.input_total * 1e6)
+    result.add("out_total_uv", totals.output_total * 1e6)
+    result.add("rppd_share_pct", share * 100)
+    result.add("rppd_count", count)
+    return result
+
+
 BENCHES = {
     "demod":       demod,
     "supply":      supply,
@@ -213,6 +235,7 @@ BENCHES = {
     "stability":   stability,
     "feedthrough": feedthrough,
     "startup":     startup,
+    "noise":       noise,
 }
 
 

@@ -363,6 +363,50 @@ def test_startup_line_without_working_value(capsys, tmp_path):
 
 
 # ----------------------------------------------------------------------
+# noise
+# ----------------------------------------------------------------------
+
+NOISE_TOTALS = """\
+inoise_total = 2.5e-03
+onoise_total = 2.4e-03
+onoise_total_n.xdut.xvix.xmpa.nsg13_lv_pmos = 9.0e-04
+onoise_total_n.xdut.xvix.xmpa.nsg13_lv_pmos_idid = 8.0e-04
+onoise_total_n.xdut.xvix.xrd.nr1 = 3.0e-04
+onoise_total_n.xdut.xvix.xrd.nr1_end 1 resistance thermal noise = 2.0e-04
+"""
+
+
+def noise_folder(folder, stop=1e7):
+    frequency = sweep(stop=stop)
+    density = 8e-7 * (1 + 1e4 / frequency)
+    write_wave(folder / "noise.txt", {"frequency": frequency, "in_density": density,
+                                      "out_density": 0.94 * density})
+    (folder / "noise_totals.txt").write_text(NOISE_TOTALS)
+    return folder
+
+
+def test_noise(capsys, tmp_path):
+    code, figures, _ = run(capsys, "noise", noise_folder(tmp_path))
+    assert code == 0
+    assert figures["in_density_nv"] == pytest.approx(800 * (1 + 1e4 / 250e3), rel=2e-3)
+    assert figures["in_total_uv"] == pytest.approx(2500)
+    assert figures["out_total_uv"] == pytest.approx(2400)
+    assert figures["rppd_share_pct"] == pytest.approx(100 * 0.09 / (0.81 + 0.09))
+    assert figures["rppd_count"] == 1
+
+
+def test_noise_sweep_short(capsys, tmp_path):
+    fails(capsys, "noise", noise_folder(tmp_path, stop=1e5), "does not reach 2.5e+05 Hz")
+
+
+def test_noise_totals_missing(capsys, tmp_path):
+    folder = noise_folder(tmp_path)
+    (folder / "noise_totals.txt").unlink()
+    fails(capsys, "noise", folder, "noise_totals.txt: file not found")
+
+
+
+# ----------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------
 
@@ -386,7 +430,7 @@ def test_missing_run_folder(capsys, tmp_path):
 
 def test_unknown_bench(capsys, tmp_path):
     with pytest.raises(SystemExit) as exit_status:
-        main(["noise", "--dir", str(tmp_path)])
+        main(["nosuch", "--dir", str(tmp_path)])
     assert exit_status.value.code == 2
 
 

@@ -1,0 +1,175 @@
+# ======================================================================
+# records.py  Long records on the model, tables and plots
+# ======================================================================
+
+import csv
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+from spequad import model
+from spequad.fit import (FULL_SCALE_V, fit_transfer, full_scale, neglected_terms, polynomial,
+                         read_grid)
+from spequad.measure import MeasurementError
+
+TONE_AMPLITUDES = (0.05, 0.1, 0.15, 0.2, 0.25, 0.3)
+CURVE_Y         = (-0.2, -0.1, 0.0, 0.1, 0.2)
+
+
+def source_line(fit, target):
+    return (f"# written by python3 -m spequad.model ({target}), Verilog-A model fitted at "
+            f"{fit['corner'] or 'an unnamed corner'} ({fit['vdd']:g} V, {fit['temp']:g} C)")
+
+
+def write_table(path, comment, header, rows):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with open(path, "w", newline="") as handle:
+        handle.write(comment + "\n")
+        writer = csv.writer(handle)
+        writer.writerow(header)
+        writer.writerows(rows)
+
+
+def finish(figure, axis, title, path):
+    axis.set_title(title, fontsize=9)
+    axis.grid(alpha=0.3, which="both")
+    axis.legend(fontsize=8)
+    figure.tight_layout()
+    path.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path, dpi=100)
+    plt.close(figure)
+
+
+def bench_phases(folder):
+    """Phases and outputs (V) of the transistors from a model testbench run."""
+    path = folder / "phases.csv"
+    try:
+        rows = list(csv.DictReader(open(path)))
+        data = np.array([[float(row["phase_deg"]), float(row["transistors_mv"]) / 1e3]
+                         for row in rows])
+    except FileNotFoundError:
+        raise MeasurementError(f"{path}: file not found") from None
+    except (KeyError, ValueError, TypeError) as error:
+        raise MeasurementError(f"{path}: not a phase table ({error})") from None
+    if not data.size:
+        raise MeasurementError(f"{path}: no rows")
+    return data[:, 0], data[:, 1]
+
+
+# ----------------------------------------------------------------------
+# Records
+# ----------------------------------------------------------------------
+
+def sweep(fit, run, work, docs, count):
+    phases, values = model.phase_sweep(fit, work, count)
+    fs = fit["figures"]["fs_mv"] / 1e3
+    vq = fit["parameters"]["vq"]
+    write_table(docs / "records" / "phase_sweep.csv", source_line(fit, "make phase-sweep"),
+                ["phase_deg", "out_mv", "demodulated_over_fs"],
+                [[f"{phase:g}", f"{value * 1e3:.3f}", f"{(value - vq) / fs:.4f}"]
+                 for phase, value in zip(phases, values)])
+
+    figure, axis = plt.subplots(figsize=(6, 3.2))
+    axis.plot(phases, values * 1e3, label=f"model, {count} phases")
+    measured_phases, measured = bench_phases(run)
+    axis.plot(measured_phases, measured * 1e3, "o", label="transistors, extracted core")
+    axis.set_xlabel("phase of x to y (deg)")
+    axis.set_ylabel("demodulated out (mV)")
+    axis.set_xticks(range(0, 361, 45))
+    finish(figure, axis, "Demodulated output against phase, both inputs full scale, typical",
+           docs / "figures" / "phase_sweep.png")
+    half = int(np.argmin(np.abs(phases - 90)))
+    return {"inphase_over_fs": (values[0] - vq) / fs,
+            "quadrature_over_fs": (values[half] - vq) / fs}
+
+
+def straightness(grid, level, fs):
+    """Slope of out against x at y = level, and worst departure from that line (% of FS)."""
+    row = np.abs(grid.y - level) < 1e-4
+    if np.count_nonzero(row) < 3:
+        raise MeasurementError(f"fewer than three grid points at y = {level:g} V")
+    slope, offset = np.polyfit(grid.x[row], grid.out[row], 1)
+    departure = grid.out[row] - (slope * grid.x[row] + offset)
+    return float(slope), float(np.max(np.abs(departure)) / abs(fs) * 100)
+
+
+def linearity(fit, run, work, docs, points):
+    grid = model.linearity(fit, work, points)
+    measured = read_grid(run / "transistors" / "grid.txt")
+
+    # model record: the fit again, and its terms
+    fs = full_scale(grid)
+    refit = fit_transfer(grid)
+    residual = refit(grid.x, grid.y) - grid.out
+    terms = polynomial(grid)
+    shares = neglected_terms(measured, full_scale(measured))
+    rows = []
+    for level in np.unique(np.round(measured.y, 4)):
+        row = [f"{level * 1e3:.0f}"]
+        for record in (grid, measured):
+            gain, worst = straightness(record, level, fs)
+            row += [f"{gain:.4f}", f"{worst:.3f}"]
+        rows.append(row)
+    write_table(docs / "records" / "linearity.csv", source_line(fit, "make linearity"),
+                ["y_mv", "model_gain", "model_worst_pct", "transistor_gain",
+                 "transistor_worst_pct"], rows)
+
+    figure, axis = plt.subplots(figsize=(6, 3.2))
+    for level in CURVE_Y:
+        line = np.abs(grid.y - level) < 1e-4
+        dots = np.abs(measured.y - level) < 1e-4
+        if not np.any(line) or not np.any(dots):
+            raise MeasurementError(f"no grid row at y = {level:g} V")
+        order = np.argsort(grid.x[line])
+        drawn = axis.plot(grid.x[line][order] * 1e3, grid.out[line][order] * 1e3,
+                          label=f"y = {level * 1e3:+.0f} mV")
+        axis.plot(measured.x[dots] * 1e3, measured.out[dots] * 1e3, "o", markersize=3,
+                  color=drawn[0].get_color())
+    axis.set_xlabel("x (mV, differential)")
+    axis.set_ylabel("out (mV)")
+    finish(figure, axis, "DC transfer, model (lines) and transistors (dots), typical",
+           docs / "figures" / "dc_transfer.png")
+    return {"model_fs_mv": fs * 1e3,
+            "model_refit_worst_pct": float(np.max(np.abs(residual)) / abs(fs) * 100),
+            "model_x2y2_per_v4": terms[(2, 2)],
+            "transistor_quartic_pct": 100 * max(shares["x4"], shares["x2y2"], shares["y4"],
+                                                shares["x3y_less_xy3"]),
+            "transistor_even_pct": 100 * max(shares["x2"], shares["y2"])}
+
+
+def spectrum(fit, run, work, docs, cycles):
+    rows, results = [], {}
+    for amplitude in TONE_AMPLITUDES:
+        folder = work / f"amplitude_{amplitude * 1e3:.0f}mv"
+        amplitudes, ratio = model.spectrum(fit, folder, cycles, amplitude)
+        rows.append([f"{amplitude * 1e3:.0f}", f"{ratio * 100:.4f}"]
+                    + [f"{value * 1e3:.5g}" for value in amplitudes])
+        results[f"thd_{amplitude * 1e3:.0f}mv_pct"] = ratio * 100
+        if abs(amplitude - FULL_SCALE_V) < 1e-9:
+            full = amplitudes
+    write_table(docs / "records" / "spectrum.csv", source_line(fit, "make spectrum"),
+                ["x_peak_mv", "thd_pct"] + [f"h{index}_mv" for index in range(1, 11)], rows)
+
+    figure, axis = plt.subplots(figsize=(6, 3.2))
+    level = 20 * np.log10(np.maximum(full / full[0], 1e-12))
+    axis.bar(range(1, 11), level - level.min() + 5, bottom=level.min() - 5, width=0.5,
+             label=f"x 100 kHz, {FULL_SCALE_V * 1e3:.0f} mV peak, {cycles} cycles")
+    axis.set_xlabel("harmonic of 100 kHz")
+    axis.set_ylabel("dBc")
+    axis.set_xticks(range(1, 11))
+    finish(figure, axis, "x-path spectrum on the model, y at full scale, typical",
+           docs / "figures" / "spectrum.png")
+    return results
+
+
+RECORDS = {"sweep": sweep, "linearity": linearity, "spectrum": spectrum}
+
+
+def write(name, fit, run, work, docs, count):
+    results = RECORDS[name](fit, Path(run), Path(work), Path(docs), count)
+    for key, value in results.items():
+        print(f"{key} = {value:.6g}")
