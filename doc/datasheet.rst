@@ -116,6 +116,27 @@ bypasses the pair's own source resistance, so part of the bandwidth
 figure comes from that rise. At 250 kHz and its harmonics the response is
 flat.
 
+The pbias filter and the vcg capacitor of bias_ref (section 5.2) were
+added after that run, and only the benches that they bear on were run
+again (``signoff sim signoff/spequad.toml vcg_signal startup stability
+servo bandwidth --corner typical,slow,fast -j 2``, extracted core). Their
+figures at typical, slow and fast are given in the next table.
+
+=======================================  ============  ========  ========  ========
+Figure                                   Limit         typical   slow      fast
+=======================================  ============  ========  ========  ========
+x signal on vcg, worst (V/V)             <= 0.025      0.0035    0.0042    0.0040
+x-path -3 dB bandwidth (MHz)             >= 20         35.5      32.0      38.3
+TIA loop phase margin (deg)              >= 45         58.1      57.6      59.8
+Centring servo phase margin (deg)        >= 45         64.6      67.3      64.7
+Start-up after a 10 us ramp (us)         <= 20         12.98     15.65     11.32
+=======================================  ============  ========  ========  ========
+
+The vcg figure is the worst x signal on vcg per volt of differential x,
+with y at full-scale DC, over 10 kHz to 100 MHz.
+vb follows vcg, so its swing at full-scale x comes off the common-gate
+and sink saturation margins, and the row keeps it within 5 mV.
+
 The rows judged on the schematic at the locked corners and at seven
 crossings are given in the next table, from the sign-off run of
 signoff/crossings.toml (``signoff run signoff/crossings.toml``). The
@@ -145,6 +166,12 @@ Centring servo Vds - Vdsat, least (mV)          >= 50         74.1
 At ff, 1.32 V, 0 C with bcs passives the quiescent output sigma is
 21.1 mV over 30 samples (schematic), above the 20 mV held at the locked
 corners, and it is listed as open.
+
+The table above predates the change to bias_ref. The same crossings with
+it (``signoff sim signoff/crossings.toml`` of the bias, startup, servo,
+stability, margins and bandwidth benches) give a start-up of 11.3 to
+15.1 us, a TIA loop phase margin of 58.4 to 64.5 degrees and a bandwidth
+of 29.9 to 40.6 MHz. The other figures of those benches are unchanged.
 
 The x-path response and the demodulated output are plotted in
 figures/bandwidth.png and figures/demod.png, and the reference current
@@ -209,6 +236,11 @@ density, and 2 Ib is mirrored at 2.5 times its current. R_L times 2 Ib is
 then vdd less the squarer Vgs, so the summing nodes sit at the squarer
 Vgs over supply, process and temperature. vcg comes from a narrow
 common-gate replica above a sink copy held just inside triode.
+That copy leaves the replica with a high gain from its gate lines to
+vcg, so MPCV and MPCX take pbias through a filter of 230 kohm and 1.5 pF
+whose pole sits with that of nsink (45 pF of sink gates). The x signal
+that the two lines carry then cancels in the replica, and 0.6 pF of MIM
+on vcg takes the coupling from the common-gate devices.
 
 The centring current must be the standing current of MCG plus
 (VDD/2 - V_tin)/RF. A servo makes it: a Thevenin source of VDD/2 through
@@ -282,6 +314,7 @@ demod        x and y full scale at 250 kHz, 0 and 90 deg;      inphase_mv, inpha
              DC points for FS and the quiescent output        quadrature_rejection_db
 thd          x a 100 kHz full-scale sine, y full-scale DC     thd_pct
 bandwidth    AC into x, y full-scale DC                       bw_mhz
+vcg_signal   AC into x, y full-scale DC                       vcg_gain, vcg_peak_mhz
 feedthrough  one input at +-FS DC, the other zero             x_pass, y_pass
 startup      10 us supply ramp, against the working point     settle_us
 supply       as demod at 0 deg                                idd_ua

@@ -69,6 +69,93 @@ the development testbenches in benches/dev.
      - 2/gm of the pair adds about 23 kohm.
      - RD cut to 17.3 kohm for 2.52 uA per copy.
 
+1.1 x signal on vcg
+-------------------
+
+With y at full-scale DC and x driven, vcg carried 0.13 V/V of x near
+1.2 MHz at slow (vcg_signal bench). The cause is the replica that makes
+vcg. Its node x sits at the Vds of MNB, a sink copy just inside triode,
+so vcg sees about 0.7 Mohm and the replica turns a small signal on its
+gate lines into a large one on vcg. At slow the gain to vcg is 11.6 V/V
+from pbias (through MPCV and MPCX) and 32.6 V/V from nsink (through MNB).
+pbias carries about 0.016 V/V of x above 1 MHz, which the Cgd of MLOAD
+couples from the output, and nsink about 0.002 V/V. Below 100 kHz the two
+shares cancel, because nsink follows pbias through MPQS. The 45 pF of
+sink gates put a pole near 0.4 MHz into the nsink share, so above it the
+pbias share is left alone. The common-gate devices couple a further
+0.016 V/V straight into vcg between 4 and 16 MHz. These shares were
+taken on the schematic in a development run, not kept, that fed each
+gate line of the replica through an ideal low-pass filter.
+
+The attempts are listed in the next table. Their figures are at slow,
+from ``signoff sim signoff/spequad.toml vcg_signal startup --corner slow
+-j 2`` on the extracted core with bias_ref and vi_conv as schematics. The
+row on vcg allows 0.025 V/V and the startup row 20 us.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 20 16 28
+
+   * - Change
+     - vcg (V/V)
+     - Start-up (us)
+     - Result
+   * - None
+     - 0.131 at 1.15 MHz
+     - 13.5
+     - fails the vcg row
+   * - 1: MIM capacitor from vcg to vss of 2.0, 3.0, 5.0 and 8.0 pF
+       (nominal, wcs adds 10 %)
+     - 0.038, 0.028, 0.018, 0.012
+     - 20.7, 24.0, 27.8, not run
+     - fails. vcg overshoots by 23 % after the ramp and decays through
+       the 0.7 Mohm, and no size met both rows.
+   * - 2: as 1 with 5.0 pF, and the replica (MNB, MNCR, MPCV, MPIV,
+       MPCX) at 2 and 3 times its current
+     - 0.033, 0.045
+     - 22.4, 19.7
+     - fails. The gain from the lines rises with the replica current,
+       which showed that the signal enters through the replica's gates.
+   * - 3 (kept): MPCV and MPCX fed from pbias through 230 kohm (RPB1,
+       RPB2) and 1.5 pF of MIM to vdd (CPB), 0.6 pF of MIM on vcg (CCG)
+     - 0.0042 at 18 MHz
+     - 15.7
+     - met. The filter alone gives 0.016 V/V at 16.6 MHz and 14.6 us.
+
+The filter puts a pole near 0.4 MHz into the pbias share as well, so
+the two shares keep cancelling above 100 kHz. Its capacitor was swept at
+slow, and 1.1 to 2 pF keep vcg under 0.013 V/V, so 1.5 pF is the middle
+of that range. No DC flows in the filter, so no operating point moves
+(the saturation margins at the crossings change by 0.03 mV or
+less). CCG takes the coupling near 15 MHz down by four. It costs 1.1 us
+of start-up and 1.4 degrees of TIA phase margin at slow (57.6 degrees,
+against 59.0 with the filter alone).
+
+The figures of the fix at the locked corners are given in the next
+table, from ``signoff sim signoff/spequad.toml vcg_signal startup
+stability servo --corner typical,slow,fast -j 2`` on the extracted core,
+with the same run before the change in parentheses.
+
+========  ===============  ==============  ==============  ============  ============
+Corner    vcg (V/V)        Peak (MHz)      Start-up (us)   TIA PM (deg)  Servo PM
+                                                                         (deg)
+========  ===============  ==============  ==============  ============  ============
+typical   0.0035 (0.069)   19.1 (1.51)     12.98 (12.74)   58.1 (59.0)   64.6 (64.6)
+slow      0.0042 (0.131)   18.2 (1.15)     15.65 (13.47)   57.6 (58.7)   67.3 (67.3)
+fast      0.0040 (0.027)   0.50 (2.00)     11.32 (11.17)   59.8 (60.5)   64.7 (64.8)
+========  ===============  ==============  ==============  ============  ============
+
+On the schematic at the locked corners and the crossings of
+crossings.toml (``signoff sim signoff/crossings.toml bias startup servo
+-j 2``, then stability, margins and bandwidth), start-up lies within
+11.27 to 15.07 us (11.11 to 14.69 before), the most at slow_bcs. The
+servo keeps 60.8 to 69.6 degrees and the replica density ratio 0.925 to
+1.091, both as before. The TIA loop keeps 58.4 to 64.5 degrees (59.5 to
+65.3) and the bandwidth is 29.9 to 40.6 MHz (29.5 to 40.0). A development
+run of the vcg_signal bench at the crossings on the schematic gives
+0.0073 V/V or less (the most at slow_bcs), against up to 0.10 V/V
+before (fast_low_cold_wcs).
+
 2. Adder-subtractor margins
 ===========================
 
@@ -324,6 +411,10 @@ fast_wcs is ff, 1.32 V, 85 C, wcs; fast_low_wcs and fast_low_cold_wcs are
 ff at 1.08 V, 85 C and 0 C, wcs. The squarer and V-I converter margins
 are 134 mV and 92 mV or more. The quiescent sigma at fast_cold (21.1 mV
 over 30 samples, design review finding 21) stays open.
+
+The table predates the pbias filter and the vcg capacitor of section 1.1,
+which move the TIA phase margin, bandwidth and start-up columns by the
+amounts given there.
 
 4. Layout
 =========

@@ -148,7 +148,7 @@ corners and at crossings run outside CI (ff at 1.32 V, 85 C with wcs;
 ff at 1.08 V, 0 C with wcs; ff at 1.32 V, 0 C; ss at 1.08 V with bcs; ss
 at 85 C). The findings are listed in the next table. None was fixed in
 the first cut. The reworked output stage of section 4 answers 13 to 16,
-and 17 stands on the pending list.
+and a filter in bias_ref answers 17.
 
 .. list-table::
    :header-rows: 1
@@ -200,8 +200,14 @@ and 17 stands on the pending list.
      - slow, x AC with y at full-scale DC. vcg carries 0.10 V/V of x near
        1.5 MHz. It cancels as common mode at the output.
      - low
-     - Open. A decoupling capacitor on vcg or a lower-impedance replica.
-     - pending item review_vcg_signal
+     - The replica's PMOS copies MPCV and MPCX take pbias through a
+       230 kohm, 1.5 pF filter whose pole matches that of nsink, so the
+       x signal on the two lines cancels in the replica, and 0.6 pF of
+       MIM sits on vcg. vcg then carries 0.0042 V/V or less at the
+       locked corners and start-up stays within 15.7 us (signoff sim
+       of spequad.toml, extracted core).
+     - own row vcg_signal (vcg_signal bench), at most 0.025 V/V at
+       every corner
 
 The same runs found no fault in start-up (11.0 to 13.6 us at eight
 corners), stability (76 to 87 degrees), THD (0.52 to 1.40 %), the

@@ -198,6 +198,23 @@ def bandwidth(frequency, response):
     return float(corner), float(level[0])
 
 
+def peak(frequency, response, low, high):
+    """Frequency and magnitude of the largest sample of a response in a band."""
+    # wrdata keeps eight digits, so the band edges get a hair of slack
+    slack = 1e-6
+    if frequency[0] > low * (1 + slack) or frequency[-1] < high * (1 - slack):
+        raise MeasurementError(
+            f"sweep covers {frequency[0]:.4g} to {frequency[-1]:.4g} Hz, "
+            f"not the whole band of {low:.4g} to {high:.4g} Hz")
+
+    inside = (frequency >= low * (1 - slack)) & (frequency <= high * (1 + slack))
+    magnitude = np.abs(response[inside])
+    index = int(np.argmax(magnitude))
+    if magnitude[index] == 0:
+        raise MeasurementError("response is exactly zero over the whole band")
+    return float(frequency[inside][index]), float(magnitude[index])
+
+
 def middlebrook(vx, vy, iz):
     """Loop gain from a voltage and a current injection at one probe.
 

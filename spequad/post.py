@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from spequad.measure import (MeasurementError, bandwidth, cycle_mean, harmonics,
-                             loop_margins, middlebrook, read_points, read_waveform,
+                             loop_margins, middlebrook, peak, read_points, read_waveform,
                              settle_time, thd)
 
 CARRIER_HZ      = 250e3
@@ -23,6 +23,8 @@ QUADRATURE_DB   = 30
 SETTLE_BAND     = 0.01
 IREF_LOW        = 0.5
 IREF_HIGH       = 2.0
+VCG_LOW_HZ      = 10e3
+VCG_HIGH_HZ     = 100e6
 
 CORNERS = ("pp", "pn", "np", "nn")
 
@@ -130,6 +132,18 @@ def bandwidth_bench(folder):
     return result
 
 
+def vcg_signal(folder):
+    result = Result()
+    path = folder / "vcg.txt"
+    wave = read_waveform(path, scale="frequency")
+    response = phasor(wave, "vcg")
+    with blame(path):
+        frequency, gain = peak(wave.scale, response, VCG_LOW_HZ, VCG_HIGH_HZ)
+    result.add("vcg_gain", gain)
+    result.add("vcg_peak_mhz", frequency / 1e6)
+    return result
+
+
 def stability(folder):
     result = Result()
     path = folder / "stb.txt"
@@ -210,6 +224,7 @@ BENCHES = {
     "supply":      supply,
     "thd":         thd_bench,
     "bandwidth":   bandwidth_bench,
+    "vcg_signal":  vcg_signal,
     "stability":   stability,
     "feedthrough": feedthrough,
     "startup":     startup,

@@ -220,6 +220,91 @@ def test_bandwidth_missing_column(capsys, tmp_path):
 
 
 # ----------------------------------------------------------------------
+# vcg_signal
+# ----------------------------------------------------------------------
+
+def vcg_sweep(start=1e4, stop=1e8):
+    return np.logspace(math.log10(start), math.log10(stop),
+                       int(round((math.log10(stop) - math.log10(start)) * 50)) + 1)
+
+
+def bump(frequency, peak, centre):
+    """Magnitude peak at centre, a tenth of a decade wide, with a turning phase."""
+    spread = np.log10(frequency / centre) / 0.1
+    return peak * np.exp(-spread ** 2) * np.exp(1j * (spread + 0.7))
+
+
+def vcg_folder(folder, frequency, response):
+    write_wave(folder / "vcg.txt",
+               {"frequency": frequency, "vcg_re": response.real, "vcg_im": response.imag})
+    return folder
+
+
+def test_vcg_signal_peak(capsys, tmp_path):
+    frequency = vcg_sweep()
+    vcg_folder(tmp_path, frequency, bump(frequency, 0.1, 1e6))
+    code, figures, err = run(capsys, "vcg_signal", tmp_path)
+    assert code == 0 and err == ""
+    assert list(figures) == ["vcg_gain", "vcg_peak_mhz"]
+    assert figures["vcg_gain"] == pytest.approx(0.1, rel=1e-6)
+    assert figures["vcg_peak_mhz"] == pytest.approx(1.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("low, high", [(0.03, 0.05), (0.05, 0.03)])
+def test_vcg_signal_worst_of_two(capsys, tmp_path, low, high):
+    frequency = vcg_sweep()
+    response = bump(frequency, low, 1e5) + bump(frequency, high, 1e7)
+    vcg_folder(tmp_path, frequency, response)
+    _, figures, _ = run(capsys, "vcg_signal", tmp_path)
+    assert figures["vcg_gain"] == pytest.approx(max(low, high), rel=1e-6)
+    assert figures["vcg_peak_mhz"] == pytest.approx(10.0 if high > low else 0.1, rel=1e-6)
+
+
+def test_vcg_signal_outside_band_ignored(capsys, tmp_path):
+    frequency = vcg_sweep(1e3, 1e9)
+    response = bump(frequency, 0.02, 1e6) + bump(frequency, 0.5, 3e8) + bump(frequency, 0.5, 3e3)
+    vcg_folder(tmp_path, frequency, response)
+    _, figures, _ = run(capsys, "vcg_signal", tmp_path)
+    assert figures["vcg_gain"] == pytest.approx(0.02, rel=1e-6)
+    assert figures["vcg_peak_mhz"] == pytest.approx(1.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("start, stop", [(1e4, 5e7), (1e5, 1e8)])
+def test_vcg_signal_short_sweep(capsys, tmp_path, start, stop):
+    frequency = vcg_sweep(start, stop)
+    vcg_folder(tmp_path, frequency, bump(frequency, 0.1, 1e6))
+    fails(capsys, "vcg_signal", tmp_path, "vcg.txt", "not the whole band")
+
+
+def test_vcg_signal_truncated_row(capsys, tmp_path):
+    frequency = vcg_sweep()
+    path = vcg_folder(tmp_path, frequency, bump(frequency, 0.1, 1e6)) / "vcg.txt"
+    path.write_text(path.read_text() + " 1.02329299e+08  1.00000000e-03\n")
+    fails(capsys, "vcg_signal", tmp_path, "vcg.txt: line 203: 2 values for 3 columns")
+
+
+def test_vcg_signal_garbled_value(capsys, tmp_path):
+    frequency = vcg_sweep()
+    path = vcg_folder(tmp_path, frequency, bump(frequency, 0.1, 1e6)) / "vcg.txt"
+    lines = path.read_text().splitlines()
+    lines[50] = lines[50].replace("e-", "x-", 1)
+    path.write_text("\n".join(lines) + "\n")
+    fails(capsys, "vcg_signal", tmp_path, "vcg.txt: line 51", "is not a number")
+
+
+def test_vcg_signal_missing_column(capsys, tmp_path):
+    frequency = vcg_sweep()
+    write_wave(tmp_path / "vcg.txt", {"frequency": frequency, "vcg_re": 1 / frequency})
+    fails(capsys, "vcg_signal", tmp_path, "vcg.txt: no column 'vcg_im'")
+
+
+def test_vcg_signal_zero(capsys, tmp_path):
+    frequency = vcg_sweep()
+    vcg_folder(tmp_path, frequency, np.zeros(frequency.size, dtype=complex))
+    fails(capsys, "vcg_signal", tmp_path, "vcg.txt", "exactly zero")
+
+
+# ----------------------------------------------------------------------
 # stability
 # ----------------------------------------------------------------------
 

@@ -122,7 +122,7 @@ T {common-gate bias} 800 -280 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 -200 0 0 {name=MPCV l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {pbias share of the MNB current} 840 -260 0 0 0.2 0.2 {}
 C {lab_pin.sym} 820 -230 0 0 {name=l67 lab=vdd}
-C {lab_pin.sym} 780 -200 0 0 {name=l68 lab=pbias}
+C {lab_pin.sym} 780 -200 0 0 {name=l68 lab=pbr}
 C {lab_pin.sym} 820 -170 0 0 {name=l69 lab=vcg}
 C {lab_pin.sym} 820 -200 0 0 {name=l70 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -200 0 0 {name=MPIV l=6u w=19u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -140,9 +140,25 @@ C {lab_pin.sym} 1020 -100 0 0 {name=l80 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -100 0 0 {name=MPCX l=2u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {tops MNB up to 97 % of the sink density} 1240 -60 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1220 -130 0 0 {name=l81 lab=vdd}
-C {lab_pin.sym} 1180 -100 0 0 {name=l82 lab=pbias}
+C {lab_pin.sym} 1180 -100 0 0 {name=l82 lab=pbr}
 C {lab_pin.sym} 1220 -70 0 0 {name=l83 lab=x}
 C {lab_pin.sym} 1220 -100 0 0 {name=l84 lab=vdd}
+C {sg13g2_pr/rppd.sym} 1400 -200 0 0 {name=RPB1 w=0.5u l=222u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {230 kohm with CPB puts the pbias of MPCV and MPCX behind a pole near 0.4 MHz, beside that of nsink, so the x signal on both lines still cancels in the replica} 1420 -300 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1400 -230 0 0 {name=l137 lab=pbias}
+C {lab_pin.sym} 1400 -170 0 0 {name=l138 lab=pb1}
+C {sg13g2_pr/rppd.sym} 1500 -200 0 0 {name=RPB2 w=0.5u l=222u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {as RPB1} 1520 -260 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1500 -230 0 0 {name=l139 lab=pb1}
+C {lab_pin.sym} 1500 -170 0 0 {name=l140 lab=pbr}
+C {sg13g2_pr/cap_cmim.sym} 1600 -200 0 0 {name=CPB model=cap_cmim w=32e-6 l=32e-6 m=1 spiceprefix=X}
+T {1.5 pF, the middle of the 1.1 to 2 pF that keep vcg under 0.013 V/V at slow} 1620 -260 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1600 -230 0 0 {name=l141 lab=pbr}
+C {lab_pin.sym} 1600 -170 0 0 {name=l142 lab=vdd}
+C {sg13g2_pr/cap_cmim.sym} 1700 -200 0 0 {name=CCG model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+T {0.6 pF against the common-gate coupling near 15 MHz; a larger one slows vcg at start-up} 1720 -160 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1700 -230 0 0 {name=l143 lab=vcg}
+C {lab_pin.sym} 1700 -170 0 0 {name=l144 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 0 0 0 {name=MNB l=10u w=40u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {two sink fingers at 95 % density, just inside triode, so x tracks their Vdsat} 1040 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1020 -30 0 0 {name=l85 lab=x}

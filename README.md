@@ -59,8 +59,8 @@ are caught. The schematic rows at the locked corners and seven crossings
 of process, supply, temperature and passives (signoff/crossings.toml)
 are all met, with a bandwidth of 29.5 MHz or more and saturation margins
 of 56 mV or more. The datasheet gives the whole set, and signoff/pending
-lists what is open: the Verilog-A model and its fault, the vcg signal,
-the quiescent sigma at one crossing and a gap in the kit's deck.
+lists what is open: the Verilog-A model and its fault, the quiescent
+sigma at one crossing and a gap in the kit's deck.
 
 ## 3. Use
 
