@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from spequad.measure import (MeasurementError, bandwidth, cycle_mean, harmonics,
-                             loop_margins, middlebrook, noise_totals, read_points,
+                             loop_margins, middlebrook, noise_totals, peak, read_points,
                              read_waveform, resistor_share, settle_time, thd)
 
 CARRIER_HZ      = 250e3
@@ -24,6 +24,8 @@ SETTLE_BAND     = 0.01
 IREF_LOW        = 0.5
 IREF_HIGH       = 2.0
 NOISE_HZ        = CARRIER_HZ
+VCG_LOW_HZ      = 10e3
+VCG_HIGH_HZ     = 100e6
 
 CORNERS = ("pp", "pn", "np", "nn")
 
@@ -131,6 +133,18 @@ def bandwidth_bench(folder):
     return result
 
 
+def vcg_signal(folder):
+    result = Result()
+    path = folder / "vcg.txt"
+    wave = read_waveform(path, scale="frequency")
+    response = phasor(wave, "vcg")
+    with blame(path):
+        frequency, gain = peak(wave.scale, response, VCG_LOW_HZ, VCG_HIGH_HZ)
+    result.add("vcg_gain", gain)
+    result.add("vcg_peak_mhz", frequency / 1e6)
+    return result
+
+
 def stability(folder):
     result = Result()
     path = folder / "stb.txt"
@@ -232,6 +246,7 @@ BENCHES = {
     "supply":      supply,
     "thd":         thd_bench,
     "bandwidth":   bandwidth_bench,
+    "vcg_signal":  vcg_signal,
     "stability":   stability,
     "feedthrough": feedthrough,
     "startup":     startup,

@@ -14,7 +14,7 @@ import numpy as np
 from spequad import model
 from spequad.fit import (FULL_SCALE_V, fit_transfer, full_scale, neglected_terms, polynomial,
                          read_grid)
-from spequad.measure import MeasurementError
+from spequad.measure import MeasurementError, read_waveform, resample, whole_cycles
 
 TONE_AMPLITUDES = (0.05, 0.1, 0.15, 0.2, 0.25, 0.3)
 CURVE_Y         = (-0.2, -0.1, 0.0, 0.1, 0.2)
@@ -154,13 +154,22 @@ def spectrum(fit, run, work, docs, cycles):
     write_table(docs / "records" / "spectrum.csv", source_line(fit, "make spectrum"),
                 ["x_peak_mv", "thd_pct"] + [f"h{index}_mv" for index in range(1, 11)], rows)
 
+    # whole spectrum of the full-scale record
+    wave = read_waveform(work / f"amplitude_{FULL_SCALE_V * 1e3:.0f}mv" / "tone.txt")
+    period = 1 / model.TONE_HZ
+    start, count = whole_cycles(wave.scale, period)
+    samples, points = resample(wave.scale, wave.column("out"), start, period, count)
+    lines = np.abs(np.fft.rfft(samples - samples.mean())) * 2 / samples.size
+    frequency = np.arange(lines.size) / (count * period)
+    shown = frequency <= 1.05e6
+    level = 20 * np.log10(np.maximum(lines[shown] / full[0], 1e-9))
+
     figure, axis = plt.subplots(figsize=(6, 3.2))
-    level = 20 * np.log10(np.maximum(full / full[0], 1e-12))
-    axis.bar(range(1, 11), level - level.min() + 5, bottom=level.min() - 5, width=0.5,
-             label=f"x 100 kHz, {FULL_SCALE_V * 1e3:.0f} mV peak, {cycles} cycles")
-    axis.set_xlabel("harmonic of 100 kHz")
+    axis.plot(frequency[shown] / 1e6, level, linewidth=0.8,
+              label=f"x 100 kHz, {FULL_SCALE_V * 1e3:.0f} mV peak, {count} cycles")
+    axis.set_xlabel("frequency (MHz)")
     axis.set_ylabel("dBc")
-    axis.set_xticks(range(1, 11))
+    axis.set_ylim(-160, 5)
     finish(figure, axis, "x-path spectrum on the model, y at full scale, typical",
            docs / "figures" / "spectrum.png")
     return results
