@@ -25,26 +25,39 @@ The IP uses IHP SG13G2 sg13_lv devices only, on one supply of 1.08 to
 levels above them are SPICE netlists. The multiplier core (spequad_core:
 the two adder-subtractors, the two squarers and the output stage) is
 drawn in Magic as one cell. The bias reference and the V-I converters
-are not drawn. Each figure below says whether it comes from the
-extracted core (with the bias and V-I converters as schematics) or from
-the schematic netlists with estimated wire loads.
+are not drawn. A Verilog-A model (model/spequad.va) carries the transfer,
+the loading of the pins and one pole, fitted at each corner from block
+testbenches of the transistors.
+
+Every figure below names its source: extracted (the drawn core from its
+extraction, with the bias and the V-I converters as schematics),
+schematic (every block from its schematic, with estimated wire loads) or
+model (the Verilog-A model).
 
 2. Pins
 =======
 
-The pins of the top cell spequad are listed in the next table.
+The pins of the top cell spequad are listed in the next table. The
+loading figures are those that the model testbench measures at typical
+(extracted, in the sign-off run of signoff/spequad.toml).
 
-=====  =========  ==========================================================
+=====  =========  ===========================================================
 Pin    Direction  Function
-=====  =========  ==========================================================
-vdd    supply     1.08 to 1.32 V
+=====  =========  ===========================================================
+vdd    supply     1.08 to 1.32 V, 272 uA at typical
 vss    supply     ground
-xp     input      electrode signal, positive (0.2 V common mode)
-xn     input      electrode signal, negative
-yp     input      carrier, positive (0.2 V common mode)
-yn     input      carrier, negative
-out    output     demodulated output around VDD/2, for 2 pF and 100 kohm
-=====  =========  ==========================================================
+xp     input      electrode signal, positive, 0.2 V common mode, 3.9 pF
+xn     input      electrode signal, negative, as xp
+yp     input      carrier, positive, as xp
+yn     input      carrier, negative, as xp
+out    output     demodulated output around VDD/2, 734 ohm, for 2 pF and
+                  100 kohm
+=====  =========  ===========================================================
+
+The inputs are MOS gates with no DC path. The input capacitance is the
+gate capacitance of the V-I pair seen from one pin with differential
+drive. The output resistance is that of the closed transimpedance loop at
+1 kHz.
 
 3. Operating conditions
 =======================
@@ -53,15 +66,15 @@ The IP is specified under the conditions below. Every testbench drives
 each input pin through 1 kohm and loads out with 2 pF and 100 kohm to
 VDD/2.
 
-=============================  ==================================
+=============================  ============================================
 Quantity                       Value
-=============================  ==================================
+=============================  ============================================
 Supply                         1.08 to 1.32 V
 Temperature                    0 to 85 C
 Input common mode              0.2 V
 Full scale, each input         200 mV peak differential (+-100 mV per pin)
 Carrier                        250 kHz sine
-=============================  ==================================
+=============================  ============================================
 
 The full-scale output FS is the output change with both inputs at
 full-scale DC, taken as [V(+,+) - V(+,-) - V(-,+) + V(-,-)]/4 so that
@@ -71,71 +84,61 @@ cycles at 0 degrees less the quiescent output, and it is signed.
 4. Electrical characteristics
 =============================
 
+4.1 Corners
+-----------
+
 The figures in the next table come from one sign-off run of
-signoff/spequad.toml (signoff 1.6c, ``signoff run signoff/spequad.toml``),
-in which spequad_core is simulated from its extraction with
-capacitance and bias_ref and vi_conv from their schematics. signoff marks
-these rows as met on the schematic because those two blocks have no
-layout. Corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 0 C,
-wcs resistors and capacitors) and fast (ff, 1.32 V, 85 C, bcs).
+signoff/spequad.toml (signoff 1.6c, ``signoff run signoff/spequad.toml``).
+Corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 0 C, wcs
+resistors and capacitors) and fast (ff, 1.32 V, 85 C, bcs). signoff marks
+the extracted rows as met on the schematic because the bias and the V-I
+converters have no layout.
 
-=======================================  ===================  ========  ========  ========
-Figure                                   Limit                typical   slow      fast
-=======================================  ===================  ========  ========  ========
-In-phase output (mV)                     >= 55                93.2      114.0     62.4
-In-phase output over FS                  0.47 to 0.53 (typ.)  0.511
-Full-scale output FS (mV)                                     182.5     221.5     123.2
-Quadrature rejection (dB)                >= 30                48.5      56.9      49.9
-THD, x 100 kHz full scale (%)            <= 2                 0.83      1.36      0.45
-x-path -3 dB bandwidth (MHz)             >= 20                34.9      31.4      37.8
-Supply current (uA)                      <= 300 (typ.)        271.9
-TIA loop phase margin (deg)              >= 45                59.0      58.7      60.5
-TIA loop unity-gain frequency (MHz)                           28.4      25.2      32.1
-Centring servo phase margin (deg)        >= 45                64.6      67.3      64.8
-Start-up after a 10 us ramp (us)         <= 20                12.7      13.5      11.2
-Quiescent output less VDD/2 (mV)         within 50            8.5       16.8      -3.3
-Quiescent output sigma, 30 samples (mV)  <= 20                17.6      16.7      15.6
-=======================================  ===================  ========  ========  ========
+=======================================  ===================  =========  ========  ========  ========
+Figure                                   Limit                Source     typical   slow      fast
+=======================================  ===================  =========  ========  ========  ========
+In-phase output (mV)                     >= 55                extracted  93.2      114.1     62.4
+In-phase output over FS                  0.47 to 0.53 (typ.)  extracted  0.511
+Full-scale output FS (mV)                                     extracted  182.5     221.5     123.2
+Quadrature rejection (dB)                >= 30                extracted  47.5      51.2      49.7
+THD, x 100 kHz full scale (%)            <= 2                 extracted  0.82      1.35      0.45
+x-path -3 dB bandwidth (MHz)             >= 20                extracted  35.5      32.0      38.3
+Supply current (uA)                      <= 300 (typ.)        extracted  271.9
+TIA loop phase margin (deg)              >= 45                extracted  58.1      57.6      59.8
+Centring servo phase margin (deg)        >= 45                extracted  64.6      67.3      64.7
+Start-up after a 10 us ramp (us)         <= 20                extracted  13.0      15.7      11.3
+Quiescent output less VDD/2 (mV)         within 50            extracted  8.5       16.8      -3.3
+Quiescent output sigma, 30 samples (mV)  <= 20                extracted  17.9      17.2      16.3
+x offset of the model fit (mV)           within 5             extracted  0.000     0.000     0.000
+y offset of the model fit (mV)           within 5             extracted  0.000     0.000     0.000
+Model against transistors, 8 phases (%)  <= 3 (typ.)          model      0.078     0.196     0.076
+x signal on vcg, worst (V/V)             <= 0.025             extracted  0.0035    0.0042    0.0040
+=======================================  ===================  =========  ========  ========  ========
 
-Over 100 fixed-seed mismatch samples at slow and at fast, every sample
-keeps the 90-degree output at least 30 dB below in-phase (least 39.1 dB
-at slow, 38.5 dB at fast), against at least 95 of 100. Feedthrough is
+The model agreement row is judged at typical, and its figure at slow and
+fast is given for information. The x and y offsets are the systematic offsets of the transfer fitted by
+the model testbench (section 6) and hold no mismatch. 10 mV of either
+offset alone spends the 5 % feedthrough budget, so half of it is left to
+mismatch.
+
+4.2 Mismatch
+------------
+
+The mismatch rows use fixed-seed samples of the kit's mismatch models
+(extracted, same run). Over 100 samples at slow and at fast, every sample
+keeps the 90-degree output at least 30 dB below in-phase (least 36.9 dB
+at slow, 36.8 dB at fast), against at least 95 of 100. Feedthrough is
 judged at slow, 1.08 V, at 0 and 85 C over 100 samples: 99 of 100
-samples stay below 5 % of FS for x and 100 of 100 for y at both
-temperatures, against at least 95 (the worst x sample reaches 5.44 %).
-The sigma of the V-I converter a/b copy mismatch is 0.32 % of a copy's
-full-scale current over 30 samples at slow, against the 0.5 % line of
-the feedthrough budget (vi_split bench in the whole channel, run with
-``signoff sim signoff/spequad.toml vi_split --corner slow``). The stretch goals give THD 0.83 % at typical (at
-most 1 %, met) and a bandwidth of 31.4 to 37.8 MHz (at least 50 MHz,
-missed).
+samples stay below 5 % of FS for x at both temperatures, and 99 and 100
+of 100 for y, against at least 95 (the worst samples reach 5.30 % for x
+and 5.06 % for y). The sigma of the V-I converter a/b copy mismatch is
+0.24 % of a copy's full-scale current over 30 samples at slow, against
+the 0.5 % line of the feedthrough budget. The stretch goals give THD
+0.82 % at typical (at most 1 %, met) and a bandwidth of 32.0 to 38.3 MHz
+(at least 50 MHz, missed).
 
-The x-path response rises by about 1.7 dB near 17 MHz before it falls
-(schematic, typical), because the gate capacitance of the V-I pair
-bypasses the pair's own source resistance, so part of the bandwidth
-figure comes from that rise. At 250 kHz and its harmonics the response is
-flat.
-
-The pbias filter and the vcg capacitor of bias_ref (section 5.2) were
-added after that run, and only the benches that they bear on were run
-again (``signoff sim signoff/spequad.toml vcg_signal startup stability
-servo bandwidth --corner typical,slow,fast -j 2``, extracted core). Their
-figures at typical, slow and fast are given in the next table.
-
-=======================================  ============  ========  ========  ========
-Figure                                   Limit         typical   slow      fast
-=======================================  ============  ========  ========  ========
-x signal on vcg, worst (V/V)             <= 0.025      0.0035    0.0042    0.0040
-x-path -3 dB bandwidth (MHz)             >= 20         35.5      32.0      38.3
-TIA loop phase margin (deg)              >= 45         58.1      57.6      59.8
-Centring servo phase margin (deg)        >= 45         64.6      67.3      64.7
-Start-up after a 10 us ramp (us)         <= 20         12.98     15.65     11.32
-=======================================  ============  ========  ========  ========
-
-The vcg figure is the worst x signal on vcg per volt of differential x,
-with y at full-scale DC, over 10 kHz to 100 MHz.
-vb follows vcg, so its swing at full-scale x comes off the common-gate
-and sink saturation margins, and the row keeps it within 5 mV.
+4.3 Crossings
+-------------
 
 The rows judged on the schematic at the locked corners and at seven
 crossings are given in the next table, from the sign-off run of
@@ -147,16 +150,16 @@ crossings are ss at 1.08 V, 85 C (wcs), ff at 1.08 V, 85 C (bcs), ff at
 ==============================================  ============  ======================
 Figure (schematic)                              Limit         Least to greatest
 ==============================================  ============  ======================
-In-phase output (mV)                            >= 55         62.9 to 131.9
-Quadrature rejection (dB)                       >= 30         45.1 to 60.2
+In-phase output (mV)                            >= 55         62.9 to 132.0
+Quadrature rejection (dB)                       >= 30         44.7 to 59.4
 Quiescent output less VDD/2 (mV)                within 50     -3.8 to 17.9
-x-path -3 dB bandwidth (MHz)                    >= 25         29.5 to 40.0
-TIA loop phase margin (deg)                     >= 45         59.5 to 65.3
+x-path -3 dB bandwidth (MHz)                    >= 25         29.9 to 40.6
+TIA loop phase margin (deg)                     >= 45         58.5 to 64.5
 Centring servo phase margin (deg)               >= 45         60.8 to 69.6
-Start-up after a 10 us ramp (us)                <= 20         11.1 to 14.7
+Start-up after a 10 us ramp (us)                <= 20         11.3 to 15.1
 Replica over squarer density                    0.9 to 1.1    0.925 to 1.091
 Common-gate Vds - Vdsat, least (mV)             >= 50         68.2
-Sink Vds - Vdsat, least (mV)                    >= 50         56.2
+Sink Vds - Vdsat, least (mV)                    >= 50         56.1
 Squarer Vds - Vdsat, least (mV)                 >= 50         134.4
 Output stage Vds - Vdsat, least (mV)            >= 50         71.4
 V-I converter Vds - Vdsat, least (mV)           >= 50         92.1
@@ -165,23 +168,245 @@ Centring servo Vds - Vdsat, least (mV)          >= 50         74.1
 
 At ff, 1.32 V, 0 C with bcs passives the quiescent output sigma is
 21.1 mV over 30 samples (schematic), above the 20 mV held at the locked
-corners, and it is listed as open.
+corners. It is listed as open in signoff/pending, with the attempts in
+the design notes.
 
-The table above predates the change to bias_ref. The same crossings with
-it (``signoff sim signoff/crossings.toml`` of the bias, startup, servo,
-stability, margins and bandwidth benches) give a start-up of 11.3 to
-15.1 us, a TIA loop phase margin of 58.4 to 64.5 degrees and a bandwidth
-of 29.9 to 40.6 MHz. The other figures of those benches are unchanged.
+4.4 Noise
+---------
 
-The x-path response and the demodulated output are plotted in
-figures/bandwidth.png and figures/demod.png, and the reference current
-after the supply ramp in figures/startup.png, all from the run of
-signoff/spequad.toml above. figures/core_layout.png shows the drawn core.
+The input-referred noise of the x path is taken from an ngspice .noise
+run with y at full-scale DC and x at zero, at typical (extracted, noise
+bench of signoff/spequad.toml). It is a small-signal estimate. The
+multiplier is linearised at one DC value of y, so the noise that a
+moving carrier folds from its harmonics is not included, and ngspice has
+no periodic noise analysis to add it.
 
-5. Circuit
+================================================  =========
+Figure (extracted, typical)                       Value
+================================================  =========
+Input noise density at 250 kHz (nV/rtHz)          856
+Input noise, 1 kHz to 10 MHz (uV rms)             2480
+Output noise, 1 kHz to 10 MHz (uV rms)            2390
+Share of output noise power from rppd (%)         5.3
+================================================  =========
+
+The own row rppd_noise requires at least 1 % of the output noise power
+from the rppd resistors, so that their noise is known to be modelled.
+Most of the noise comes from the V-I pair devices. Each pair side is split
+into two copies (a and b) whose noise is not correlated, so the noise of
+one copy reaches only one squarer and the quarter-square difference does
+not cancel it. The y converter therefore adds noise in proportion to y,
+as the x converter does.
+
+5. Typical curves
+=================
+
+The curves below are plotted by ``make plots`` and ``make records``.
+Each caption names the run that made it.
+
+.. figure:: figures/phase_sweep.png
+
+   Demodulated output against the phase of x to y, both inputs at full
+   scale at 250 kHz, typical. Line: model, 64 phases (``make
+   phase-sweep``). Dots: transistors, extracted core, the eight phases of
+   the model testbench.
+
+.. figure:: figures/dc_transfer.png
+
+   DC transfer at typical. Lines: model, a 41 by 41 grid (``make
+   linearity``). Dots: transistors, extracted core, the 21 by 21 grid of
+   the model testbench.
+
+.. figure:: figures/bandwidth.png
+
+   x-path response with y at full-scale DC, normalised to 10 kHz. Solid:
+   extracted core, sign-off run of signoff/spequad.toml. Dashed:
+   schematic, ``signoff sim signoff/spequad.toml bandwidth --schematic``
+   (``make plots``). The -3 dB frequency is 37.8, 34.4 and 40.5 MHz on
+   the schematic against 35.5, 32.0 and 38.3 MHz extracted at typical,
+   slow and fast. The response rises about 1.7 dB near 17 MHz, because
+   the gate capacitance of the V-I pair bypasses the pair's own source
+   resistance.
+
+.. figure:: figures/thd_amplitude.png
+
+   THD against the amplitude of x (100 kHz, y at full-scale DC).
+   Transistors with the extracted core at the three corners (``make
+   thd-amplitude``), and the model at typical (``make spectrum``).
+
+.. figure:: figures/spectrum.png
+
+   Spectrum of the output on the model, x a full-scale 100 kHz sine for
+   200 cycles, y at full-scale DC, typical (``make spectrum``).
+
+.. figure:: figures/demod.png
+
+   Output with both inputs at full scale, carrier at 0 and 90 degrees,
+   typical, extracted core (sign-off run of signoff/spequad.toml).
+
+.. figure:: figures/startup.png
+
+   Reference current after a 10 us supply ramp at the three corners,
+   extracted core (sign-off run of signoff/spequad.toml).
+
+.. figure:: figures/core_layout.png
+
+   The drawn core spequad_core, 271.8 um by 96.6 um (``make plots``).
+
+6. Behavioural model
+====================
+
+6.1 Equation
+------------
+
+model/spequad.va has the pins of spequad. With x = V(xp, xn) and
+y = V(yp, yn), its output is
+
+   out = Vq + K (x - ox) (y - oy) (1 + c3 (x^2 + y^2))
+
+through one pole fp, driven from an output resistance rout. Each input
+pin has cin and rin to vss, and the model draws idd from vdd. It uses
+continuous-time constructs only. The Makefile compiles it with OpenVAF
+into build/model/spequad.osdi (``make model``), and signoff loads it in
+every simulation of signoff/spequad.toml.
+
+6.2 Fit
+-------
+
+The model testbench (bench model of signoff/spequad.toml, ``python3 -m
+spequad.model bench``) runs at the corner that signoff gives it, on the
+transistors of that corner: a DC grid of 21 by 21 points over full scale
+of x and y, an AC run on x with y at full-scale DC, and an AC run of the
+output impedance. K, ox, oy, Vq and c3 are fitted to the grid by least
+squares (scipy), after the grid is corrected for the 100 kohm load with
+the measured output resistance. fp is the -3 dB frequency of the response
+from the pins to out, and cin comes from the admittance of xp below
+1 MHz. The model then runs beside the transistors at eight carrier
+phases with both inputs at full scale, and max_error_pct is the worst
+difference of the demodulated outputs as a share of FS. The fitted
+parameters are given in the next table (extracted, sign-off run of
+signoff/spequad.toml).
+
+==================================  ==========  ==========  ==========
+Parameter                           typical     slow        fast
+==================================  ==========  ==========  ==========
+K (1/V)                             4.874       6.155       3.199
+Vq (mV)                             609.1       557.7       657.0
+ox (mV)                             0.000       0.000       0.000
+oy (mV)                             0.000       0.000       0.000
+c3 (1/V^2)                          -0.709      -1.152      -0.390
+fp (MHz)                            38.7        34.4        42.6
+cin (pF)                            3.90        3.78        4.02
+rout (ohm)                          734         823         632
+idd (uA)                            272.3       201.4       373.4
+Fit residual, worst (% of FS)       0.75        0.73        0.50
+x-path delay at 250 kHz (ns)        52.5        56.7        49.1
+Model against transistors (% of FS)  0.078       0.196       0.076
+==================================  ==========  ==========  ==========
+
+rin is left at 1 Tohm, since the inputs are gates. The model does not
+carry the delay of the x path. From the pins, the transistors lag about
+52 ns at 250 kHz, far more than the 4.1 ns of a pole at 38.7 MHz. The lag
+is already present at the inputs of the adder-subtractors, 14.5 degrees
+at 1 MHz while the magnitude there is flat within 1 % (schematic,
+typical, development testbench benches/dev/x_lag.sp). x and y lag alike, so the demodulated output does not
+depend on it, as the agreement at eight phases shows. A system model that needs
+the absolute phase of out must add that delay.
+
+6.3 Records on the model
+------------------------
+
+The records too long for CI run on the model, fitted at typical, as make
+targets. Each writes a table in doc/records and a plot in doc/figures.
+Their results are given in the next table.
+
+========================================================  =================  =========
+Record                                                    Target             Result
+========================================================  =================  =========
+Phase sweep, 64 phases, in-phase output over FS           make phase-sweep   0.507
+Phase sweep, 90-degree output over FS                     make phase-sweep   -0.0004
+DC grid 41 by 41, refit of the model, worst (% of FS)     make linearity     0.018
+DC grid, departure from a line in x at y = FS (% of FS)   make linearity     1.14
+Spectrum, THD at 50 / 100 / 150 mV of x (%)               make spectrum      0.046 / 0.18 / 0.42
+Spectrum, THD at 200 / 250 / 300 mV of x (%)              make spectrum      0.75 / 1.18 / 1.73
+========================================================  =================  =========
+
+On the transistors (extracted core, ``make thd-amplitude``) THD at
+typical is 0.094, 0.24, 0.48, 0.82, 1.30 and 1.96 % at 50 to 300 mV of
+x, so the model falls short by 0.05 points at 50 mV, where the even term
+that it leaves out dominates, and by 0.06 to 0.23 points above. At slow
+the transistors exceed the 2 % of the THD row above full scale (2.22 %
+at 250 mV and 3.49 % at 300 mV), and they stay within it at full scale
+at every corner. At 90 degrees the model's output is 0.04 % of FS from
+its quiescent output, which gives quadrature rejection on the model of
+63 dB against 47.5 dB on the transistors. The model holds no mismatch
+and no difference between the x and y paths, so it cannot stand in for
+the transistors in a quadrature figure.
+
+7. What the single supply forced
+================================
+
+7.1 Input common mode
+---------------------
+
+The inputs sit at 0.2 V common mode because no PMOS pair fits a tail
+source at mid-supply at 1.08 V when slow and cold. With the pair gates
+at 0.2 V, the tail sources keep 92 mV of Vds - Vdsat or more at every
+crossing (schematic, signoff/crossings.toml). The driving stage must
+level-shift the electrode signal and the carrier to 0.2 V.
+
+7.2 Saturation headroom
+-----------------------
+
+Saturation headroom in the adder-subtractor is the tightest constraint.
+The summing nodes sit at one squarer Vgs and swing about +-0.18 V at full
+scale, while vb must stay above the sink Vdsat. At ff, 1.08 V, 85 C with
+wcs passives the common-gate devices keep 68 mV and the sinks 56 mV of
+Vds - Vdsat (schematic, signoff/crossings.toml). In the output stage, sq2
+sits one PMOS Vsg below the supply and tin one TIA Vgs above ground, and
+the output-stage devices between them keep 71 mV or more (schematic, same
+run). The full-scale output follows the squarer beta, RF and the
+transimpedance loop gain, of which only the resistor ratios track, so FS
+spreads from 0.67 of typical at fast to 1.21 of typical at slow
+(extracted, section 4.1).
+
+7.3 Fourth-order term
+---------------------
+
+The squarers follow the square law only approximately at the overdrive
+that this headroom allows. Their cubic departure survives the
+quarter-square difference as the term K c3 x y (x^2 + y^2), which the
+model carries, with c3 = -0.709 /V^2 at typical. It sets most of the THD
+(0.75 % on the model against 0.82 % on the transistors at full scale,
+typical).
+
+The model neglects the other terms of fourth order and the even terms of
+second order. A polynomial of fourth order in x and y fitted to the
+transistors' DC grid at typical (model testbench, extracted) gives their
+size at full scale as a share of FS in the next table.
+
+===============================================  ============
+Term left out of the model                       At full scale (% of FS)
+===============================================  ============
+x^2 y^2 (fourth order)                           0.37
+x^4 and y^4 (fourth order)                       0.03
+x^3 y against x y^3, unequal part (fourth order)  0.00
+x^2 and y^2 (second order)                       0.35
+===============================================  ============
+
+The x^2 y^2 term is the neglected fourth-order term. With the x^2 and
+y^2 terms it is even in x, so it adds a second harmonic in the x path
+that the model does not show: at 50 mV of x the transistors give 0.094 %
+THD against 0.046 % on the model (section 6.3). Along one y line the
+transistors depart up to 1.47 % of FS from a straight line in x,
+against 1.14 % on the model (``make linearity``). The demodulated
+outputs still agree within 0.078 % of FS at eight phases, which bounds
+what these terms add to the main figure.
+
+8. Circuit
 ==========
 
-5.1 Signal path
+8.1 Signal path
 ---------------
 
 Each V-I converter (vi_conv) is a PMOS pair with rppd degeneration
@@ -211,7 +436,7 @@ turns the current into the output voltage. A long-channel sink (MCENT)
 on tin takes the standing current and centres the output at VDD/2. The
 stage is inverting, so the output rises with x times y.
 
-5.2 Bias
+8.2 Bias
 --------
 
 bias_ref is a beta multiplier with an rppd Rs (3 uA per branch at
@@ -249,7 +474,7 @@ amplifier drives MNCL, a copy of MCENT, until nc sits at the gate level
 of MTR, a replica of the TIA device at its current density. ncent carries
 about 9 pF of PMOS gate, which sets the servo's phase margin.
 
-5.3 Layout
+8.3 Layout
 ----------
 
 The core is drawn as one cell from its placed leaves. The sum cell sits
@@ -274,32 +499,7 @@ Space beside wide metal less required (um)     >= 0           0.06
 x-path bandwidth, extracted core (MHz)         >= 20          31.4 to 37.8
 =============================================  =============  ==========
 
-6. What the single supply forced
-================================
-
-The low input common mode of 0.2 V is needed because no PMOS pair fits a
-tail source at mid-supply at 1.08 V when slow and cold. The inputs must
-be level-shifted to it by the driving stage.
-
-Saturation headroom in the adder-subtractor is the tightest constraint.
-The summing nodes sit at one squarer Vgs and swing about +-0.18 V at full
-scale, while vb must stay above the sink Vdsat. At ff, 1.08 V, 85 C with
-wcs passives the common-gate devices keep 68 mV and the sinks 56 mV of
-Vds - Vdsat (schematic, signoff/crossings.toml). In the output stage, sq2 sits one PMOS Vsg below the supply
-and tin one TIA Vgs above ground, and the output-stage devices between
-them keep 71 mV or more (schematic, same run).
-
-The squarers follow the square law only approximately at the overdrive
-that this headroom allows. Their fourth-order term is not cancelled by
-the quarter-square difference, where it becomes a term in
-x y (x^2 + y^2). It sets most of the THD, and the planned model carries
-it as a cubic coefficient.
-
-The full-scale output follows the squarer beta, RF and the transimpedance
-loop gain, of which only the resistor ratios track. FS spreads from 0.67
-of typical at fast to 1.21 of typical at slow (extracted core, section 4).
-
-7. Verification
+9. Verification
 ===============
 
 The testbenches are plain ngspice decks in benches/, run by signoff at
@@ -327,6 +527,9 @@ margins      nine DC input points                             cg_margin_mv, sink
 vi_split     whole channel at zero input, x copies probed      ab_split_pct
 rules        drawn GDS of the core and its extraction         lub_distance_um,
                                                               wide_space_margin_um
+noise        .noise of the x path, y full-scale DC            in_density_nv, rppd_share_pct
+model        DC grid, AC of x and of out, 8 phases on model   max_error_pct, k_per_v, ox_mv,
+             and transistors                                  oy_mv, c3_per_v2, pole_mhz
 ===========  ===============================================  ============================
 
 The startup bench takes its final values from the operating point at the
@@ -339,9 +542,26 @@ they run in signoff/crossings.toml, which simulates every leaf from its
 schematic. spequad.layout_rules measures LU.b and the wide-metal spaces
 on the drawn GDS by itself, apart from the kit's deck.
 
-8. Open items
-=============
+The model testbench is a command of signoff/spequad.toml (``python3 -m
+spequad.model bench``) that writes its own decks from benches/model and
+runs ngspice on the netlists that signoff gives it. Its fit is tested in
+tests/test_fit.py on synthetic grids of known K, offsets and c3, and on
+truncated and garbled records, which must fail.
 
-The Verilog-A model and its fault are not built yet. Every open item and
-unmet figure is listed in signoff/pending, which CI prints after each
-run.
+Two circuit faults are planted in copies of the project by signoff. A
+start-up detector wired to pbias must fail the startup row, and a V-I
+tail source drawn with seven fingers instead of eight must fail the
+x_offset row through the fitted model (9.4 to 16.2 mV at the three
+corners, against within 5 mV). Two layout faults are planted in
+signoff/spequad_core.toml.
+
+10. Open items
+==============
+
+signoff/pending lists every open item, and CI prints it after each run.
+Two items stand. The quiescent output sigma at ff, 1.32 V, 0 C with bcs
+passives is 21.1 mV over 30 samples (schematic), against the 20 mV held
+at the locked corners. The kit's KLayout deck checks the space beside
+wide metal only between a wide line and a narrower one, so the project's
+own measurement of LU.b and of that space (section 8.3) stands beside
+it.

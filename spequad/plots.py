@@ -59,7 +59,7 @@ def bandwidth(spec, out, source, schematic=None):
     finish(figure, axis, "x-path response, y at full scale", out / "bandwidth.png")
 
 
-def thd_amplitude(values, spectrum, out):
+def thd_amplitude(values, spectrum, out, amplitudes):
     """THD against x amplitude: transistors from a signoff values.csv, model from spectrum.csv."""
     measured = {}
     try:
@@ -82,8 +82,10 @@ def thd_amplitude(values, spectrum, out):
     figure, axis = plt.subplots(figsize=(6, 3.2))
     for corner in CORNERS:
         points = sorted(measured.get(corner, []))
-        if not points:
-            raise MeasurementError(f"{values}: no THD rows at {corner}")
+        found = [amplitude for amplitude, _ in points]
+        if found != sorted(amplitudes):
+            raise MeasurementError(
+                f"{values}: THD at {corner} for x of {found} V, not {sorted(amplitudes)} V")
         axis.plot([a * 1e3 for a, _ in points], [v for _, v in points], "o-",
                   label=f"{corner}, extracted core")
     axis.plot([a * 1e3 for a, _ in model], [v for _, v in model], "k--", label="model, typical")
@@ -117,12 +119,15 @@ def main(argv=None):
     sweep.add_argument("values", type=Path, help="values.csv of a thd run with --at xamp=...")
     sweep.add_argument("spectrum", type=Path, help="spectrum.csv of the model")
     sweep.add_argument("out", type=Path, help="folder for the PNG file")
+    sweep.add_argument("--amplitudes", required=True,
+                       type=lambda text: [float(value) for value in text.split(",")],
+                       help="x amplitudes of the run, with commas between them")
     args = parser.parse_args(argv)
 
     args.out.mkdir(parents=True, exist_ok=True)
     try:
         if args.command == "thd":
-            thd_amplitude(args.values, args.spectrum, args.out)
+            thd_amplitude(args.values, args.spectrum, args.out, args.amplitudes)
             return 0
         spec = args.run / "spec"
         demod(spec, args.out, args.source)

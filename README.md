@@ -24,32 +24,40 @@ difference of the two squarer currents into a voltage.
 ## 2. Results
 
 The figures below come from one sign-off run of each configuration
-(signoff 1.6c, `signoff run signoff/NAME.toml`). In spequad.toml the
-multiplier core is simulated from its drawn and extracted layout, with
-the bias reference and the V-I converters as schematics, which is why
-signoff marks these rows "on the schematic". Corners: typical (tt, 1.2 V,
-27 C), slow (ss, 1.08 V, 0 C, wcs) and fast (ff, 1.32 V, 85 C, bcs).
+(signoff 1.6c, `signoff run signoff/NAME.toml`), all three ending in
+SIGNOFF PASS. In spequad.toml the multiplier core is simulated from its
+drawn and extracted layout, with the bias reference and the V-I
+converters as schematics, which is why signoff marks these rows "on the
+schematic". The model rows compare the Verilog-A model with those
+transistors. Corners: typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 0 C,
+wcs) and fast (ff, 1.32 V, 85 C, bcs).
 
 | Figure | Limit | typical | slow | fast |
 |---|---|---|---|---|
-| In-phase output (mV) | at least 55 | 93.2 | 114.0 | 62.4 |
+| In-phase output (mV) | at least 55 | 93.2 | 114.1 | 62.4 |
 | In-phase output over FS | 0.47 to 0.53 at typical | 0.511 | | |
 | Full-scale output FS (mV) | none, design target 210 at typical | 182.5 | 221.5 | 123.2 |
-| Quadrature rejection (dB) | at least 30 | 48.5 | 56.9 | 49.9 |
-| THD, x 100 kHz full scale (%) | at most 2 (stretch 1 at typical) | 0.83 | 1.36 | 0.45 |
-| x-path bandwidth (MHz) | at least 20 (stretch 50) | 34.9 | 31.4 | 37.8 |
+| Quadrature rejection (dB) | at least 30 | 47.5 | 51.2 | 49.7 |
+| THD, x 100 kHz full scale (%) | at most 2 (stretch 1 at typical) | 0.82 | 1.35 | 0.45 |
+| x-path bandwidth (MHz) | at least 20 (stretch 50) | 35.5 | 32.0 | 38.3 |
 | Supply current (uA) | at most 300 at typical | 271.9 | | |
-| TIA phase margin (deg) | at least 45 | 59.0 | 58.7 | 60.5 |
-| Centring servo phase margin (deg) | at least 45 | 64.6 | 67.3 | 64.8 |
-| Start-up time after a 10 us ramp (us) | at most 20 | 12.7 | 13.5 | 11.2 |
+| TIA phase margin (deg) | at least 45 | 58.1 | 57.6 | 59.8 |
+| Centring servo phase margin (deg) | at least 45 | 64.6 | 67.3 | 64.7 |
+| Start-up time after a 10 us ramp (us) | at most 20 | 13.0 | 15.7 | 11.3 |
 | Quiescent output less VDD/2 (mV) | within 50 | 8.5 | 16.8 | -3.3 |
-| Quiescent output sigma, 30 samples (mV) | at most 20 | 17.6 | 16.7 | 15.6 |
+| Quiescent output sigma, 30 samples (mV) | at most 20 | 17.9 | 17.2 | 16.3 |
+| x signal on vcg (V/V) | at most 0.025 | 0.0035 | 0.0042 | 0.0040 |
+| Model against transistors, 8 phases (% of FS) | at most 3 at typical | 0.078 | 0.196 | 0.076 |
+| Model x and y offsets (mV) | within 5 | 0.000 | 0.000 | 0.000 |
+| rppd share of x-path noise power (%) | at least 1 at typical | 5.3 | | |
 
 Over 100 fixed-seed mismatch samples at slow and at fast every sample
-keeps quadrature rejection above 30 dB (38.5 dB least). Feedthrough at
-slow, 1.08 V, over 100 samples: 99 of 100 (x) and 100 of 100 (y) at 0 and
-85 C stay below 5 % of FS, against at least 95. The 50 MHz bandwidth
-stretch goal is missed.
+keeps quadrature rejection above 30 dB (36.8 dB least). Feedthrough at
+slow, 1.08 V, over 100 samples: 99 of 100 (x) at 0 and 85 C and 99 and
+100 of 100 (y) stay below 5 % of FS, against at least 95. Both circuit
+faults are caught: the start-up detector on pbias by the startup row, and
+a V-I tail source one finger short by the x offset of the fitted model
+(9.4 to 16.2 mV). The 50 MHz bandwidth stretch goal is missed.
 
 The drawn core (signoff/spequad_core.toml) has no DRC error in the kit's
 KLayout deck, matches its netlist in LVS, keeps every N+ area within
@@ -57,9 +65,9 @@ KLayout deck, matches its netlist in LVS, keeps every N+ area within
 above its rule, by the project's own measurement. Both layout faults
 are caught. The schematic rows at the locked corners and seven crossings
 of process, supply, temperature and passives (signoff/crossings.toml)
-are all met, with a bandwidth of 29.5 MHz or more and saturation margins
-of 56 mV or more. The datasheet gives the whole set, and signoff/pending
-lists what is open: the Verilog-A model and its fault, the quiescent
+are all met, with a bandwidth of 29.9 MHz or more and saturation margins
+of 56 mV or more. The datasheet gives the whole set, the model's records
+and the noise estimate. signoff/pending lists what is open: the quiescent
 sigma at one crossing and a gap in the kit's deck.
 
 ## 3. Use
@@ -72,6 +80,9 @@ xschem, a Python environment in build/venv from requirements.txt).
 | `make demod` | Main job: the demod testbench at the typical corner, printing its figures |
 | `make layout` | Draws the leaves and the core with Magic into build/layout, and writes the netlist that LVS compares with |
 | `make crossings` | Each block's shortest bench once at every crossing of signoff/crossings.toml, outside CI |
+| `make model` | Compiles model/spequad.va with OpenVAF into build/model/spequad.osdi |
+| `make records` | Fits the model at typical, then its phase sweep (64 phases), DC grid and x-path spectrum, and THD against amplitude on the transistors, into doc/records and doc/figures |
+| `make plots` | Datasheet plots from the last whole run of signoff/spequad.toml and a schematic bandwidth run |
 | `bash .ci/run` | Installs what CI uses, then `make check`: netlists, layout, pytest, `signoff run` on each configuration in signoff/, and the open items of signoff/pending |
 
 `make check` is the test command. It fails when pytest fails or when a
@@ -80,7 +91,7 @@ sign-off run ends in SIGNOFF FAIL.
 ## 4. Tools
 
 The project needs the sign-off command `signoff` (`signoff help`), with
-ngspice, xschem, Magic, KLayout and the IHP SG13G2 kit in `$PDK_ROOT`. The last line of a
+ngspice, OpenVAF, xschem, Magic, KLayout and the IHP SG13G2 kit in `$PDK_ROOT`. The last line of a
 `signoff run` is its verdict, and only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is on the list of open
 items in signoff/pending. Every package named by the specification is
@@ -93,8 +104,9 @@ served here, so none stands in for another.
 | xschem/ | leaf cells: bias_ref, vi_conv, add_sub, squarer, out_stage |
 | spice/ | spequad_core and spequad, hand-written |
 | layout/ | Magic scripts of the leaves and of the core, their shared helpers, and KLayout scripts for EXTBlock and the layout picture |
-| benches/ | ngspice testbenches run by signoff; benches/dev holds the development benches of the blocks |
-| spequad/ | Python measurements (post scripts of the benches), the own layout rule measurement, and plots |
+| model/ | Verilog-A model of spequad |
+| benches/ | ngspice testbenches run by signoff; benches/model holds the decks of the model testbench, benches/dev the development benches of the blocks |
+| spequad/ | Python measurements (post scripts of the benches), the model testbench and its fit, the own layout rule measurement, records and plots |
 | tests/ | pytest tests, their inputs in tests/cases, planted faults in tests/faults |
 | signoff/ | sign-off configurations (spequad, spequad_core, crossings), the locked limits and corners, the open items |
-| doc/ | datasheet, design review, design notes, plots |
+| doc/ | datasheet, design review, design notes, plots (figures), tables of the model records (records) |
