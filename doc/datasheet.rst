@@ -116,10 +116,10 @@ x signal on vcg, worst (V/V)             <= 0.025             extracted  0.0035 
 =======================================  ===================  =========  ========  ========  ========
 
 The model agreement row is judged at typical, and its figure at slow and
-fast is given for information. The x and y offsets are the systematic offsets of the transfer fitted by
-the model testbench (section 6) and hold no mismatch. 10 mV of either
-offset alone spends the 5 % feedthrough budget, so half of it is left to
-mismatch.
+fast is given for information. The x and y offsets are the systematic
+offsets of the transfer fitted by the model testbench (section 6) and
+hold no mismatch. 10 mV of either offset alone spends the 5 %
+feedthrough budget, so half of it is left to mismatch.
 
 4.2 Mismatch
 ------------
@@ -192,11 +192,13 @@ Share of output noise power from rppd (%)         5.3
 
 The own row rppd_noise requires at least 1 % of the output noise power
 from the rppd resistors, so that their noise is known to be modelled.
-Most of the noise comes from the V-I pair devices. Each pair side is split
-into two copies (a and b) whose noise is not correlated, so the noise of
-one copy reaches only one squarer and the quarter-square difference does
-not cancel it. The y converter therefore adds noise in proportion to y,
-as the x converter does.
+Of the device noise power in that run, the core gives 75 %, the x and y
+V-I converters 11 % and 12 %, and the bias 2.5 %. The pair devices of
+the V-I converters are the largest single generators (2 to 4.7 % each).
+The y converter adds noise although x is zero, because each pair side is
+split into two copies (a and b) whose noise is not correlated, so the
+noise of one copy reaches one squarer only and the quarter-square
+difference does not cancel it.
 
 5. Typical curves
 =================
@@ -287,31 +289,33 @@ difference of the demodulated outputs as a share of FS. The fitted
 parameters are given in the next table (extracted, sign-off run of
 signoff/spequad.toml).
 
-==================================  ==========  ==========  ==========
-Parameter                           typical     slow        fast
-==================================  ==========  ==========  ==========
-K (1/V)                             4.874       6.155       3.199
-Vq (mV)                             609.1       557.7       657.0
-ox (mV)                             0.000       0.000       0.000
-oy (mV)                             0.000       0.000       0.000
-c3 (1/V^2)                          -0.709      -1.152      -0.390
-fp (MHz)                            38.7        34.4        42.6
-cin (pF)                            3.90        3.78        4.02
-rout (ohm)                          734         823         632
-idd (uA)                            272.3       201.4       373.4
-Fit residual, worst (% of FS)       0.75        0.73        0.50
-x-path delay at 250 kHz (ns)        52.5        56.7        49.1
-Model against transistors (% of FS)  0.078       0.196       0.076
-==================================  ==========  ==========  ==========
+=====================================  ==========  ==========  ==========
+Parameter                              typical     slow        fast
+=====================================  ==========  ==========  ==========
+K (1/V)                                4.874       6.155       3.199
+Vq (mV)                                609.1       557.7       657.0
+ox (mV)                                0.000       0.000       0.000
+oy (mV)                                0.000       0.000       0.000
+c3 (1/V^2)                             -0.709      -1.152      -0.390
+fp (MHz)                               38.7        34.4        42.6
+cin (pF)                               3.90        3.78        4.02
+rout (ohm)                             734         823         632
+idd (uA)                               272.3       201.4       373.4
+Fit residual, worst (% of FS)          0.75        0.73        0.50
+x-path delay at 250 kHz (ns)           52.5        56.7        49.1
+Model against transistors (% of FS)    0.078       0.196       0.076
+=====================================  ==========  ==========  ==========
+
 
 rin is left at 1 Tohm, since the inputs are gates. The model does not
 carry the delay of the x path. From the pins, the transistors lag about
-52 ns at 250 kHz, far more than the 4.1 ns of a pole at 38.7 MHz. The lag
-is already present at the inputs of the adder-subtractors, 14.5 degrees
-at 1 MHz while the magnitude there is flat within 1 % (schematic,
-typical, development testbench benches/dev/x_lag.sp). x and y lag alike, so the demodulated output does not
-depend on it, as the agreement at eight phases shows. A system model that needs
-the absolute phase of out must add that delay.
+52 ns at 250 kHz, far more than the 4.1 ns of a pole at 38.7 MHz. The
+lag is already present at the inputs of the adder-subtractors, 14.5
+degrees at 1 MHz while the magnitude there is flat within 1 %
+(schematic, typical, development testbench benches/dev/x_lag.sp). x and
+y lag alike, so the demodulated output does not depend on it, as the
+agreement at eight phases shows. A system model that needs the absolute
+phase of out must add that delay.
 
 6.3 Records on the model
 ------------------------
@@ -320,16 +324,17 @@ The records too long for CI run on the model, fitted at typical, as make
 targets. Each writes a table in doc/records and a plot in doc/figures.
 Their results are given in the next table.
 
-========================================================  =================  =========
+========================================================  =================  ===================
 Record                                                    Target             Result
-========================================================  =================  =========
+========================================================  =================  ===================
 Phase sweep, 64 phases, in-phase output over FS           make phase-sweep   0.507
 Phase sweep, 90-degree output over FS                     make phase-sweep   -0.0004
 DC grid 41 by 41, refit of the model, worst (% of FS)     make linearity     0.018
 DC grid, departure from a line in x at y = FS (% of FS)   make linearity     1.14
 Spectrum, THD at 50 / 100 / 150 mV of x (%)               make spectrum      0.046 / 0.18 / 0.42
 Spectrum, THD at 200 / 250 / 300 mV of x (%)              make spectrum      0.75 / 1.18 / 1.73
-========================================================  =================  =========
+========================================================  =================  ===================
+
 
 On the transistors (extracted core, ``make thd-amplitude``) THD at
 typical is 0.094, 0.24, 0.48, 0.82, 1.30 and 1.96 % at 50 to 300 mV of
@@ -374,28 +379,31 @@ spreads from 0.67 of typical at fast to 1.21 of typical at slow
 ---------------------
 
 The squarers follow the square law only approximately at the overdrive
-that this headroom allows. Their cubic departure survives the
-quarter-square difference as the term K c3 x y (x^2 + y^2), which the
-model carries, with c3 = -0.709 /V^2 at typical. It sets most of the THD
-(0.75 % on the model against 0.82 % on the transistors at full scale,
-typical).
+that this headroom allows. Each squarer pair cancels its odd terms, so
+its next term is of fourth order in its drive, and the quarter-square
+difference turns it into (x + y)^4 - (x - y)^4 = 8 x y (x^2 + y^2). The
+model carries that term as c3, with c3 = -0.709 /V^2 at typical. It
+sets most of the THD (0.75 % on the model against 0.82 % on the
+transistors at full scale, typical).
 
 The model neglects the other terms of fourth order and the even terms of
 second order. A polynomial of fourth order in x and y fitted to the
 transistors' DC grid at typical (model testbench, extracted) gives their
 size at full scale as a share of FS in the next table.
 
-===============================================  ============
-Term left out of the model                       At full scale (% of FS)
-===============================================  ============
-x^2 y^2 (fourth order)                           0.37
-x^4 and y^4 (fourth order)                       0.03
+================================================  =======================
+Term left out of the model                        At full scale (% of FS)
+================================================  =======================
+x^2 y^2 (fourth order)                            0.37
+x^4 and y^4 (fourth order)                        0.03
 x^3 y against x y^3, unequal part (fourth order)  0.00
-x^2 and y^2 (second order)                       0.35
-===============================================  ============
+x^2 and y^2 (second order)                        0.35
+================================================  =======================
 
-The x^2 y^2 term is the neglected fourth-order term. With the x^2 and
-y^2 terms it is even in x, so it adds a second harmonic in the x path
+The x^2 y^2 term is the neglected fourth-order term. It has the form of
+an even-order curvature acting on the product (x y)^2 after the
+squarers, while x^2 and y^2 remain where the two squarer paths differ
+in gain. All three are even in x, so they add a second harmonic in the x path
 that the model does not show: at 50 mV of x the transistors give 0.094 %
 THD against 0.046 % on the model (section 6.3). Along one y line the
 transistors depart up to 1.47 % of FS from a straight line in x,
@@ -507,30 +515,30 @@ every corner that their rows name. Figures are computed by the Python
 package spequad from the waveforms the decks write. The benches are
 listed in the next table.
 
-===========  ===============================================  ============================
-Bench        Stimulus                                         Figures
-===========  ===============================================  ============================
-demod        x and y full scale at 250 kHz, 0 and 90 deg;      inphase_mv, inphase_ratio,
-             DC points for FS and the quiescent output        quadrature_rejection_db
-thd          x a 100 kHz full-scale sine, y full-scale DC     thd_pct
-bandwidth    AC into x, y full-scale DC                       bw_mhz
-vcg_signal   AC into x, y full-scale DC                       vcg_gain, vcg_peak_mhz
-feedthrough  one input at +-FS DC, the other zero             x_pass, y_pass
-startup      10 us supply ramp, against the working point     settle_us
-supply       as demod at 0 deg                                idd_ua
-stability    loop probe between fb and tin                    phase_margin_deg
-servo        loop probe between nc and ncs                    phase_margin_deg
-bias         operating point at zero input                    replica_density_ratio
-margins      nine DC input points                             cg_margin_mv, sink_margin_mv,
-                                                              sq_margin_mv, out_margin_mv,
-                                                              vi_margin_mv, bias_margin_mv
-vi_split     whole channel at zero input, x copies probed      ab_split_pct
-rules        drawn GDS of the core and its extraction         lub_distance_um,
-                                                              wide_space_margin_um
-noise        .noise of the x path, y full-scale DC            in_density_nv, rppd_share_pct
-model        DC grid, AC of x and of out, 8 phases on model   max_error_pct, k_per_v, ox_mv,
-             and transistors                                  oy_mv, c3_per_v2, pole_mhz
-===========  ===============================================  ============================
+===========  ==============================================  ==============================
+Bench        Stimulus                                        Figures
+===========  ==============================================  ==============================
+demod        x and y full scale at 250 kHz, 0 and 90 deg,    inphase_mv, inphase_ratio,
+             DC points for FS and the quiescent output       quadrature_rejection_db
+thd          x a 100 kHz full-scale sine, y full-scale DC    thd_pct
+bandwidth    AC into x, y full-scale DC                      bw_mhz
+vcg_signal   AC into x, y full-scale DC                      vcg_gain, vcg_peak_mhz
+feedthrough  one input at +-FS DC, the other zero            x_pass, y_pass
+startup      10 us supply ramp, against the working point    settle_us
+supply       as demod at 0 deg                               idd_ua
+stability    loop probe between fb and tin                   phase_margin_deg
+servo        loop probe between nc and ncs                   phase_margin_deg
+bias         operating point at zero input                   replica_density_ratio
+margins      nine DC input points                            cg_margin_mv, sink_margin_mv,
+                                                             sq_margin_mv, out_margin_mv,
+                                                             vi_margin_mv, bias_margin_mv
+vi_split     whole channel at zero input, x copies probed    ab_split_pct
+rules        drawn GDS of the core and its extraction        lub_distance_um,
+                                                             wide_space_margin_um
+noise        .noise of the x path, y full-scale DC           in_density_nv, rppd_share_pct
+model        DC grid, AC of x and of out, 8 phases on        max_error_pct, k_per_v, ox_mv,
+             the model and on the transistors                oy_mv, c3_per_v2, pole_mhz
+===========  ==============================================  ==============================
 
 The startup bench takes its final values from the operating point at the
 full supply and the same corner. That point's reference current must lie

@@ -572,7 +572,7 @@ extracted core (``signoff sim signoff/spequad.toml model``).
        it never reached the control block.
      - The run folder's phases.inc sets the count with .csparam, and a
        while loop steps the phase.
-   * - Records named phase_$&index.txt were all written to one file
-       named phase_.
+   * - Records named ``phase_$&index.txt`` were all written to one file
+       named ``phase_``.
      - wrdata does not expand $& inside a word.
      - The name is formed first with ``set record = phase_{$&index}.txt``.
