@@ -400,13 +400,13 @@ x^3 y against x y^3, unequal part (fourth order)  0.00
 x^2 and y^2 (second order)                        0.35
 ================================================  =======================
 
-The x^2 y^2 term is the neglected fourth-order term. It has the form of
-an even-order curvature acting on the product (x y)^2 after the
-squarers, while x^2 and y^2 remain where the two squarer paths differ
-in gain. All three are even in x, so they add a second harmonic in the x path
-that the model does not show: at 50 mV of x the transistors give 0.094 %
-THD against 0.046 % on the model (section 6.3). Along one y line the
-transistors depart up to 1.47 % of FS from a straight line in x,
+The x^2 y^2 term is the neglected fourth-order term. It has the form
+(x y)^2 of an even-order curvature that acts on the product after the
+squarers, while x^2 and y^2 remain where the two squarer paths differ in
+gain. All three are even in x, so they add a second harmonic in the x
+path that the model does not show: at 50 mV of x the transistors give
+0.094 % THD against 0.046 % on the model (section 6.3). Along one y line
+the transistors depart up to 1.47 % of FS from a straight line in x,
 against 1.14 % on the model (``make linearity``). The demodulated
 outputs still agree within 0.078 % of FS at eight phases, which bounds
 what these terms add to the main figure.
