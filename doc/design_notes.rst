@@ -235,7 +235,9 @@ The output-stage offsets were split with the kit's mismatch switch
 end (V-I converters, add_sub and squarers) gives 15.4 mV of sigma, of
 which the add_sub sinks give 10.8 mV and the squarers 12 mV, the mirror
 MD2 and MC2 7.4 mV, the centring servo 4.6 mV and the DC sources 2.2 mV.
-The whole channel gives 17 to 19 mV at the locked corners, against 20 mV.
+The whole channel gives 17.5 to 20.4 mV at the locked corners on the
+schematic and 15.6 to 17.6 mV on the extracted core, against 20 mV
+(section 3.4).
 
 3.1 V-I converter split
 -----------------------
@@ -322,8 +324,151 @@ slow_hot is ss, 1.08 V, 85 C, wcs; fast_low is ff, 1.08 V, 85 C, bcs;
 fast_cold is ff, 1.32 V, 0 C, bcs; slow_bcs is ss, 1.08 V, 0 C, bcs;
 fast_wcs is ff, 1.32 V, 85 C, wcs; fast_low_wcs and fast_low_cold_wcs are
 ff at 1.08 V, 85 C and 0 C, wcs. The squarer and V-I converter margins
-are 134 mV and 92 mV or more. The quiescent sigma at fast_cold (21.1 mV
-over 30 samples, design review finding 21) stays open.
+are 134 mV and 92 mV or more. The quiescent sigma at fast_cold stays
+open (section 3.4).
+
+3.4 Quiescent sigma at fast_cold
+--------------------------------
+
+The quiescent output sigma over the 30 fixed-seed samples of the row is
+24.7 mV at fast_cold (ff, 1.32 V, 0 C, bcs) on the present schematic,
+from the demod testbench in ``signoff sim`` on a development copy of
+spequad.toml with the crossings added. The same copy gives 20.4 mV at
+typical and slow, 17.5 mV at fast and 22.2 mV at fast_low_cold_wcs on
+the schematic. The same copy run on the extracted core, which the row
+judges, gives 17.6 mV at typical and 22.3 mV at fast_cold. Its devices
+are split into fingers and resistor segments with draws of their own, so
+its samples are not those of the schematic. The 21.1 mV recorded earlier
+at fast_cold is not what the present schematic gives.
+
+The replica follows vdd less one Vgs, so at fast_cold it sets 10.7 uA in
+each squarer device against 7.9 uA at typical. The errors of the
+squarers, the sinks and the mirror are shares of the currents they
+carry and grow with it, and the lower RF of bcs passives takes back only
+part of that.
+
+The shares in the next table were taken on the same 30 samples at
+fast_cold. Note that the kit's mm_ok = 0 removes a device's random draws
+from the sequence, so every later device gets other draws and the shares
+of such a split do not add up sample by sample. This split used copies
+of the kit's device subcircuits that take every draw but apply none, and
+its shares add up to the whole within 0.4 mV rms. For the same reason a
+finger count that changes between odd and even gives that device new
+draws, because the kit's subcircuit takes another branch.
+
+==================================  ==========================  =======  =========
+Group                               Devices                     Present  Attempt 9
+                                                                (mV)     (mV)
+==================================  ==========================  =======  =========
+Squarers                            M1, M2                      14.3     11.9
+Output mirror                       MD2, MC2                    11.4     7.6
+add_sub sinks                       MSAP, MSBP, MSAN, MSBN      10.4     7.0
+add_sub loads                       RLP, RLN                    6.8      6.9
+Centring servo                      servo devices of bias_ref   4.6      4.6
+Transimpedance stage                MTIA, MLOAD, RF, CF, MCENT  4.3      4.3
+add_sub common gates                MCGAP to MCGBN              3.1      2.8
+V-I converters                      vi_conv                     1.9      1.9
+DC sources                          MQ1, MQ2, MZ                1.8      2.2
+Rest of bias_ref                    reference and copies        1.4      1.5
+Output common gate                  MCG, MRD, MRC, MRS          1.4      1.1
+Whole channel                                                   24.7     19.7
+==================================  ==========================  =======  =========
+
+On these draws the channel with perfect sinks would still give 22.0 mV
+and with a perfect mirror 20.1 mV, while perfect squarers would give
+16.4 mV, so the squarers must take part in any fix.
+
+Each attempt below is a copy of the leaf netlists with the named devices
+changed, run on the schematic. The sigma is the row's figure from the
+demod testbench over 30 samples at fast_cold. Bandwidth, margins, loop
+phase margins, start-up and quadrature rejection come from the
+testbenches of crossings.toml (schematic with estimated wire loads) at
+the ten corners and crossings, and the table gives the least margins
+and the longest start-up of the ten. The least margin is the sink margin
+at fast_low_wcs in every attempt. The other margins stay at 66.4 mV
+(common gate), 130.8 mV (squarer), 71.2 mV (output stage), 92.1 mV (V-I
+converter) and 74.1 mV (servo) or more. The bandwidth row of
+crossings.toml is 25 MHz and the start-up row 20 us. The results are
+given in the next table, with the bandwidth at fast_low_wcs (BW flw)
+and at slow. A size holds for every device of its group (the four sinks
+of each add_sub, the copies MNS and MNB, the replica MNR and MNRC).
+
+===  =============================================  =====  ======  =======  ====  ======  ========
+No.  Change (W/L in um)                             Sigma  BW flw  BW slow  Sink  TIA PM  Start-up
+                                                    (mV)   (MHz)   (MHz)    (mV)  (deg)   (us)
+===  =============================================  =====  ======  =======  ====  ======  ========
+0    Present design                                 24.70  29.54   32.04    56.2  59.5    14.7
+1    Sinks 160/20 ng 8, copies 80/20 ng 4           23.03  29.17   31.75    53.0  59.0    23.8
+2    Sinks 120/15 ng 6, copies 60/15 ng 3           23.54  29.37   31.91    54.2  59.2    17.8
+3    Squarers 1.47/7.35, replica 1.1/7.35           22.94  27.07   29.70    56.2  60.8    14.7
+4    Squarers 1.7/8.5, replica 1.275/8.5            21.92  24.76   27.50    56.2  61.8    14.7
+5    MQ1, MQ2 60/6 ng 15, MD2, MC2 24/1 ng 6        23.01  28.22   31.97    56.2  59.3    14.7
+6    Loads 2/277.4                                  24.05  28.04   30.48    56.0  60.3    14.7
+7    MD2, MC2 64/1.333 ng 16                        23.20  25.96   28.72    56.2  58.7    14.7
+8    1, 3 and 5                                     19.05  25.66   29.41    53.0  60.5    23.9
+9    2, 3 and 5                                     19.72  25.79   29.52    54.2  60.6    17.8
+10   2 and 5, squarers 1.34/6.7, replica 1.005/6.7  20.54  26.88   30.66    54.2  59.8    17.8
+===  =============================================  =====  ======  =======  ====  ======  ========
+
+Attempts 1 and 2 keep the W/L of the sinks and of their copies, so the
+least sink margin falls by 3.2 mV at most. Their gate area on nsink
+slows the start-up, which misses its row at four times the area.
+Attempts 3 and 4 keep the squarer current density and the replica ratio
+(0.919 to 1.092 in every attempt). Their gate area loads the summing
+nodes, and at twice the area the bandwidth misses its row. Attempt 5
+lets the DC sources carry about two thirds of the squarer quiescent
+current instead of one third, so the mirror, at its old current density,
+carries half as much current with half the area. This lowers the
+mirror's share by a third for 1.3 MHz, but the least quadrature
+rejection falls from 45.1 to 40.3 dB. Attempts 6 and 7 cost 1.5 and
+3.6 MHz for 0.7 and 1.5 mV, where attempt 3 costs 2.5 MHz for 1.8 mV.
+
+Attempt 9 meets 20 mV at fast_cold with every other row met. A
+``signoff run --only spec`` of a development copy of spequad.toml on
+this schematic (no wire loads) meets every row that is built, at the
+locked corners and at fast_cold. It gives a quiescent sigma of 13.7 to
+16.5 mV at the locked corners, an in-phase output of 64.7 mV or more, a
+quadrature rejection of 40.1 dB or more with a yield of 1 over 100
+samples, THD of 1.35 % at slow, feedthrough yields of 1, a supply
+current of 272.9 uA, an a/b split of 0.31 %, TIA and servo phase margins
+of 62.6 and 60.8 degrees or more, and 31.1 MHz of bandwidth at slow. At
+the six other crossings the quiescent sigma is 10.7 to 17.7 mV (the
+operating point of the demod testbench alone, on the same draws). Its
+device changes are given in the next table.
+
+=========  ======================  ====================  =====================
+Cell       Devices                 Present (W, L, ng)    Attempt 9 (W, L, ng)
+=========  ======================  ====================  =====================
+add_sub    MSAP, MSBP, MSAN, MSBN  80 um, 10 um, 4       120 um, 15 um, 6
+bias_ref   MNS, MNB                40 um, 10 um, 2       60 um, 15 um, 3
+squarer    M1, M2                  1.2 um, 6 um, 1       1.47 um, 7.35 um, 1
+bias_ref   MNR, MNRC               0.9 um, 6 um, 1       1.1 um, 7.35 um, 1
+out_stage  MQ1, MQ2                28 um, 6 um, 7        60 um, 6 um, 15
+out_stage  MD2, MC2                48 um, 1 um, 12       24 um, 1 um, 6
+=========  ======================  ====================  =====================
+
+The 20 mV is reached, but only by spending the margins of other rows. The
+largest share left is the squarers', which falls only with gate area on
+the summing nodes, and that area sets their pole in the x path. The
+sinks' share falls with gate area on nsink, which sets the start-up
+time, and the mirror's with area on sq2 (attempt 7, and 96 um by 2 um in
+the design review, finding 21) or with less current in it. Attempt 9 is
+left 0.8 MHz above the bandwidth row, 2.2 us below the start-up row and
+0.3 mV below the sigma row. A sigma
+over 30 samples has a standard error of about 13 %, so the row is met on
+its fixed seeds but not by a margin that other draws would respect.
+Shrinking CF to 2.0 um by 2.0 um gives back 1.3 MHz at fast_low_wcs for
+about 4 degrees of TIA phase margin (slow, fast_cold, fast_wcs and
+fast_low_wcs run), if more bandwidth margin is wanted.
+
+These figures are from the schematic. The sinks grow from 800 to
+1800 um2 each, so the core must be redrawn and the extracted bandwidth
+and sigma judged again before the item can close. L = 15 um lies beyond
+the 10 um to which the kit fits its model, as MCENT and MNCL at 12 um
+already do. A 160 um by 20 um sink carries 11 to 28 % more current at
+the same gate voltage than a stack of two 10 um devices (schematic,
+typical, slow, fast and fast_cold), so the copies MNS and MNB must take
+the same form as the sinks.
 
 4. Layout
 =========

@@ -309,13 +309,22 @@ table on the schematic at the locked corners and ten crossings.
        and the servo 74 mV at the worst crossing.
      - own rows out_margin and bias_margin (crossings.toml)
    * - 21
-     - Quiescent output sigma 21.1 mV over 30 samples at ff, 1.32 V,
-       0 C, bcs, against the 20 mV of the locked corners. Single samples
-       reach +55 mV.
+     - Quiescent output sigma over 30 samples at ff, 1.32 V, 0 C, bcs of
+       24.7 mV on the present schematic and 22.3 mV on the extracted
+       core, against the 20 mV of the locked corners (first seen as
+       21.1 mV). Single samples reach -55 and +53 mV. The schematic also
+       gives 22.2 mV at ff, 1.08 V, 0 C, wcs.
      - low
-     - None that is cheap: MD2 and MC2 at 96 um by 2 um halve their
-       share but take the x path to 20 MHz at ff, 1.08 V, 85 C, wcs. The
-       crossing is listed as open.
+     - MD2 and MC2 at 96 um by 2 um halve their share but take the x
+       path to 20 MHz at ff, 1.08 V, 85 C, wcs. No larger sink,
+       squarer, load or mirror reaches 20 mV alone, and the squarers and
+       sinks meet the bandwidth and start-up rows first. Sinks at
+       120 um by 15 um with their copies, squarers and replica at 1.5
+       times the area, and MQ1 and MQ2 at 60 um taking current from MD2
+       and MC2 (now 24 um) give 19.7 mV on the schematic with every row
+       met, 0.8 MHz above the bandwidth row (design notes, section 3.4).
+       Not adopted, since the core must be redrawn and extracted. The
+       crossing stays open.
      - pending item crossing_fast_cold_sigma
    * - 22
      - Datasheet, design notes and pending list described the first
