@@ -166,10 +166,16 @@ V-I converter Vds - Vdsat, least (mV)           >= 50         92.1
 Centring servo Vds - Vdsat, least (mV)          >= 50         74.1
 ==============================================  ============  ======================
 
-At ff, 1.32 V, 0 C with bcs passives the quiescent output sigma is
-21.1 mV over 30 samples (schematic), above the 20 mV held at the locked
-corners. It is listed as open in signoff/pending, with the attempts in
-the design notes.
+At ff, 1.32 V, 0 C with bcs passives the quiescent output sigma over 30
+samples is 22.3 mV on the extracted core and 24.7 mV on the schematic
+(development copies of signoff/spequad.toml with that corner added),
+above the 20 mV held at the locked corners. The replica sets 10.7 uA in
+each squarer device there against 7.9 uA at typical, and the squarer,
+sink and mirror errors grow with that current. Larger sinks, squarers
+and DC sources reach 19.7 mV on the schematic but leave the bandwidth
+0.8 MHz above its crossing row, and they would need a redrawn core, so
+the item is listed as open in signoff/pending. Single samples reach
+-55 and +53 mV at that crossing.
 
 4.4 Noise
 ---------
@@ -568,8 +574,10 @@ signoff/spequad_core.toml.
 
 signoff/pending lists every open item, and CI prints it after each run.
 Two items stand. The quiescent output sigma at ff, 1.32 V, 0 C with bcs
-passives is 21.1 mV over 30 samples (schematic), against the 20 mV held
-at the locked corners. The kit's KLayout deck checks the space beside
+passives is 22.3 mV over 30 samples on the extracted core, against the
+20 mV held at the locked corners (section 4.3). It is a measured miss of
+an own row at one crossing, and the change that meets it on the
+schematic waits for a redraw of the core. The kit's KLayout deck checks the space beside
 wide metal only between a wide line and a narrower one, so the project's
 own measurement of LU.b and of that space (section 8.3) stands beside
 it.

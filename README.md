@@ -68,7 +68,8 @@ of process, supply, temperature and passives (signoff/crossings.toml)
 are all met, with a bandwidth of 29.9 MHz or more and saturation margins
 of 56 mV or more. The datasheet gives the whole set, the model's records
 and the noise estimate. signoff/pending lists what is open: the quiescent
-sigma at one crossing and a gap in the kit's deck.
+sigma at one crossing (22.3 mV on the extracted core against 20 mV) and
+a gap in the kit's deck.
 
 ## 3. Use
 
