@@ -29,7 +29,8 @@ TONE_HZ      = 100e3
 LOAD_OHM     = 100e3
 BENCH_PHASES = 8
 GRID_STEP_V  = 0.02
-NGSPICE_MINUTES = 20
+PHASE_CYCLES = 3
+FAILURES     = ("timestep too small", "aborted", "checkvalid", "not available")
 
 
 class SimulationError(Exception):
@@ -47,13 +48,14 @@ def run_deck(folder, deck):
     try:
         finished = subprocess.run(["ngspice", "-b", f"{deck}.sp", "-o", log.name], cwd=folder,
                                   stdin=subprocess.DEVNULL, stdout=subprocess.DEVNULL,
-                                  stderr=subprocess.STDOUT, timeout=NGSPICE_MINUTES * 60)
+                                  stderr=subprocess.STDOUT)
     except FileNotFoundError:
         raise SimulationError("ngspice is not on the path") from None
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"{log}: no end after {NGSPICE_MINUTES} minutes") from None
+    # ngspice exits 0 after a failed analysis or a missing vector, so the
+    # log is searched for their messages as well
     text = log.read_text(errors="replace") if log.exists() else ""
-    errors = [line for line in text.splitlines() if line.lower().startswith("error")]
+    errors = [line for line in text.splitlines()
+              if line.lower().startswith("error") or any(mark in line.lower() for mark in FAILURES)]
     if finished.returncode != 0 or errors:
         first = errors[0] if errors else f"exit status {finished.returncode}"
         raise SimulationError(f"{log}: {first}")
@@ -117,6 +119,10 @@ def demodulated(folder, count):
     for index in range(count):
         path = folder / f"phase_{index}.txt"
         wave = read_waveform(path)
+        span = wave.scale[-1] - wave.scale[0]
+        if span < PHASE_CYCLES / CARRIER_HZ * (1 - 1e-6):
+            raise MeasurementError(
+                f"{path}: record of {span * 1e6:.4g} us, short of {PHASE_CYCLES} carrier cycles")
         try:
             values.append(cycle_mean(wave.scale, wave.column("out"), 1 / CARRIER_HZ))
         except MeasurementError as error:

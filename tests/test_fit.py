@@ -268,6 +268,15 @@ def test_demodulated_phases(tmp_path):
     assert values == pytest.approx(expected, abs=1e-6)
 
 
+def test_demodulated_cut_record(tmp_path):
+    folder = phase_records(tmp_path, 8)
+    path = folder / "phase_5.txt"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:900]) + "\n")
+    with pytest.raises(MeasurementError, match="phase_5.txt: record of 8.98 us, short of 3"):
+        model.demodulated(folder, 8)
+
+
 def test_demodulated_missing_phase(tmp_path):
     with pytest.raises(MeasurementError, match="phase_3.txt: file not found"):
         model.demodulated(phase_records(tmp_path, 8, skip=3), 8)
@@ -364,3 +373,26 @@ def test_bad_noise_totals(tmp_path, change, message):
     path.write_text(change(NOISE_TOTALS))
     with pytest.raises(MeasurementError, match=message):
         noise_totals(path)
+
+
+# ----------------------------------------------------------------------
+# Simulation failures
+# ----------------------------------------------------------------------
+
+def test_failed_deck_raises(tmp_path, monkeypatch):
+    decks = tmp_path / "decks"
+    decks.mkdir()
+    (decks / "broken.sp").write_text("* broken deck\nr1 a 0 1k\n.control\nop\n"
+                                     "print v(nosuch)\n.endc\n.end\n")
+    run = tmp_path / "run"
+    run.mkdir()
+    monkeypatch.setattr(model, "DECKS", decks)
+    with pytest.raises(model.SimulationError, match="broken.log"):
+        model.run_deck(run, "broken")
+
+
+def test_bench_without_signoff_fails(capsys, monkeypatch):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.delenv(name, raising=False)
+    assert model.main(["bench"]) == 1
+    assert "SIGNOFF_DIR" in capsys.readouterr().err
