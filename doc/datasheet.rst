@@ -175,7 +175,7 @@ sink and mirror errors grow with that current. Larger sinks, squarers
 and DC sources reach 19.7 mV on the schematic but leave the bandwidth
 0.8 MHz above its crossing row, and they would need a redrawn core, so
 the item is listed as open in signoff/pending. Single samples reach
--55 and +53 mV at that crossing.
+-55 and +53 mV at that crossing on the schematic.
 
 4.4 Noise
 ---------
@@ -394,8 +394,10 @@ transistors at full scale, typical).
 
 The model neglects the other terms of fourth order and the even terms of
 second order. A polynomial of fourth order in x and y fitted to the
-transistors' DC grid at typical (model testbench, extracted) gives their
-size at full scale as a share of FS in the next table.
+transistors' DC grid at typical (extracted, the grid of the model
+testbench in the sign-off run of signoff/spequad.toml, as ``make
+linearity`` reads it) gives their size at full scale as a share of FS in
+the next table.
 
 ================================================  =======================
 Term left out of the model                        At full scale (% of FS)

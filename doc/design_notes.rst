@@ -717,6 +717,24 @@ extracted core (``signoff sim signoff/spequad.toml model``).
        it never reached the control block.
      - The run folder's phases.inc sets the count with .csparam, and a
        while loop steps the phase.
+   * - A deck that printed a vector it never made ended with exit
+       status 0, so a model run could fail unseen.
+     - ngspice reports a missing vector or a failed analysis only as a
+       warning in its log.
+     - The model testbench searches each log for those messages as well,
+       and a phase record shorter than three carrier cycles fails.
+   * - The x-path noise totals could not be read as 'name = value' pairs,
+       and the parts of a device did not add up to its total.
+     - r3_cmc generator names hold spaces, the kit repeats some MOS
+       generator names, and ngspice's integrated part totals are not the
+       root sum of squares of the device total.
+     - Names are split at the last ' = ', a repeated name keeps its first
+       value, and the rppd share is formed from device totals only.
+   * - ``make thd-amplitude`` stopped before its plot.
+     - signoff sim exits 1 when a row misses, and the THD row misses at
+       slow above full scale.
+     - The target prints the miss and goes on, and the plot fails unless
+       every amplitude of every corner is present.
    * - Records named ``phase_$&index.txt`` were all written to one file
        named ``phase_``.
      - wrdata does not expand $& inside a word.

@@ -11,7 +11,9 @@
 vdd vdd 0 {vdd}
 .include benches/drive.inc
 
-* output held at mid-supply through a large resistor, a test current into it
+* The 100 kohm load is left off, so that the impedance is the output's
+* own. out is held at mid-supply through 10 Mohm, with a test current
+* into it.
 vmid  mid 0 {vdd/2}
 rbias out mid 10meg
 itest 0 out dc 0 ac 1
