@@ -28,6 +28,7 @@ VCG_LOW_HZ      = 10e3
 VCG_HIGH_HZ     = 100e6
 
 CORNERS = ("pp", "pn", "np", "nn")
+IQ_PHASES = (0, 45, 90, 135)
 
 
 @contextmanager
@@ -241,6 +242,98 @@ def noise(folder):
     return result
 
 
+# ----------------------------------------------------------------------
+# Benches of the demodulator pair
+# ----------------------------------------------------------------------
+
+def pair_means(path, zero_i, zero_q):
+    """Cycle means of outi and outq less their quiescent values."""
+    wave = read_waveform(path)
+    with blame(path):
+        outi = cycle_mean(wave.scale, wave.column("outi"), 1 / CARRIER_HZ)
+        outq = cycle_mean(wave.scale, wave.column("outq"), 1 / CARRIER_HZ)
+    return outi - zero_i, outq - zero_q
+
+
+def rejection_db(wanted, unwanted, path):
+    if wanted == 0 or unwanted == 0:
+        raise MeasurementError(f"{path}: an output is exactly zero, so rejection has no value")
+    return 20 * math.log10(abs(wanted) / abs(unwanted))
+
+
+def wrapped_degrees(angle):
+    return (angle + 180) % 360 - 180
+
+
+def iq_demod(folder):
+    result = Result()
+    points = read_points(folder / "iq_points.txt", ("zero_i", "zero_q", "vdd"))
+    outputs = {phase: pair_means(folder / f"iq_{phase}.txt", points["zero_i"], points["zero_q"])
+               for phase in IQ_PHASES}
+
+    # each channel against its own carrier
+    inphase_i = outputs[0][0]
+    inphase_q = outputs[90][1]
+    result.add("inphase_i_mv", inphase_i * 1e3)
+    result.add("inphase_q_mv", inphase_q * 1e3)
+    result.add("inphase_mv", min(inphase_i, inphase_q) * 1e3)
+    rejection_i = rejection_db(inphase_i, outputs[90][0], folder / "iq_90.txt")
+    rejection_q = rejection_db(inphase_q, outputs[0][1], folder / "iq_0.txt")
+    result.add("rejection_i_db", rejection_i)
+    result.add("rejection_q_db", rejection_q)
+    result.add("quadrature_rejection_db", min(rejection_i, rejection_q))
+
+    # angle of the pair's output against the applied phase
+    errors = []
+    for phase in (45, 135):
+        outi, outq = outputs[phase]
+        if outi == 0 and outq == 0:
+            raise MeasurementError(f"{folder / f'iq_{phase}.txt'}: both outputs are exactly zero")
+        error = wrapped_degrees(math.degrees(math.atan2(outq, outi)) - phase)
+        result.add(f"phase_error_{phase}_deg", error)
+        errors.append(error)
+    result.add("phase_error_deg", max(errors, key=abs))
+    result.add("quiescent_i_mv", points["zero_i"] * 1e3)
+    result.add("quiescent_q_mv", points["zero_q"] * 1e3)
+    return result
+
+
+def iq_balance(folder):
+    result = Result()
+    path = folder / "balance_points.txt"
+    names = ("zero_i", "zero_q", "vdd") + tuple(f"{channel}_{corner}" for channel in "iq"
+                                                 for corner in CORNERS)
+    points = read_points(path, names)
+    scales = {}
+    for channel in "iq":
+        scales[channel] = full_scale({corner: points[f"{channel}_{corner}"] for corner in CORNERS})
+        if scales[channel] <= 0:
+            raise MeasurementError(
+                f"{path}: full-scale output of channel {channel.upper()} is "
+                f"{scales[channel]:.4g} V, not positive")
+        result.add(f"fs_{channel}_mv", scales[channel] * 1e3)
+    result.add("gain_balance_pct", (scales["q"] / scales["i"] - 1) * 100)
+    for channel in "iq":
+        result.add(f"quiescent_offset_{channel}_mv",
+                   (points[f"zero_{channel}"] - points["vdd"] / 2) * 1e3)
+    return result
+
+
+def crosstalk(folder):
+    result = Result()
+    points = read_points(folder / "crosstalk_points.txt", ("zero_i", "zero_q"))
+    _, quiet = pair_means(folder / "crosstalk_off.txt", points["zero_i"], points["zero_q"])
+    inphase, driven = pair_means(folder / "crosstalk_on.txt", points["zero_i"], points["zero_q"])
+    if inphase <= 0:
+        raise MeasurementError(
+            f"{folder / 'crosstalk_on.txt'}: in-phase output of channel I is "
+            f"{inphase * 1e3:.4g} mV, not positive")
+    result.add("inphase_i_mv", inphase * 1e3)
+    result.add("outq_change_mv", (driven - quiet) * 1e3)
+    result.add("crosstalk_pct", abs(driven - quiet) / inphase * 100)
+    return result
+
+
 BENCHES = {
     "demod":       demod,
     "supply":      supply,
@@ -251,6 +344,9 @@ BENCHES = {
     "feedthrough": feedthrough,
     "startup":     startup,
     "noise":       noise,
+    "iq_demod":    iq_demod,
+    "iq_balance":  iq_balance,
+    "crosstalk":   crosstalk,
 }
 
 

@@ -27,12 +27,13 @@ cwpq psq   vss 100f
 .ends spequad_iq_nets
 
 * ----------------------------------------------------------------------
-* Demodulator pair
+* Both channels on their bias lines
 * ----------------------------------------------------------------------
-.subckt spequad_iq vdd vss xp xn yip yin yqp yqn outi outq
 
-* bias for both channels
-xbias vdd vss pbias nbias vcg nsink ncent psq nc nc bias_ref
+* The reference is left out of this level so that the servo testbench
+* can open the centring loop between nc and ncs.
+.subckt spequad_iq_channels vdd vss xp xn yip yin yqp yqn outi outq
++ pbias nbias vcg nsink ncent psq
 xnets vss xp xn pbias nbias vcg nsink ncent psq spequad_iq_nets
 
 * in-phase channel, carrier yi
@@ -48,4 +49,13 @@ xviyq vdd vss yqp yqn pbias qypa qyna qypb qynb vi_conv
 xcoreq vdd vss pbias nbias vcg nsink ncent psq qxpa qxna qxpb qxnb qypa qyna qypb qynb
 + outq tinq tinq spequad_core
 xnetsq vss pbias nsink psq qxpa qxna qxpb qxnb qypa qyna qypb qynb spequad_nets
+.ends spequad_iq_channels
+
+* ----------------------------------------------------------------------
+* Demodulator pair
+* ----------------------------------------------------------------------
+.subckt spequad_iq vdd vss xp xn yip yin yqp yqn outi outq
+xbias vdd vss pbias nbias vcg nsink ncent psq nc nc bias_ref
+xchannels vdd vss xp xn yip yin yqp yqn outi outq pbias nbias vcg nsink ncent psq
++ spequad_iq_channels
 .ends spequad_iq
