@@ -68,8 +68,8 @@ $(VENV)/ready: requirements.txt
 test: $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
 
-# main job: the demod bench at the typical corner
-demod: netlist model $(VENV)/ready
+# main job: the demod bench at the typical corner, on the drawn core
+demod: netlist layout model $(VENV)/ready
 	signoff sim signoff/spequad.toml demod --corner typical
 
 # every configuration whole; SIGNOFF FAIL exits 1

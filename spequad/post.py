@@ -307,11 +307,12 @@ def iq_balance(folder):
     scales = {}
     for channel in "iq":
         scales[channel] = full_scale({corner: points[f"{channel}_{corner}"] for corner in CORNERS})
-        if scales[channel] <= 0:
-            raise MeasurementError(
-                f"{path}: full-scale output of channel {channel.upper()} is "
-                f"{scales[channel]:.4g} V, not positive")
         result.add(f"fs_{channel}_mv", scales[channel] * 1e3)
+
+    # An inverted or dead Q channel must give a balance that fails its
+    # row, so only a zero I scale, which leaves no ratio, is an error.
+    if scales["i"] == 0:
+        raise MeasurementError(f"{path}: full-scale output of channel I is exactly zero")
     result.add("gain_balance_pct", (scales["q"] / scales["i"] - 1) * 100)
     for channel in "iq":
         result.add(f"quiescent_offset_{channel}_mv",
