@@ -26,8 +26,11 @@ IREF_HIGH       = 2.0
 NOISE_HZ        = CARRIER_HZ
 VCG_LOW_HZ      = 10e3
 VCG_HIGH_HZ     = 100e6
+SETTLE_CYCLES   = 1
+AVERAGE_CYCLES  = 2
 
-CORNERS = ("pp", "pn", "np", "nn")
+CORNERS         = ("pp", "pn", "np", "nn")
+HARMONIC_CASES  = ("h2_0", "h2_90", "h3_0", "h3_90")
 
 
 @contextmanager
@@ -93,6 +96,49 @@ def demod(folder):
     rejection = 20 * math.log10(abs(inphase) / abs(quadrature))
     result.add("quadrature_rejection_db", rejection)
     result.add("quadrature_pass", 1 if rejection >= QUADRATURE_DB else 0)
+    return result
+
+
+def carrier_change(path, zero):
+    """Mean output less zero over the averaged carrier cycles."""
+    wave = read_waveform(path)
+
+    # Taking zero off before the mean keeps an output that never moved
+    # at exactly zero, which a mean taken first would round away from.
+    values = wave.column("out") - zero
+    span = wave.scale[-1] - wave.scale[0]
+    needed = (SETTLE_CYCLES + AVERAGE_CYCLES) / CARRIER_HZ
+
+    # wrdata rounds the last time point, so allow a hair at the end
+    if span < needed * (1 - 1e-6):
+        raise MeasurementError(
+            f"{path}: record spans {span * 1e6:.4g} us, "
+            f"short of the {needed * 1e6:.4g} us of settling and averaging")
+    with blame(path):
+        return cycle_mean(wave.scale, values, 1 / CARRIER_HZ, SETTLE_CYCLES)
+
+
+def harmonic(folder):
+    result = Result()
+    points = read_points(folder / "harmonic_points.txt", ("zero",))
+    zero = points["zero"]
+
+    inphase_path = folder / "harmonic_inphase.txt"
+    inphase = carrier_change(inphase_path, zero)
+    if inphase == 0:
+        raise MeasurementError(f"{inphase_path}: in-phase output is exactly zero")
+    result.add("inphase_mv", inphase * 1e3)
+
+    changes = {}
+    for case in HARMONIC_CASES:
+        changes[case] = carrier_change(folder / f"harmonic_{case}.txt", zero)
+        result.add(f"{case}_mv", changes[case] * 1e3)
+
+    worst = max(changes, key=lambda case: abs(changes[case]))
+    if changes[worst] == 0:
+        raise MeasurementError(
+            f"{folder}: DC output change is exactly zero in every case, so rejection has no value")
+    result.add("harmonic_rejection_db", 20 * math.log10(abs(inphase) / abs(changes[worst])))
     return result
 
 
@@ -243,6 +289,7 @@ def noise(folder):
 
 BENCHES = {
     "demod":       demod,
+    "harmonic":    harmonic,
     "supply":      supply,
     "thd":         thd_bench,
     "bandwidth":   bandwidth_bench,

@@ -134,6 +134,114 @@ def test_demod_missing_point(capsys, tmp_path):
 
 
 # ----------------------------------------------------------------------
+# harmonic
+# ----------------------------------------------------------------------
+
+HARMONIC_DC = {"h2_0": 0.0006, "h2_90": -0.0003, "h3_0": 0.0009, "h3_90": -0.0012}
+
+
+def harmonic_wave(path, dc, multiple, stop=3 * CARRIER):
+    """Output with a known DC change, ripple at harmonics of x and y, and a first-cycle kick."""
+    time = uneven_time(stop, int(stop / CARRIER * 300))
+    omega = 2 * math.pi / CARRIER
+    out = (0.6 + dc
+           + 0.04 * np.sin(multiple * omega * time + 0.3)
+           + 0.02 * np.cos((multiple + 1) * omega * time)
+           + 0.01 * np.sin(2 * omega * time)
+           + 0.3 * np.sin(omega * time / 2) ** 2 * (time < CARRIER))
+    return write_wave(path, {"time": time, "out": out})
+
+
+def harmonic_folder(folder, changes=HARMONIC_DC, inphase=0.1025):
+    write_points(folder / "harmonic_points.txt", {"zero": 0.6})
+    harmonic_wave(folder / "harmonic_inphase.txt", inphase, 2)
+    for case, change in changes.items():
+        harmonic_wave(folder / f"harmonic_{case}.txt", change, 2 if case.startswith("h2") else 3)
+    return folder
+
+
+def test_harmonic(capsys, tmp_path):
+    code, figures, err = run(capsys, "harmonic", harmonic_folder(tmp_path))
+    assert code == 0 and err == ""
+    assert list(figures) == ["inphase_mv", "h2_0_mv", "h2_90_mv", "h3_0_mv", "h3_90_mv",
+                             "harmonic_rejection_db"]
+    assert figures["inphase_mv"] == pytest.approx(102.5, abs=0.01)
+    for case, change in HARMONIC_DC.items():
+        assert figures[f"{case}_mv"] == pytest.approx(change * 1e3, abs=0.01)
+    assert figures["harmonic_rejection_db"] == pytest.approx(20 * math.log10(102.5 / 1.2), abs=0.05)
+
+
+def test_harmonic_swapped_output(capsys, tmp_path):
+    changes = {case: -change for case, change in HARMONIC_DC.items()}
+    _, figures, _ = run(capsys, "harmonic", harmonic_folder(tmp_path, changes, inphase=-0.1025))
+    assert figures["inphase_mv"] == pytest.approx(-102.5, abs=0.01)
+    assert figures["h3_90_mv"] == pytest.approx(1.2, abs=0.01)
+    assert figures["harmonic_rejection_db"] == pytest.approx(20 * math.log10(102.5 / 1.2), abs=0.05)
+
+
+@pytest.mark.parametrize("others", [(0.2, -0.5, 1.1), (1.1, -0.5, 0.2)])
+@pytest.mark.parametrize("largest", [-1.6, 1.6])
+@pytest.mark.parametrize("worst", ["h2_0", "h2_90", "h3_0", "h3_90"])
+def test_harmonic_worst_of_four(capsys, tmp_path, others, largest, worst):
+    changes = dict(zip([case for case in HARMONIC_DC if case != worst],
+                       [value * 1e-3 for value in others]))
+    changes[worst] = largest * 1e-3
+    _, figures, _ = run(capsys, "harmonic", harmonic_folder(tmp_path, changes))
+    assert figures[f"{worst}_mv"] == pytest.approx(largest, abs=0.01)
+    assert figures["harmonic_rejection_db"] == pytest.approx(20 * math.log10(102.5 / 1.6), abs=0.05)
+
+
+@pytest.mark.parametrize("name", ["harmonic_points.txt", "harmonic_inphase.txt", "harmonic_h2_90.txt",
+                                  "harmonic_h3_0.txt"])
+def test_harmonic_missing_file(capsys, tmp_path, name):
+    (harmonic_folder(tmp_path) / name).unlink()
+    fails(capsys, "harmonic", tmp_path, f"{name}: file not found")
+
+
+@pytest.mark.parametrize("case", ["inphase", "h2_0", "h3_90"])
+def test_harmonic_short_record(capsys, tmp_path, case):
+    # 2.5 cycles would still leave one whole cycle to average
+    harmonic_folder(tmp_path)
+    harmonic_wave(tmp_path / f"harmonic_{case}.txt", 0.001, 3, stop=2.5 * CARRIER)
+    fails(capsys, "harmonic", tmp_path, f"harmonic_{case}.txt", "short of the 12 us")
+
+
+def test_harmonic_truncated_row(capsys, tmp_path):
+    path = harmonic_folder(tmp_path) / "harmonic_h2_0.txt"
+    path.write_text(path.read_text() + " 1.20010000e-05\n")
+    fails(capsys, "harmonic", tmp_path, "harmonic_h2_0.txt: line 903: 1 values for 2 columns")
+
+
+def test_harmonic_garbled_value(capsys, tmp_path):
+    path = harmonic_folder(tmp_path) / "harmonic_h3_0.txt"
+    lines = path.read_text().splitlines()
+    lines[400] = lines[400].replace("e-", "x-", 1)
+    path.write_text("\n".join(lines) + "\n")
+    fails(capsys, "harmonic", tmp_path, "harmonic_h3_0.txt: line 401", "is not a number")
+
+
+def test_harmonic_garbled_points(capsys, tmp_path):
+    harmonic_folder(tmp_path)
+    (tmp_path / "harmonic_points.txt").write_text("zero 0.6O\n")
+    fails(capsys, "harmonic", tmp_path, "harmonic_points.txt: line 1", "is not a number")
+
+
+def test_harmonic_zero_inphase(capsys, tmp_path):
+    harmonic_folder(tmp_path)
+    time = np.linspace(0, 3 * CARRIER, 301)
+    write_wave(tmp_path / "harmonic_inphase.txt", {"time": time, "out": np.full(time.size, 0.6)})
+    fails(capsys, "harmonic", tmp_path, "harmonic_inphase.txt", "in-phase output is exactly zero")
+
+
+def test_harmonic_zero_worst(capsys, tmp_path):
+    harmonic_folder(tmp_path)
+    time = np.linspace(0, 3 * CARRIER, 301)
+    for case in HARMONIC_DC:
+        write_wave(tmp_path / f"harmonic_{case}.txt", {"time": time, "out": np.full(time.size, 0.6)})
+    fails(capsys, "harmonic", tmp_path, "exactly zero in every case")
+
+
+# ----------------------------------------------------------------------
 # supply
 # ----------------------------------------------------------------------
 

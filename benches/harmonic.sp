@@ -1,0 +1,67 @@
+* harmonic testbench: x at two and three times the carrier, 0 and 90 degrees
+
+* ======================================================================
+* harmonic.sp  DC output from carrier harmonics on x
+* ======================================================================
+
+.param xdc=0 xamp=0.2 fx=250k phx=0 xac=0
+.param ydc=0 yamp=0.2 fy=250k
+vdd vdd 0 {vdd}
+.include benches/channel.inc
+
+.control
+set wr_singlescale
+set wr_vecnames
+save out
+
+* quiescent output
+op
+let vout = v(out)
+echo "zero $&vout" > harmonic_points.txt
+
+* Every run is one carrier cycle to settle and two to average. A 4 us
+* carrier period holds whole cycles of 500 and 750 kHz as well.
+
+* x in phase with the carrier
+tran 5n 12u 0 20n
+let out = v(out)
+wrdata harmonic_inphase.txt out
+let points = length(out)
+echo "inphase_points = $&points"
+
+* second harmonic
+alterparam fx = 500k
+reset
+tran 5n 12u 0 20n
+let out = v(out)
+wrdata harmonic_h2_0.txt out
+let points = length(out)
+echo "h2_0_points = $&points"
+
+alterparam phx = 90
+reset
+tran 5n 12u 0 20n
+let out = v(out)
+wrdata harmonic_h2_90.txt out
+let points = length(out)
+echo "h2_90_points = $&points"
+
+* third harmonic
+alterparam fx = 750k
+alterparam phx = 0
+reset
+tran 5n 12u 0 20n
+let out = v(out)
+wrdata harmonic_h3_0.txt out
+let points = length(out)
+echo "h3_0_points = $&points"
+
+alterparam phx = 90
+reset
+tran 5n 12u 0 20n
+let out = v(out)
+wrdata harmonic_h3_90.txt out
+let points = length(out)
+echo "h3_90_points = $&points"
+.endc
+.end
