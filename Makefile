@@ -85,12 +85,13 @@ signoff: netlist model $(VENV)/ready
 
 # each block's shortest bench once at every crossing, outside CI
 CROSSINGS        := slow_hot fast_low fast_cold slow_bcs fast_wcs fast_low_wcs fast_low_cold_wcs
-CROSSING_BENCHES := bias margins stability servo bandwidth startup
+CROSSING_BENCHES := bias margins stability servo bandwidth startup startup_iq servo_iq iq_demod
 crossings: netlist $(VENV)/ready
 	@mkdir -p build/crossings
 	@for corner in $(CROSSINGS); do \
 	    for bench in $(CROSSING_BENCHES); do \
-	        signoff sim signoff/crossings.toml $$bench --corner $$corner | head -n 1 || exit 1; \
+	        signoff sim signoff/crossings.toml $$bench --corner $$corner --samples 0 \
+	            --out build/crossings/$$bench.$$corner | head -n 1 || exit 1; \
 	    done; \
 	done | tee build/crossings/summary.txt
 
