@@ -12,13 +12,14 @@ VENV     := build/venv
 PYTHON   := $(CURDIR)/$(VENV)/bin/python
 OSDI     := build/model/spequad.osdi
 MODEL_RUN := build/signoff/spequad.sim.model/spec/model/typical
+IQ_RUN    := build/signoff/spequad_iq.sim.iq_model/spec/iq_model/typical
 
 # post scripts of the benches call python3 from the path
 export PDK
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: all netlist layout model test demod signoff crossings plots check clean
-.PHONY: model-fit phase-sweep linearity spectrum thd-amplitude records
+.PHONY: model-fit phase-sweep linearity spectrum thd-amplitude records iq-fit iq-sweep
 
 CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 
@@ -113,13 +114,13 @@ model-fit: netlist layout model $(VENV)/ready
 	@test -f $(MODEL_RUN)/fit.json || { echo "no fit in $(MODEL_RUN)"; exit 1; }
 
 phase-sweep: model-fit
-	$(PYTHON) -m spequad.model sweep $(MODEL_RUN) build/model/runs/sweep --count 64
+	$(PYTHON) -m spequad.records sweep $(MODEL_RUN) build/model/runs/sweep --count 64
 
 linearity: model-fit
-	$(PYTHON) -m spequad.model linearity $(MODEL_RUN) build/model/runs/linearity --count 41
+	$(PYTHON) -m spequad.records linearity $(MODEL_RUN) build/model/runs/linearity --count 41
 
 spectrum: model-fit
-	$(PYTHON) -m spequad.model spectrum $(MODEL_RUN) build/model/runs/spectrum --count 200
+	$(PYTHON) -m spequad.records spectrum $(MODEL_RUN) build/model/runs/spectrum --count 200
 
 # THD of the transistors (extracted core) at six amplitudes, against the
 # model. signoff sim exits 1 because the THD row misses at slow above full
@@ -134,6 +135,13 @@ thd-amplitude: spectrum
 	    doc/records/spectrum.csv doc/figures --amplitudes $(THD_AMPLITUDES)
 
 records: phase-sweep linearity spectrum thd-amplitude
+
+iq-fit: netlist layout model $(VENV)/ready
+	signoff sim signoff/spequad_iq.toml iq_model --corner typical
+	@test -f $(IQ_RUN)/fit.json || { echo "no fit in $(IQ_RUN)"; exit 1; }
+
+iq-sweep: iq-fit
+	$(PYTHON) -m spequad.records iq-sweep $(IQ_RUN) build/model/runs/iq_sweep --count 64
 
 check: netlist layout model test signoff
 

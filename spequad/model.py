@@ -1,5 +1,5 @@
 # ======================================================================
-# model.py  Model testbench, fit and records of the Verilog-A model
+# model.py  Model testbenches and fit of the Verilog-A model
 # ======================================================================
 
 import argparse
@@ -22,15 +22,31 @@ from spequad.measure import (MeasurementError, cycle_mean, harmonics, read_point
 ROOT     = Path(__file__).resolve().parents[1]
 DECKS    = ROOT / "benches" / "model"
 TOP      = ROOT / "spice" / "spequad.spice"
+PAIR_TOP = ROOT / "spice" / "spequad_iq.spice"
 OSDI     = ROOT / "build" / "model" / "spequad.osdi"
 
-CARRIER_HZ   = 250e3
-TONE_HZ      = 100e3
-LOAD_OHM     = 100e3
-BENCH_PHASES = 8
-GRID_STEP_V  = 0.02
-PHASE_CYCLES = 3
-FAILURES     = ("timestep too small", "aborted", "checkvalid", "not available")
+CARRIER_HZ    = 250e3
+TONE_HZ       = 100e3
+LOAD_OHM      = 100e3
+BENCH_PHASES  = 8
+GRID_STEP_V   = 0.02
+PHASE_CYCLES  = 3
+COMMON_MODE_V = 0.2
+FAILURES      = ("timestep too small", "aborted", "checkvalid", "not available")
+PARAMETERS    = ("vq", "k", "ox", "oy", "c3", "fp", "cin", "rout", "idd")
+
+# Pins of the pair for the records of one channel. The single-channel
+# decks drive yp, yn and load out, so the measured channel's carrier and
+# output take those names and the other channel's get idle ones.
+CHANNELS  = ("i", "q")
+PAIR_PINS = {
+    "i": "xp xn yp yn idle_p idle_n out idle_out",
+    "q": "xp xn idle_p idle_n yp yn idle_out out",
+}
+MODEL_PINS = {
+    "i": "xp xn yip yin outi",
+    "q": "xp xn yqp yqn outq",
+}
 
 
 class SimulationError(Exception):
@@ -72,20 +88,34 @@ def subcircuits(path):
     return set(re.findall(r"^\s*\.subckt\s+(\S+)", text, re.IGNORECASE | re.MULTILINE))
 
 
-def top_netlist(netlist):
-    """spequad.spice with its includes of cells that the netlist defines left out."""
+def include_target(line):
+    match = re.match(r"^\s*\.include\s+(\S+)", line, re.IGNORECASE)
+    return ROOT / match.group(1).strip("'\"") if match else None
+
+
+def top_netlist(netlist, top=TOP):
+    """top with its includes of cells that the netlist defines left out.
+
+    An included file that includes others in turn is written out in
+    place, so that the same rule reaches its own includes.
+    """
     given = subcircuits(netlist)
-    lines = []
-    for line in TOP.read_text().splitlines():
-        match = re.match(r"^\s*\.include\s+(\S+)", line, re.IGNORECASE)
-        if match:
-            included = ROOT / match.group(1).strip("'\"")
-            if subcircuits(included) <= given:
-                line = f"* {line.strip()} (given by the netlist)"
+
+    def expand(path):
+        lines = []
+        for line in Path(path).read_text().splitlines():
+            included = include_target(line)
+            if included is None:
+                lines.append(line)
+            elif subcircuits(included) <= given:
+                lines.append(f"* {line.strip()} (given by the netlist)")
+            elif any(include_target(inner) for inner in included.read_text().splitlines()):
+                lines += [f"* {line.strip()} (written out below)", *expand(included)]
             else:
-                line = f".include {included}"
-        lines.append(line)
-    return "\n".join(lines) + "\n"
+                lines.append(f".include {included}")
+        return lines
+
+    return "\n".join(expand(top)) + "\n"
 
 
 def transistor_dut(folder, header, netlist):
@@ -96,13 +126,46 @@ def transistor_dut(folder, header, netlist):
         "xdut vdd 0 xp xn yp yn out spequad\n")
 
 
+def pair_dut(folder, header, netlist, channel=None):
+    """The transistor pair, whole or with one channel on the single-channel decks' pins."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "spequad_iq_top.spice").write_text(top_netlist(netlist, PAIR_TOP))
+    text = f".include {header}\n.include {netlist}\n.include spequad_iq_top.spice\n"
+    if channel is None:
+        text += "xdut vdd 0 xp xn yip yin yqp yqn outi outq spequad_iq\n"
+    else:
+        text += (f"xdut vdd 0 {PAIR_PINS[channel]} spequad_iq\n\n"
+                 "* other carrier at zero, other output loaded as out\n"
+                 f"vidlep sidlep 0 dc {COMMON_MODE_V:g}\n"
+                 f"vidlen sidlen 0 dc {COMMON_MODE_V:g}\n"
+                 "ridlep sidlep idle_p 1k\n"
+                 "ridlen sidlen idle_n 1k\n"
+                 "vidlemid idle_mid 0 {vdd/2}\n"
+                 "rloadidle idle_out idle_mid 100k\n"
+                 "cloadidle idle_out idle_mid 2p\n")
+    (folder / "dut.inc").write_text(text)
+
+
+def model_card(instance, name, parameters, pins):
+    values = " ".join(f"{key}={value:.9g}" for key, value in parameters.items())
+    return f".model {name} spequad {values}\n{instance} vdd 0 {pins} {name}\n"
+
+
 def model_dut(folder, parameters, vdd, temp):
     folder.mkdir(parents=True, exist_ok=True)
-    values = " ".join(f"{name}={value:.9g}" for name, value in parameters.items())
     (folder / "dut.inc").write_text(
         f".param vdd = {vdd:.6g}\n.temp {temp:.6g}\n"
-        f".model spequad_fit spequad {values}\n"
-        "ndut vdd 0 xp xn yp yn out spequad_fit\n")
+        + model_card("ndut", "spequad_fit", parameters, "xp xn yp yn out"))
+
+
+def pair_model_dut(folder, channels, vdd, temp):
+    """Two instances of the model, one for each channel, on the same x pins."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "dut.inc").write_text(
+        f".param vdd = {vdd:.6g}\n.temp {temp:.6g}\n"
+        + "".join(model_card(f"n{channel}", f"spequad_{channel}",
+                             channels[channel]["parameters"], MODEL_PINS[channel])
+                  for channel in CHANNELS))
 
 
 # ----------------------------------------------------------------------
@@ -113,8 +176,8 @@ def phasor(wave, name):
     return wave.column(f"{name}_re") + 1j * wave.column(f"{name}_im")
 
 
-def demodulated(folder, count):
-    """Cycle mean of out for each of count phases."""
+def demodulated(folder, count, column="out"):
+    """Cycle mean of column for each of count phases."""
     values = []
     for index in range(count):
         path = folder / f"phase_{index}.txt"
@@ -124,7 +187,7 @@ def demodulated(folder, count):
             raise MeasurementError(
                 f"{path}: record of {span * 1e6:.4g} us, short of {PHASE_CYCLES} carrier cycles")
         try:
-            values.append(cycle_mean(wave.scale, wave.column("out"), 1 / CARRIER_HZ))
+            values.append(cycle_mean(wave.scale, wave.column(column), 1 / CARRIER_HZ))
         except MeasurementError as error:
             raise MeasurementError(f"{path}: {error}") from None
     return np.array(values)
@@ -165,6 +228,21 @@ def characterise(folder, vdd):
     return parameters, figures, shares
 
 
+def characterise_channel(folder, vdd):
+    """Fit of one channel of the pair from its records in folder.
+
+    The records see the whole pair, so the x pin holds both x converters
+    and the supply current is that of both channels. Each of the two
+    model instances therefore takes half of each, which leaves the sum of
+    both cin on the x pins and one cin, close to one converter's, on the
+    carrier pins.
+    """
+    parameters, figures, _ = characterise(folder, vdd)
+    parameters["cin"] /= 2
+    parameters["idd"] /= 2
+    return parameters, figures
+
+
 def parameter_figures(parameters):
     return {
         "vq_mv":      parameters["vq"] * 1e3,
@@ -179,29 +257,90 @@ def parameter_figures(parameters):
     }
 
 
+def loaded_quiescent(parameters, vdd):
+    """Quiescent output of the model with the 100 kohm load to mid-supply."""
+    return vdd / 2 + (parameters["vq"] - vdd / 2) * LOAD_OHM / (LOAD_OHM + parameters["rout"])
+
+
+def channel_figures(channel, parameters, figures):
+    """Fitted figures of one channel, each name ending in _CHANNEL."""
+    merged = dict(figures, **parameter_figures(parameters))
+    return {f"{name}_{channel}": value for name, value in merged.items()}
+
+
+def worst_error(measured, modelled, full_scales):
+    """Worst |model - transistors| over channels and phases, in % of that channel's FS.
+
+    Returns the error, its channel and its phase index.
+    """
+    worst = None
+    for channel in measured:
+        scale = abs(full_scales[channel])
+        if not scale > 0:
+            raise MeasurementError(f"full scale of channel '{channel}' is {scale}")
+        if len(modelled[channel]) != len(measured[channel]):
+            raise MeasurementError(
+                f"channel '{channel}': {len(modelled[channel])} model phases for "
+                f"{len(measured[channel])} transistor phases")
+        errors = np.abs(np.asarray(modelled[channel]) - measured[channel]) / scale * 100
+        if not np.all(np.isfinite(errors)):
+            raise MeasurementError(f"channel '{channel}': error is not finite")
+        index = int(np.argmax(errors))
+        if worst is None or errors[index] > worst[0]:
+            worst = (float(errors[index]), channel, index)
+    if worst is None:
+        raise MeasurementError("no channel to compare")
+    return worst
+
+
+def write_phases(path, count, columns):
+    """Table of phases and the demodulated outputs (mV) in columns."""
+    with open(path, "w") as table:
+        table.write(",".join(["phase_deg", *columns]) + "\n")
+        for index in range(count):
+            values = [f"{column[index] * 1e3:.4f}" for column in columns.values()]
+            table.write(",".join([f"{360 * index / count:g}", *values]) + "\n")
+
+
 # ----------------------------------------------------------------------
-# Model testbench
+# Model testbenches
 # ----------------------------------------------------------------------
 
-def bench(folder):
-    """Fit at the corner of the run, then model against transistors at eight phases."""
+def signoff_run():
+    """Header, netlist, supply and temperature of the signoff run."""
     header, netlist = (Path(os.environ[name]) for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
     vdd = float(os.environ["SIGNOFF_VDD"])
     temp = float(os.environ["SIGNOFF_TEMP"])
     if not OSDI.exists():
         raise SimulationError(f"{OSDI}: compiled model not found (make model builds it)")
+    return header, netlist, vdd, temp
+
+
+def block_records(folder):
+    """Grid, x-path AC and output impedance of the DUT in folder."""
+    write_settings(folder, COMMON_MODE_V - FULL_SCALE_V / 2, COMMON_MODE_V + FULL_SCALE_V / 2,
+                   GRID_STEP_V / 2, BENCH_PHASES)
+    for deck in ("zout", "grid", "ac"):
+        run_deck(folder, deck)
+
+
+def write_fit(folder, vdd, temp, **content):
+    (folder / "fit.json").write_text(json.dumps(
+        {"corner": os.environ.get("SIGNOFF_CORNER", ""), "vdd": vdd, "temp": temp, **content},
+        indent=2) + "\n")
+
+
+def bench(folder):
+    """Fit at the corner of the run, then model against transistors at eight phases."""
+    header, netlist, vdd, temp = signoff_run()
 
     # block records on the transistors
     transistors = folder / "transistors"
     transistor_dut(transistors, header, netlist)
-    write_settings(transistors, 0.2 - FULL_SCALE_V / 2, 0.2 + FULL_SCALE_V / 2,
-                   GRID_STEP_V / 2, BENCH_PHASES)
-    for deck in ("zout", "grid", "ac", "phase"):
-        run_deck(transistors, deck)
+    block_records(transistors)
+    run_deck(transistors, "phase")
     parameters, figures, _ = characterise(transistors, vdd)
-    (folder / "fit.json").write_text(json.dumps(
-        {"corner": os.environ.get("SIGNOFF_CORNER", ""), "vdd": vdd, "temp": temp,
-         "parameters": parameters, "figures": figures}, indent=2) + "\n")
+    write_fit(folder, vdd, temp, parameters=parameters, figures=figures)
 
     # the model at the same phases
     model = folder / "model"
@@ -209,29 +348,69 @@ def bench(folder):
     write_settings(model, 0.1, 0.3, 0.02, BENCH_PHASES)
     run_deck(model, "phase")
 
-    fs = figures["fs_mv"] / 1e3
     measured = demodulated(transistors, BENCH_PHASES)
     modelled = demodulated(model, BENCH_PHASES)
-    errors = np.abs(modelled - measured) / abs(fs) * 100
-    worst = int(np.argmax(errors))
+    error, _, worst = worst_error({"": measured}, {"": modelled},
+                                  {"": figures["fs_mv"] / 1e3})
 
-    printed = {"max_error_pct": float(errors[worst]),
-               "worst_phase_deg": 360 * worst / BENCH_PHASES}
+    printed = {"max_error_pct": error, "worst_phase_deg": 360 * worst / BENCH_PHASES}
     printed.update(figures)
     printed.update(parameter_figures(parameters))
-    with open(folder / "phases.csv", "w") as table:
-        table.write("phase_deg,transistors_mv,model_mv\n")
-        for index in range(BENCH_PHASES):
-            table.write(f"{360 * index / BENCH_PHASES:g},{measured[index] * 1e3:.4f},"
-                        f"{modelled[index] * 1e3:.4f}\n")
+    write_phases(folder / "phases.csv", BENCH_PHASES,
+                 {"transistors_mv": measured, "model_mv": modelled})
+    return printed
+
+
+def iq_bench(folder):
+    """Fit each channel of the pair, then the I/Q model against transistors at eight phases."""
+    header, netlist, vdd, temp = signoff_run()
+
+    # block records of each channel on the transistors
+    channels = {}
+    for channel in CHANNELS:
+        records = folder / f"channel_{channel}"
+        pair_dut(records, header, netlist, channel)
+        block_records(records)
+        parameters, figures = characterise_channel(records, vdd)
+        channels[channel] = {"parameters": parameters, "figures": figures}
+    write_fit(folder, vdd, temp, channels=channels)
+
+    # transistors and model at the same phases
+    transistors = folder / "transistors"
+    pair_dut(transistors, header, netlist)
+    write_settings(transistors, 0.1, 0.3, 0.02, BENCH_PHASES)
+    run_deck(transistors, "iq_phase")
+    model = folder / "model"
+    pair_model_dut(model, channels, vdd, temp)
+    write_settings(model, 0.1, 0.3, 0.02, BENCH_PHASES)
+    run_deck(model, "iq_phase")
+
+    measured = {channel: demodulated(transistors, BENCH_PHASES, f"out{channel}")
+                for channel in CHANNELS}
+    modelled = {channel: demodulated(model, BENCH_PHASES, f"out{channel}")
+                for channel in CHANNELS}
+    full_scales = {channel: channels[channel]["figures"]["fs_mv"] / 1e3 for channel in CHANNELS}
+    error, _, worst = worst_error(measured, modelled, full_scales)
+
+    printed = {"max_error_pct": error, "worst_phase_deg": 360 * worst / BENCH_PHASES}
+    for channel in CHANNELS:
+        printed[f"error_pct_{channel}"] = worst_error(
+            {channel: measured[channel]}, {channel: modelled[channel]}, full_scales)[0]
+    for channel in CHANNELS:
+        printed.update(channel_figures(channel, **channels[channel]))
+    columns = {}
+    for channel in CHANNELS:
+        columns[f"transistors_{channel}_mv"] = measured[channel]
+        columns[f"model_{channel}_mv"] = modelled[channel]
+    write_phases(folder / "phases.csv", BENCH_PHASES, columns)
     return printed
 
 
 # ----------------------------------------------------------------------
-# Records on the model
+# Runs on the model
 # ----------------------------------------------------------------------
 
-def model_folder(out, fit):
+def model_folder(out):
     """Run folder with a .spiceinit that loads the compiled model."""
     out.mkdir(parents=True, exist_ok=True)
     if not OSDI.exists():
@@ -239,14 +418,23 @@ def model_folder(out, fit):
     (out / ".spiceinit").write_text(
         f"set num_threads=1\nosdi '{OSDI}'\nsetcs sourcepath = ( $sourcepath '{ROOT}' )\n")
     os.environ["SPICE_USERINIT_DIR"] = str(out)
-    model_dut(out, fit["parameters"], fit["vdd"], fit["temp"])
 
 
-def read_fit(path):
+def check_parameters(parameters):
+    for name in PARAMETERS:
+        float(parameters[name])
+
+
+def read_fit(path, pair=False):
+    """fit.json of a model testbench run; pair for the I/Q model's, with one fit per channel."""
     try:
         fit = json.loads(Path(path).read_text())
-        for name in ("vq", "k", "ox", "oy", "c3", "fp", "cin", "rout", "idd"):
-            float(fit["parameters"][name])
+        if pair:
+            for channel in CHANNELS:
+                check_parameters(fit["channels"][channel]["parameters"])
+                float(fit["channels"][channel]["figures"]["fs_mv"])
+        else:
+            check_parameters(fit["parameters"])
         float(fit["vdd"]), float(fit["temp"])
     except FileNotFoundError:
         raise MeasurementError(f"{path}: file not found") from None
@@ -256,7 +444,8 @@ def read_fit(path):
 
 
 def phase_sweep(fit, out, count):
-    model_folder(out, fit)
+    model_folder(out)
+    model_dut(out, fit["parameters"], fit["vdd"], fit["temp"])
     write_settings(out, 0.1, 0.3, 0.02, count)
     run_deck(out, "phase")
     values = demodulated(out, count)
@@ -264,16 +453,30 @@ def phase_sweep(fit, out, count):
     return phases, values
 
 
+def iq_phase_sweep(fit, out, count):
+    """Phases (deg) and the demodulated outputs of each channel of the I/Q model."""
+    model_folder(out)
+    pair_model_dut(out, fit["channels"], fit["vdd"], fit["temp"])
+    write_settings(out, 0.1, 0.3, 0.02, count)
+    run_deck(out, "iq_phase")
+    outputs = {channel: demodulated(out, count, f"out{channel}") for channel in CHANNELS}
+    phases = 360 * np.arange(count) / count
+    return phases, outputs
+
+
 def linearity(fit, out, points):
-    model_folder(out, fit)
+    model_folder(out)
+    model_dut(out, fit["parameters"], fit["vdd"], fit["temp"])
     step = FULL_SCALE_V / (points - 1)
-    write_settings(out, 0.2 - FULL_SCALE_V / 2, 0.2 + FULL_SCALE_V / 2, step, 1)
+    write_settings(out, COMMON_MODE_V - FULL_SCALE_V / 2, COMMON_MODE_V + FULL_SCALE_V / 2,
+                   step, 1)
     run_deck(out, "grid")
     return read_grid(out / "grid.txt")
 
 
 def spectrum(fit, out, cycles, amplitude):
-    model_folder(out, fit)
+    model_folder(out)
+    model_dut(out, fit["parameters"], fit["vdd"], fit["temp"])
     (out / "tone.inc").write_text(f".csparam cycles = {cycles}\n.param xamp = {amplitude:.6g}\n")
     run_deck(out, "tone")
     wave = read_waveform(out / "tone.txt")
@@ -293,30 +496,18 @@ def print_figures(figures):
         print(f"{name} = {value:.7g}")
 
 
+BENCHES = {"bench": bench, "iq-bench": iq_bench}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m spequad.model")
     commands = parser.add_subparsers(dest="command", required=True)
     commands.add_parser("bench", help="the model testbench of signoff, in SIGNOFF_DIR")
-    for name, what, count in (("sweep", "phase sweep; COUNT phases", 64),
-                              ("linearity", "DC grid; COUNT points a side", 41),
-                              ("spectrum", "x-path spectrum; COUNT tone cycles", 200)):
-        command = commands.add_parser(name, help=f"{what} on the model")
-        command.add_argument("run", type=Path,
-                             help="run folder of the model testbench, holding fit.json")
-        command.add_argument("work", type=Path, help="folder for the model runs")
-        command.add_argument("--docs", type=Path, default=ROOT / "doc",
-                             help="folder for records/ and plots/")
-        command.add_argument("--count", type=int, default=count)
+    commands.add_parser("iq-bench", help="the I/Q model testbench of signoff, in SIGNOFF_DIR")
     arguments = parser.parse_args(argv)
 
     try:
-        if arguments.command == "bench":
-            print_figures(bench(Path(os.environ["SIGNOFF_DIR"])))
-            return 0
-        fit = read_fit(arguments.run / "fit.json")
-        from spequad import records
-        records.write(arguments.command, fit, arguments.run, arguments.work, arguments.docs,
-                      arguments.count)
+        print_figures(BENCHES[arguments.command](Path(os.environ["SIGNOFF_DIR"])))
     except KeyError as error:
         print(f"{parser.prog}: environment variable {error} is not set", file=sys.stderr)
         return 1

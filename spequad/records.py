@@ -2,7 +2,10 @@
 # records.py  Long records on the model, tables and plots
 # ======================================================================
 
+import argparse
 import csv
+import math
+import sys
 from pathlib import Path
 
 import matplotlib
@@ -14,14 +17,15 @@ import numpy as np
 from spequad import model
 from spequad.fit import (FULL_SCALE_V, fit_transfer, full_scale, neglected_terms, polynomial,
                          read_grid)
-from spequad.measure import MeasurementError, read_waveform, resample, whole_cycles
+from spequad.measure import (MeasurementError, read_points, read_waveform, resample,
+                             whole_cycles)
 
 TONE_AMPLITUDES = (0.05, 0.1, 0.15, 0.2, 0.25, 0.3)
 CURVE_Y         = (-0.2, -0.1, 0.0, 0.1, 0.2)
 
 
-def source_line(fit, target):
-    return (f"# written by python3 -m spequad.model ({target}), Verilog-A model fitted at "
+def source_line(fit, target, model="Verilog-A model"):
+    return (f"# written by python3 -m spequad.records ({target}), {model} fitted at "
             f"{fit['corner'] or 'an unnamed corner'} ({fit['vdd']:g} V, {fit['temp']:g} C)")
 
 
@@ -44,20 +48,27 @@ def finish(figure, axis, title, path):
     plt.close(figure)
 
 
-def bench_phases(folder):
-    """Phases and outputs (V) of the transistors from a model testbench run."""
+def phase_table(folder, columns):
+    """Phases and the named outputs (V) of phases.csv in a model testbench run."""
     path = folder / "phases.csv"
     try:
-        rows = list(csv.DictReader(open(path)))
-        data = np.array([[float(row["phase_deg"]), float(row["transistors_mv"]) / 1e3]
-                         for row in rows])
+        with open(path) as handle:
+            rows = list(csv.DictReader(handle))
+        data = np.array([[float(row["phase_deg"])]
+                         + [float(row[column]) / 1e3 for column in columns] for row in rows])
     except FileNotFoundError:
         raise MeasurementError(f"{path}: file not found") from None
     except (KeyError, ValueError, TypeError) as error:
         raise MeasurementError(f"{path}: not a phase table ({error})") from None
     if not data.size:
         raise MeasurementError(f"{path}: no rows")
-    return data[:, 0], data[:, 1]
+    return data[:, 0], [data[:, index + 1] for index in range(len(columns))]
+
+
+def bench_phases(folder):
+    """Phases and outputs (V) of the transistors from a model testbench run."""
+    phases, (values,) = phase_table(folder, ("transistors_mv",))
+    return phases, values
 
 
 # ----------------------------------------------------------------------
@@ -175,10 +186,106 @@ def spectrum(fit, run, work, docs, cycles):
     return results
 
 
-RECORDS = {"sweep": sweep, "linearity": linearity, "spectrum": spectrum}
+def polar(phases, outputs, quiescent):
+    """Magnitude of (I, Q) and the phase of atan2(Q, I) less the applied phase (deg).
+
+    I and Q are each channel's output less its own quiescent output. The
+    phase error is wrapped into -180 to 180 degrees.
+    """
+    inphase = np.asarray(outputs["i"]) - quiescent["i"]
+    quadrature = np.asarray(outputs["q"]) - quiescent["q"]
+    magnitude = np.hypot(inphase, quadrature)
+    error = np.degrees(np.arctan2(quadrature, inphase)) - np.asarray(phases)
+    return magnitude, (error + 180) % 360 - 180
 
 
-def write(name, fit, run, work, docs, count):
-    results = RECORDS[name](fit, Path(run), Path(work), Path(docs), count)
+def iq_sweep(fit, run, work, docs, count):
+    phases, outputs = model.iq_phase_sweep(fit, work, count)
+
+    # I and Q are taken from the quiescent output at zero input, so that a
+    # DC shift with the signals applied shows as magnitude and phase error.
+    # The transistors' own quiescent outputs come from the testbench run.
+    quiescent = {channel: model.loaded_quiescent(fit["channels"][channel]["parameters"],
+                                                 fit["vdd"])
+                 for channel in model.CHANNELS}
+    magnitude, error = polar(phases, outputs, quiescent)
+    write_table(docs / "records" / "iq_sweep.csv",
+                source_line(fit, "make iq-sweep", "I/Q Verilog-A model"),
+                ["phase_deg", "outi_mv", "outq_mv", "magnitude_mv", "phase_error_deg"],
+                [[f"{phase:g}", f"{inphase * 1e3:.3f}", f"{quadrature * 1e3:.3f}",
+                  f"{size * 1e3:.3f}", f"{offset:.4f}"]
+                 for phase, inphase, quadrature, size, offset
+                 in zip(phases, outputs["i"], outputs["q"], magnitude, error)])
+
+    # transistors at the eight phases of the testbench run
+    measured_phases, (measured_i, measured_q) = phase_table(
+        run, ("transistors_i_mv", "transistors_q_mv"))
+    measured_quiescent = {
+        channel: read_points(run / f"channel_{channel}" / "grid_op.txt", ("out",))["out"]
+        for channel in model.CHANNELS}
+    measured_magnitude, measured_error = polar(
+        measured_phases, {"i": measured_i, "q": measured_q}, measured_quiescent)
+
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(6, 4.4), sharex=True)
+    upper.plot(phases, magnitude * 1e3, label=f"model, {count} phases")
+    upper.plot(measured_phases, measured_magnitude * 1e3, "o",
+               label="transistors, extracted cores, 8 phases")
+    upper.set_ylabel("sqrt(I^2 + Q^2) (mV)")
+    lower.plot(phases, error)
+    lower.plot(measured_phases, measured_error, "o")
+    lower.grid(alpha=0.3)
+    lower.set_xlabel("phase of x to yi (deg)")
+    lower.set_ylabel("atan2(Q, I) less phase (deg)")
+    lower.set_xticks(range(0, 361, 45))
+    finish(figure, upper, f"I/Q model fitted at {fit['corner'] or 'an unnamed corner'}, "
+           "x, yi and yq at full scale",
+           docs / "figures" / "iq_sweep.png")
+    return {"magnitude_mean_mv": float(np.mean(magnitude)) * 1e3,
+            "magnitude_ripple_pct": float(np.ptp(magnitude) / np.mean(magnitude)) * 100,
+            "phase_error_worst_deg": float(error[np.argmax(np.abs(error))]),
+            "transistor_phase_error_worst_deg":
+                float(measured_error[np.argmax(np.abs(measured_error))])}
+
+
+# ----------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------
+
+RECORDS = {
+    "sweep":     (sweep, "phase sweep; COUNT phases", 64),
+    "linearity": (linearity, "DC grid; COUNT points a side", 41),
+    "spectrum":  (spectrum, "x-path spectrum; COUNT tone cycles", 200),
+    "iq-sweep":  (iq_sweep, "phase sweep of the I/Q model; COUNT phases", 64),
+}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m spequad.records")
+    commands = parser.add_subparsers(dest="command", required=True)
+    for name, (_, what, count) in RECORDS.items():
+        command = commands.add_parser(name, help=f"{what} on the model")
+        command.add_argument("run", type=Path,
+                             help="run folder of the model testbench, holding fit.json")
+        command.add_argument("work", type=Path, help="folder for the model runs")
+        command.add_argument("--docs", type=Path, default=model.ROOT / "doc",
+                             help="folder for records/ and figures/")
+        command.add_argument("--count", type=int, default=count)
+    arguments = parser.parse_args(argv)
+
+    record = RECORDS[arguments.command][0]
+    try:
+        fit = model.read_fit(arguments.run / "fit.json", pair=record is iq_sweep)
+        results = record(fit, arguments.run, arguments.work, arguments.docs, arguments.count)
+        for key, value in results.items():
+            if not math.isfinite(value):
+                raise MeasurementError(f"figure {key} is {value}")
+    except (MeasurementError, model.SimulationError) as error:
+        print(f"{parser.prog} {arguments.command}: {error}", file=sys.stderr)
+        return 1
     for key, value in results.items():
         print(f"{key} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -83,6 +83,7 @@ xschem, a Python environment in build/venv from requirements.txt).
 | `make crossings` | Each block's shortest bench once at every crossing of signoff/crossings.toml, outside CI |
 | `make model` | Compiles model/spequad.va with OpenVAF into build/model/spequad.osdi |
 | `make records` | Fits the model at typical, then its phase sweep (64 phases), DC grid and x-path spectrum, and THD against amplitude on the transistors, into doc/records and doc/figures |
+| `make iq-sweep` | Fits the I/Q model of the demodulator pair at typical, then sweeps it over 64 phases into doc/records and doc/figures |
 | `make plots` | Datasheet plots from the last whole run of signoff/spequad.toml and a schematic bandwidth run |
 | `bash .ci/run` | Installs what CI uses, then `make check`: netlists, layout, pytest, `signoff run` on each configuration in signoff/, and the open items of signoff/pending |
 
