@@ -16,11 +16,7 @@ xbias vdd 0 pbias nbias vcg nsink ncent psq loopret loopin bias_ref
 xchannels vdd 0 xp xn yip yin yqp yqn outi outq pbias nbias vcg nsink ncent psq
 + spequad_iq_channels
 
-vmid   mid 0 {vdd/2}
-rloadi outi mid 100k
-cloadi outi mid 2p
-rloadq outq mid 100k
-cloadq outq mid 2p
+.include benches/load_iq.inc
 
 .include benches/loop_probe.inc
 .end
