@@ -478,10 +478,13 @@ then vdd less the squarer Vgs, so the summing nodes sit at the squarer
 Vgs over supply, process and temperature. vcg comes from a narrow
 common-gate replica above a sink copy held just inside triode.
 That copy leaves the replica with a high gain from its gate lines to
-vcg, so MPCV and MPCX take pbias through a filter of 230 kohm and 1.5 pF
-whose pole sits with that of nsink (45 pF of sink gates). The x signal
-that the two lines carry then cancels in the replica, and 0.6 pF of MIM
-on vcg takes the coupling from the common-gate devices.
+vcg. Its gate is therefore nsb, from a second copy of the nsink branch
+that drives no other gate, so vcg does not wait for the heavily loaded
+nsink at start-up. The replica and the nsb branch take pbias through a
+filter of 230 kohm and 1.5 pF, and MPCV and MPCX through one more
+115 kohm and 0.3 pF, which matches the pole of nsb near 2 MHz. The x
+signal that the lines carry then cancels in the replica, and 0.6 pF of
+MIM on vcg takes the coupling from the common-gate devices.
 
 The centring current must be the standing current of MCG plus
 (VDD/2 - V_tin)/RF. A servo makes it: a Thevenin source of VDD/2 through

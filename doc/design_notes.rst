@@ -156,6 +156,131 @@ run of the vcg_signal bench at the crossings on the schematic gives
 0.0073 V/V or less (the most at slow_bcs), against up to 0.10 V/V
 before (fast_low_cold_wcs).
 
+1.2 Bias lines of the demodulator pair
+--------------------------------------
+
+spequad_iq serves both channels from one bias_ref, so every bias line
+carries the gates of two cores (about 96 pF on nsink, and twice the
+common-gate gates on vcg). With the reference of section 1.1 the pair
+missed two rows at slow. vcg carried 0.0316 V/V of x at 0.23 MHz, and
+start-up took 23.1 us with vcg the last line to settle (nsink 15.5 us,
+reference current 16.1 us). Both misses came from MNB, whose gate was
+nsink. The doubled load moved the nsink pole from about 0.4 MHz to about
+0.2 MHz, away from the pole of the pbias filter, so the two shares of x
+in the replica no longer cancelled. After the supply ramp vcg also
+followed the slow tail of nsink with a high gain. At slow it stood 74 %
+above its final value at 10 us and still 3.5 % above at 20 us, when
+nsink was within 0.2 % of its own.
+
+MNB now takes its gate from nsb, the output of a second copy of the
+nsink branch (MPISB, MPQSB, MNCSB and MNSB) that drives no other gate.
+nsb carries only the gates of MNSB and MNB, so it settles well before
+nsink and its pole sits near 2 MHz. MPQSB takes the filtered pbias
+(pbr), so the pbias share of both branches of the replica passes the
+filter. The x left on vcg after that step (0.015 V/V at 0.35 MHz at
+slow) was traced in a development run that fed each gate line of the
+replica through an ideal low-pass filter. Removing the pbias share alone
+took it to 0.0068 V/V, and nsb lags pbr by 8 degrees at 0.32 MHz. One
+more 115 kohm segment (RPB3) and 0.3 pF of MIM to vdd (CPB2) therefore
+give the pbias of MPCV and MPCX the lag that nsb gives the other share.
+No DC flows in either filter and the nsb branch is an exact copy of the
+nsink branch, so no operating point moves. The second branch adds about
+6 uA to the supply current.
+
+The attempts are listed in the next table, at slow on the pair. The
+figures of the unchanged design and of attempts 1 and 4 (0.3 pF) come
+from ``signoff sim signoff/spequad_iq.toml vcg_signal startup --corner
+typical,slow,fast -j 3`` on the extracted cores, with bias_ref and
+vi_conv as schematics. The other figures come from the same benches in a
+development copy of that configuration, with the bias_ref netlist edited
+by hand. Those variants were never drawn in the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 20 16 28
+
+   * - Change
+     - vcg (V/V)
+     - Start-up (us)
+     - Result
+   * - None
+     - 0.0316 at 0.23 MHz
+     - 23.1
+     - fails both rows
+   * - 1: MNB on nsb, its own copy of the nsink branch, with MPQSB on
+       pbr
+     - 0.0151 at 0.35 MHz
+     - 16.6
+     - met, but the single channel rose to 0.0105 V/V at slow (0.0042
+       before)
+   * - 2: as 1, CPB at 3.0 and 6.0 pF
+     - 0.0103, 0.0072
+     - 18.8, 23.6
+     - not kept, because a larger CPB slows pbias at start-up
+   * - 3: as 1, MPQSB on pbias
+     - 0.095 at 0.35 MHz
+     - not run
+     - fails. The share through nsb then carries x without the filter.
+   * - 4 (kept): as 1, MPCV and MPCX behind RPB3 and CPB2 of 0, 0.15,
+       0.22, 0.3, 0.38, 0.6 and 1.0 pF
+     - 0.0118, 0.0086, 0.0080, 0.0079 at 0.35 MHz, 0.0086, 0.0119,
+       0.0192
+     - 16.2 (0.3 pF)
+     - met. The reference current, which no attempt touched, is now
+       the last line to settle.
+   * - 5: as 4, CCG at 1.2 pF
+     - 0.0057
+     - not run
+     - not kept, because the row already holds its margin and a larger
+       CCG slows vcg at start-up
+
+The figures of the fix at the locked corners are given in the next
+table, from ``signoff sim signoff/spequad_iq.toml vcg_signal startup
+servo --corner typical,slow,fast -j 3`` for the pair and ``signoff sim
+signoff/spequad.toml vcg_signal startup servo stability supply --corner
+typical,slow,fast -j 3 --samples 0`` for the single channel, both on the
+extracted core with bias_ref and vi_conv as schematics. The same runs
+before the change are in parentheses.
+
+=======  ========  ================  ==============  ==============  ============  ============
+Top      Corner    vcg (V/V)         Peak (MHz)      Start-up (us)   TIA PM (deg)  Servo PM
+                                                                                   (deg)
+=======  ========  ================  ==============  ==============  ============  ============
+pair     typical   0.0054 (0.0220)   2.19 (0.30)     14.49 (16.97)                 68.6 (68.6)
+pair     slow      0.0079 (0.0316)   0.35 (0.23)     16.15 (23.13)                 70.8 (70.8)
+pair     fast      0.0033 (0.0115)   19.1 (0.38)     11.43 (13.91)                 68.8 (68.8)
+single   typical   0.0034 (0.0035)   20.0 (19.1)     12.90 (12.98)   58.1 (58.1)   64.6 (64.6)
+single   slow      0.0042 (0.0042)   0.42 (18.2)     14.67 (15.65)   57.6 (57.6)   67.3 (67.3)
+single   fast      0.0023 (0.0040)   21.9 (0.50)     10.29 (11.32)   59.8 (59.8)   64.8 (64.7)
+=======  ========  ================  ==============  ==============  ============  ============
+
+The supply current at typical is 277.8 uA for the single channel (271.9
+before) and 491.4 uA for the pair (485.5 before), the pair's from
+``signoff sim signoff/spequad_iq.toml supply --corner typical``. The
+quiescent output sigma of the single channel over 30 fixed-seed samples
+is 17.2, 16.4 and 15.2 mV at typical, slow and fast, from ``signoff sim
+signoff/spequad.toml demod --corner typical,slow,fast -j 3 --samples
+30`` on the extracted core. The last sign-off run gave 17.9, 17.2 and
+16.3 mV. At fast_cold it is 21.5 mV (21.8 before) in a development copy
+of that configuration with the crossings added, so the open item of
+section 3.4 stays open.
+
+On the schematic at the locked corners and the crossings of
+crossings.toml (``signoff sim signoff/crossings.toml`` with the benches
+bias, startup, servo, margins, stability, bandwidth and demod at all ten
+corners, ``-j 3``), start-up lies within 10.29 to 14.61 us (11.27 to
+15.07 before). The replica density ratio stays at 0.925 to 1.091, the
+servo at 60.8 to 69.6 degrees, the TIA loop at 58.4 to 64.5 degrees and
+the bandwidth at 29.9 to 40.6 MHz. The least sink margin is 55.97 mV at
+fast_low_wcs (56.14 before), and the other margins move by 0.5 mV or
+less. The in-phase output stays at 62.9 mV or more and the quadrature
+rejection at 44.7 dB or more. The pair's vcg_signal and startup benches
+were also run at the seven crossings, in a development copy of its
+configuration with the crossings added, on the extracted cores. They
+give 0.0077 V/V or less (fast_low_cold_wcs) and 16.01 us or less
+(slow_hot), against up to 0.0338 V/V and 21.45 us before (both at
+slow_bcs).
+
 2. Adder-subtractor margins
 ===========================
 

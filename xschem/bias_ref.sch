@@ -122,7 +122,7 @@ T {common-gate bias} 800 -280 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 -200 0 0 {name=MPCV l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {pbias share of the MNB current} 840 -260 0 0 0.2 0.2 {}
 C {lab_pin.sym} 820 -230 0 0 {name=l67 lab=vdd}
-C {lab_pin.sym} 780 -200 0 0 {name=l68 lab=pbr}
+C {lab_pin.sym} 780 -200 0 0 {name=l68 lab=pbr2}
 C {lab_pin.sym} 820 -170 0 0 {name=l69 lab=vcg}
 C {lab_pin.sym} 820 -200 0 0 {name=l70 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -200 0 0 {name=MPIV l=6u w=19u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -140,11 +140,11 @@ C {lab_pin.sym} 1020 -100 0 0 {name=l80 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -100 0 0 {name=MPCX l=2u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {tops MNB up to 97 % of the sink density} 1240 -60 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1220 -130 0 0 {name=l81 lab=vdd}
-C {lab_pin.sym} 1180 -100 0 0 {name=l82 lab=pbr}
+C {lab_pin.sym} 1180 -100 0 0 {name=l82 lab=pbr2}
 C {lab_pin.sym} 1220 -70 0 0 {name=l83 lab=x}
 C {lab_pin.sym} 1220 -100 0 0 {name=l84 lab=vdd}
 C {sg13g2_pr/rppd.sym} 1400 -200 0 0 {name=RPB1 w=0.5u l=222u model=rppd body=vss spiceprefix=X b=0 m=1}
-T {230 kohm with CPB puts the pbias of MPCV and MPCX behind a pole near 0.4 MHz, beside that of nsink, so the x signal on both lines still cancels in the replica} 1420 -300 0 0 0.2 0.2 {}
+T {230 kohm with CPB keeps the x signal on pbias out of the vcg replica above 0.4 MHz} 1420 -300 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1400 -230 0 0 {name=l137 lab=pbias}
 C {lab_pin.sym} 1400 -170 0 0 {name=l138 lab=pb1}
 C {sg13g2_pr/rppd.sym} 1500 -200 0 0 {name=RPB2 w=0.5u l=222u model=rppd body=vss spiceprefix=X b=0 m=1}
@@ -152,7 +152,7 @@ T {as RPB1} 1520 -260 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1500 -230 0 0 {name=l139 lab=pb1}
 C {lab_pin.sym} 1500 -170 0 0 {name=l140 lab=pbr}
 C {sg13g2_pr/cap_cmim.sym} 1600 -200 0 0 {name=CPB model=cap_cmim w=32e-6 l=32e-6 m=1 spiceprefix=X}
-T {1.5 pF, the middle of the 1.1 to 2 pF that keep vcg under 0.013 V/V at slow} 1620 -260 0 0 0.2 0.2 {}
+T {1.5 pF, since a larger one slows pbias at start-up} 1620 -260 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1600 -230 0 0 {name=l141 lab=pbr}
 C {lab_pin.sym} 1600 -170 0 0 {name=l142 lab=vdd}
 C {sg13g2_pr/cap_cmim.sym} 1700 -200 0 0 {name=CCG model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
@@ -162,9 +162,42 @@ C {lab_pin.sym} 1700 -170 0 0 {name=l144 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 0 0 0 {name=MNB l=10u w=40u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {two sink fingers at 95 % density, just inside triode, so x tracks their Vdsat} 1040 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1020 -30 0 0 {name=l85 lab=x}
-C {lab_pin.sym} 980 0 0 0 {name=l86 lab=nsink}
+C {lab_pin.sym} 980 0 0 0 {name=l86 lab=nsb}
 C {lab_pin.sym} 1020 30 0 0 {name=l87 lab=vss}
 C {lab_pin.sym} 1020 0 0 0 {name=l88 lab=vss}
+C {sg13g2_pr/rppd.sym} 1400 60 0 0 {name=RPB3 w=0.5u l=222u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {one RPB segment, which with CPB2 gives the direct pbias share of the replica the pole that nsb gives the other} 1420 0 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1400 30 0 0 {name=l161 lab=pbr}
+C {lab_pin.sym} 1400 90 0 0 {name=l162 lab=pbr2}
+C {sg13g2_pr/cap_cmim.sym} 1700 60 0 0 {name=CPB2 model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}
+T {0.3 pF, the best of 0 to 1 pF at slow} 1720 100 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1700 30 0 0 {name=l163 lab=pbr2}
+C {lab_pin.sym} 1700 90 0 0 {name=l164 lab=vdd}
+T {sink gate copy of the vcg replica} 1900 -280 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -200 0 0 {name=MPISB l=6u w=19u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {as MPIS} 1940 -260 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1920 -230 0 0 {name=l145 lab=vdd}
+C {lab_pin.sym} 1880 -200 0 0 {name=l146 lab=psq}
+C {lab_pin.sym} 1920 -170 0 0 {name=l147 lab=nsb}
+C {lab_pin.sym} 1920 -200 0 0 {name=l148 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -200 0 0 {name=MPQSB l=2u w=9.8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {as MPQS, but on the filtered pbias} 2140 -260 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2120 -230 0 0 {name=l149 lab=vdd}
+C {lab_pin.sym} 2080 -200 0 0 {name=l150 lab=pbr}
+C {lab_pin.sym} 2120 -170 0 0 {name=l151 lab=nsb}
+C {lab_pin.sym} 2120 -200 0 0 {name=l152 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 -100 0 0 {name=MNCSB l=0.5u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {as MNCS} 1940 -60 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1920 -130 0 0 {name=l153 lab=nsb}
+C {lab_pin.sym} 1880 -100 0 0 {name=l154 lab=vcg}
+C {lab_pin.sym} 1920 -70 0 0 {name=l155 lab=yb}
+C {lab_pin.sym} 1920 -100 0 0 {name=l156 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 -100 0 0 {name=MNSB l=10u w=40u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {as MNS, with only MNB on nsb, so it settles well ahead of nsink and its pole sits near 2 MHz} 2140 -60 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2120 -130 0 0 {name=l157 lab=yb}
+C {lab_pin.sym} 2080 -100 0 0 {name=l158 lab=nsb}
+C {lab_pin.sym} 2120 -70 0 0 {name=l159 lab=vss}
+C {lab_pin.sym} 2120 -100 0 0 {name=l160 lab=vss}
 T {centring servo} 200 40 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 200 100 0 0 {name=RC1 w=0.5u l=222u model=rppd body=vss spiceprefix=X b=0 m=1}
 T {two RF segments above and below: Thevenin vdd/2 through RF} 220 80 0 0 0.2 0.2 {}
