@@ -331,7 +331,8 @@ table on the schematic at the locked corners and ten crossings.
        met, 0.8 MHz above the bandwidth row (design notes, section 3.4).
        Not adopted, since the core must be redrawn and extracted. The
        crossing stays open.
-     - pending item crossing_fast_cold_sigma
+     - own row quiescent_sigma_fast_cold (crossings.toml, 30 samples),
+       on the pending list
    * - 22
      - Datasheet, design notes and pending list described the first
        output stage.
@@ -346,3 +347,129 @@ of the signal devices, the servo's start-up and its states (with MNCL
 off, nc rests above vr, so the loop recovers), the supply current
 (272 uA), THD (0.47 to 1.34 %) and the in-phase output (56.1 mV least,
 at ss, 1.08 V, 85 C, bcs).
+
+5. Review of the second-release plan
+====================================
+
+The plan of the second release (the demodulator pair spequad_iq, a
+power-down pin and every block drawn) was read by a reviewer who had no
+part in it, against the specification, the plan and the landed
+netlists. The findings are listed in the next table. Those of parts not
+built yet stand on the pending list under keys of their own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 23
+     - Power-down, every corner. With the sinks and common gates off, R_L
+       pulls the summing nodes to vdd and the squarers conduct through
+       MD2 and MC2 (80 to 110 uA per channel). The servo divider and the
+       replica chain have no switch. Holding tin low leaves out near
+       0.3 V, not at VDD/2.
+     - high
+     - A PMOS switch at the common source of MD2 and MC2, series
+       switches at the tops of the divider and the replica chain, and
+       the 0.3 V power-down output stated in the datasheet.
+     - not built yet (pending item power_down)
+   * - 24
+     - Slow, x full scale at 750 kHz. From the fitted c3 alone the
+       x y^3 term puts the DC output 38.5 dB below the in-phase output,
+       against 40 dB.
+     - high
+     - None needed. The transistors give 43.4 dB at slow with the core
+       extracted, so the symmetric c3 overstates the y-path cubic term.
+     - own row harmonic_rejection (spequad.toml, every corner)
+   * - 25
+     - Every corner, with a top drawn whole. The startup bench reads the
+       reference current of a named device in bias_ref, which a flat
+       extracted netlist renumbers.
+     - medium
+     - Benches that probe devices or open loops keep a configuration in
+       which that block is a schematic. In spequad_iq.toml only the
+       cores are extracted.
+     - startup and servo_margin rows of spequad_iq.toml
+   * - 26
+     - spequad_iq at slow after a 10 us ramp. nsink carries about 96 pF
+       of sink gates and vcg twice the common-gate gates.
+     - medium
+     - BIAS_FIX
+     - own rows startup and vcg_signal of spequad_iq.toml (every corner)
+       and the pair's crossing runs
+   * - 27
+     - A linear gradient across the axis between two mirrored cores
+       reaches the two channels' gain-setting devices differently.
+     - low
+     - The cores are to be placed side by side with RF, the squarers,
+       MD2, MC2 and R_L facing each other across the shared axis, and
+       the balance budget holds about 0.1 % for the gradient.
+     - a budget, which no simulation row checks; the drawn pair is not
+       built yet (pending item spequad_iq_layout)
+
+6. Review of the first release
+==============================
+
+The signed first release was cloned and run with an empty HOME, and its
+figures were checked with review runs on the extracted core. The cases
+found are listed in the next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R6
+     - The pending row of the kit's deck gap (M1.e and Mn.e not checked
+       between two wide lines) was a bare key whose reason did not say
+       that the sign-off command cannot make the check.
+     - low
+     - Keyed row spequad_core:drc:spequad_core whose reason starts with
+       'tool:'. The own rows wide_space and wide_edges stand in.
+     - signoff/pending; own rows wide_space, wide_edges
+   * - R7
+     - The quiescent sigma at fast_cold stood as a bare key, and no CI
+       run measured its figure again.
+     - medium
+     - Own row quiescent_sigma_fast_cold in crossings.toml (30 samples
+       of an operating-point bench on the schematic), on the pending
+       list with its figure.
+     - own row quiescent_sigma_fast_cold
+   * - R8
+     - spequad/model.py and spequad/records.py imported each other.
+     - low
+     - records has its own entry point (python3 -m spequad.records),
+       and model no longer imports it.
+     - tests/test_fit.py, tests/test_iq_model.py
+   * - R9
+     - Harmonic rejection (x at 2 and 3 times the carrier, 0 and 90
+       deg) had no row. The review measured 44.4, 43.4 and 46.1 dB for
+       the third harmonic at typical, slow and fast.
+     - medium
+     - New harmonic bench and row (at least 40 dB at every corner).
+     - own row harmonic_rejection
+   * - R10
+     - Gain of one channel over mismatch: FS sigma 1.85 % at typical, so
+       two channels were expected to differ by 1.6 to 2.6 % sigma,
+       against 1 %.
+     - medium
+     - None needed. The two channels share the reference, whose share
+       of the gain spread cancels in the ratio. The ratio itself gives
+       0.73 % at slow and 0.70 % at fast over 30 samples.
+     - own rows gain_balance and gain_balance_sigma (spequad_iq.toml)
+   * - R11
+     - ``make demod`` on a fresh clone stopped because the drawn core
+       had not been built, and CI never ran it as a new user would.
+     - medium
+     - The target builds the layout first, and .ci/run runs
+       ``make demod`` on the clean clone before ``make check``.
+     - .ci/run
+

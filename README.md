@@ -21,6 +21,22 @@ difference of the two squarer currents into a voltage.
  bias_ref --> pbias, nbias, vcg, nsink, ncent to every block
 ```
 
+The demodulator pair spequad_iq gives both products that a bioimpedance
+channel needs, in phase (resistance) and in quadrature (reactance). It
+holds two copies of the signal path, each with its own x converter,
+y converter and core. The electrode pins drive both x converters, yi
+carries the sine carrier and yq the cosine, and one bias_ref feeds both
+channels, so both gains follow one current.
+
+```
+ xp,xn ---+--> vi_conv x, I ------------+--> spequad_core I --> outi
+          |    yip,yin --> vi_conv y, I -+
+          |
+          +--> vi_conv x, Q ------------+--> spequad_core Q --> outq
+               yqp,yqn --> vi_conv y, Q -+
+ bias_ref --> pbias, nbias, vcg, nsink, ncent, psq to both channels
+```
+
 ## 2. Results
 
 The figures below come from one sign-off run of each configuration
