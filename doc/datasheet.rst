@@ -549,6 +549,15 @@ rules        drawn GDS of the core and its extraction        lub_distance_um,
 noise        .noise of the x path, y full-scale DC           in_density_nv, rppd_share_pct
 model        DC grid, AC of x and of out, 8 phases on        max_error_pct, k_per_v, ox_mv,
              the model and on the transistors                oy_mv, c3_per_v2, pole_mhz
+harmonic     x full scale at 2 and 3 times the carrier,      harmonic_rejection_db
+             0 and 90 deg, y full scale, against y alone
+quiescent    operating point at zero input                   quiescent_offset_mv
+iq_demod     pair, x full scale at 0, 45, 90 and 135 deg     inphase_mv, quadrature_rejection_db,
+             against yi and yq at full scale                 phase_error_deg
+iq_balance   pair, DC points of each channel, the other      gain_balance_pct
+             carrier at zero
+crosstalk    pair, x full scale, yq zero, yi off and on      crosstalk_pct
+iq_model     as model, for each channel of the pair          max_error_pct
 ===========  ==============================================  ==============================
 
 The startup bench takes its final values from the operating point at the
@@ -572,9 +581,159 @@ start-up detector wired to pbias must fail the startup row, and a V-I
 tail source drawn with seven fingers instead of eight must fail the
 x_offset row through the fitted model (9.4 to 16.2 mV at the three
 corners, against within 5 mV). Two layout faults are planted in
-signoff/spequad_core.toml.
+signoff/spequad_core.toml. In the pair, the Q channel's y converter
+wired to the in-phase carrier pins must fail the gain_balance row, since
+with yi at zero that channel then gives no full-scale output (-100 % at
+the three corners).
 
-10. Open items
+The benches of the pair (signoff/spequad_iq.toml) probe labelled nets
+of spequad_iq and the reference current of bias_ref, which stays a
+schematic there. The pair's stability rows are those of its servo. Each
+channel's transimpedance loop sees the same load as spequad's and was
+not opened again in the pair.
+
+10. Demodulator pair
+====================
+
+10.1 Description
+----------------
+
+spequad_iq (spice/spequad_iq.spice) gives both products that a
+bioimpedance channel needs: the electrode signal in phase with the
+carrier (resistance) and in quadrature (reactance). It holds two copies
+of the signal path of spequad, I and Q, each with its own x converter,
+y converter and drawn core, and one bias_ref for both. The electrode
+pins drive both x converters. The carriers come from outside, yi the
+sine and yq the cosine. Because both gains follow one reference current,
+their ratio depends only on the mismatch inside each channel, and on
+gradients between the channels once the pair is drawn. The bias lines
+carry twice the load of spequad's (nsink about 96 pF), which is why
+bias_ref gives its vcg replica its own copy of the nsink branch
+(section 8.2).
+
+The pins are given in the next table, with the loading that the I/Q
+model testbench measures at typical (extracted cores).
+
+=====  =========  ===========================================================
+Pin    Direction  Function
+=====  =========  ===========================================================
+vdd    supply     1.08 to 1.32 V, 491 uA at typical
+vss    supply     ground
+xp     input      electrode signal, positive, 0.2 V common mode, 7.8 pF
+xn     input      electrode signal, negative, as xp
+yip    input      in-phase (sine) carrier, positive, 0.2 V common mode,
+                  3.9 pF
+yin    input      in-phase carrier, negative, as yip
+yqp    input      quadrature (cosine) carrier, positive, as yip
+yqn    input      quadrature carrier, negative, as yip
+outi   output     in-phase output around VDD/2, 734 ohm, for 2 pF and
+                  100 kohm
+outq   output     quadrature output, as outi
+=====  =========  ===========================================================
+
+The x pins carry two V-I pairs and the carrier pins one, so through a
+1 kohm source x lags the carriers by about 0.36 degrees at 250 kHz. The
+lag is the same in both channels, so it turns the measured angle
+atan2(Q, I) and leaves the magnitude. A source impedance other than
+1 kohm scales it.
+
+10.2 Characteristics
+--------------------
+
+The figures in the next table come from ``signoff sim
+signoff/spequad_iq.toml iq_demod iq_balance crosstalk supply startup
+vcg_signal servo --corner typical,slow,fast --samples 0``, with both
+cores extracted and the bias and the V-I converters as schematics. The
+rows are the project's own (signoff/spequad_iq.toml). In-phase outputs
+are taken against each channel's own carrier, the phase error as
+atan2(Q, I) less the applied phase of x, and the gain balance as the
+full-scale output of Q over that of I, less one, from DC points.
+
+=========================================  ============  ========  ========  ========
+Figure (extracted)                         Limit         typical   slow      fast
+=========================================  ============  ========  ========  ========
+In-phase output, I (mV)                    >= 55         93.3      114.4     62.4
+In-phase output, Q (mV)                    >= 55         93.3      114.3     62.4
+Quadrature rejection, I (dB)               >= 30         38.5      38.9      39.8
+Quadrature rejection, Q (dB)               >= 30         63.2      56.2      52.5
+Phase error at 45 deg (deg)                within 1      -0.36     -0.38     -0.36
+Phase error at 135 deg (deg)               within 1      -0.88     -0.78     -0.74
+Gain balance (%)                           within 0.2    0.000     0.000     0.000
+Crosstalk into Q (% of in-phase)           <= 1          0.0002    0.0002    0.0006
+Supply current (uA)                        <= 540 (typ.) 491.4
+Start-up after a 10 us ramp (us)           <= 20         14.5      16.2      11.4
+x signal on vcg, worst (V/V)               <= 0.025      0.0054    0.0079    0.0033
+Centring servo phase margin (deg)          >= 45         68.6      70.8      68.8
+=========================================  ============  ========  ========  ========
+
+The two channels differ in quadrature rejection with no mismatch,
+because x lags both carriers alike. The I output at 90 degrees and the
+Q output at 0 degrees hold that lag with opposite signs, on top of the
+same even-term DC (about 0.5 mV at typical), so one residual adds and
+the other cancels. The same even term turns the angle at 135 degrees
+by about 0.5 degrees beyond the lag, and at 45 degrees not at all.
+
+Crosstalk is the change of the Q output's DC when yi goes from zero to
+full scale, with x at full scale at 250 kHz and yq at zero. It is the
+difference of two runs, so the Q channel's own even terms drop out and
+only coupling through the shared lines and the supply is left. Without
+mismatch that coupling is below 1 uV.
+
+10.3 Gain balance over mismatch
+-------------------------------
+
+Over 30 fixed-seed mismatch samples (``signoff sim
+signoff/spequad_iq.toml iq_balance --corner slow,fast``, extracted
+cores), the gain balance has a sigma of 0.66 % at slow and 0.55 % at
+fast, against at most 1 %. The full-scale output of one channel spreads
+more (sigma 2.1 % at slow and 1.2 % at fast), because the reference
+current sets both gains, and its share cancels in the ratio. The
+quiescent outputs of the two channels spread independently (sigma 16.4
+and 16.8 mV at slow).
+
+10.4 Model
+----------
+
+The I/Q model is two instances of the Verilog-A model of section 6 on
+shared x pins, each with the parameters fitted to its own channel on the
+pair's transistors at the run's corner (``python3 -m spequad.model
+iq-bench``, bench iq_model). At typical (``signoff sim
+signoff/spequad_iq.toml iq_model --corner typical``, extracted cores)
+the model lies within 0.109 % of FS of the transistors at eight phases
+on outi and 0.090 % on outq, against at most 3 %. The fits of the two
+channels agree to four digits: K 4.873 /V, c3 -0.709 /V2, pole
+40.0 MHz, 3.92 pF on each pin of each channel and 734 ohm at each
+output.
+
+.. figure:: figures/iq_sweep.png
+
+   Magnitude sqrt(I^2 + Q^2) and angle atan2(Q, I) less the applied
+   phase of x against that phase, x, yi and yq at full scale at
+   250 kHz, typical. Line: I/Q model, 64 phases (``make iq-sweep``).
+   Dots: transistors with extracted cores, the eight phases of the
+   iq_model bench.
+
+The model carries the lag of x in its pin capacitances, so its angle is
+a flat -0.36 degrees. The transistors swing about it by up to 0.5
+degrees, because the even-term DC, which the model folds into its
+quiescent output, adds a fixed vector to (I, Q).
+
+10.5 Crossings
+--------------
+
+The pair's start-up, servo and demodulation benches were run once on the
+schematic at the seven crossings of signoff/crossings.toml (``signoff
+sim signoff/crossings.toml startup_iq servo_iq iq_demod --corner ...
+--samples 0``, as ``make crossings`` runs them). Start-up lies within
+12.1 to 15.9 us, the servo keeps 65.2 to 72.7 degrees, the in-phase
+output is 62.8 mV or more and the quadrature rejection 37.3 dB or more.
+The phase error stays within -0.90 degrees at six crossings, but
+reaches -1.04 degrees at 135 degrees at ff, 1.32 V, 0 C with bcs
+passives, against within 1 degree. That case is kept as the own row
+phase_error_fast_cold of crossings.toml and stands on the open list
+(section 11).
+
+11. Open items
 ==============
 
 signoff/pending lists every open item, and CI prints it after each run.

@@ -463,7 +463,8 @@ found are listed in the next table.
      - medium
      - None needed. The two channels share the reference, whose share
        of the gain spread cancels in the ratio. The ratio itself gives
-       0.73 % at slow and 0.70 % at fast over 30 samples.
+       0.66 % at slow and 0.55 % at fast over 30 samples, with the cores
+       extracted.
      - own rows gain_balance and gain_balance_sigma (spequad_iq.toml)
    * - R11
      - ``make demod`` on a fresh clone stopped because the drawn core
