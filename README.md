@@ -96,12 +96,12 @@ xschem, a Python environment in build/venv from requirements.txt).
 |---|---|
 | `make demod` | Main job: the demod testbench at the typical corner, printing its figures |
 | `make layout` | Draws the leaves and the core with Magic into build/layout, and writes the netlist that LVS compares with |
-| `make crossings` | Each block's shortest bench once at every crossing of signoff/crossings.toml, outside CI |
+| `make crossings` | Each block's shortest bench, and the start-up, servo and demodulation benches of the pair, once at every crossing of signoff/crossings.toml, outside CI |
 | `make model` | Compiles model/spequad.va with OpenVAF into build/model/spequad.osdi |
 | `make records` | Fits the model at typical, then its phase sweep (64 phases), DC grid and x-path spectrum, and THD against amplitude on the transistors, into doc/records and doc/figures |
 | `make iq-sweep` | Fits the I/Q model of the demodulator pair at typical, then sweeps it over 64 phases into doc/records and doc/figures |
 | `make plots` | Datasheet plots from the last whole run of signoff/spequad.toml and a schematic bandwidth run |
-| `bash .ci/run` | Installs what CI uses, then `make check`: netlists, layout, pytest, `signoff run` on each configuration in signoff/, and the open items of signoff/pending |
+| `bash .ci/run` | Installs what CI uses, runs `make demod` as a new user would, then `make check`: netlists, layout, pytest, `signoff run` on each configuration in signoff/, and the open items of signoff/pending |
 
 `make check` is the test command. It fails when pytest fails or when a
 sign-off run ends in SIGNOFF FAIL.
@@ -120,11 +120,11 @@ served here, so none stands in for another.
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf cells: bias_ref, vi_conv, add_sub, squarer, out_stage |
-| spice/ | spequad_core and spequad, hand-written |
+| spice/ | spequad_core, spequad and the demodulator pair spequad_iq, hand-written |
 | layout/ | Magic scripts of the leaves and of the core, their shared helpers, and KLayout scripts for EXTBlock and the layout picture |
-| model/ | Verilog-A model of spequad |
+| model/ | Verilog-A model of spequad, used twice for the pair |
 | benches/ | ngspice testbenches run by signoff; benches/model holds the decks of the model testbench, benches/dev the development benches of the blocks |
 | spequad/ | Python measurements (post scripts of the benches), the model testbench and its fit, the own layout rule measurement, records and plots |
 | tests/ | pytest tests, their inputs in tests/cases, planted faults in tests/faults |
-| signoff/ | sign-off configurations (spequad, spequad_core, crossings), the locked limits and corners, the open items |
+| signoff/ | sign-off configurations (spequad, spequad_iq, spequad_core, crossings), the locked limits and corners, the open items |
 | doc/ | datasheet, design review, design notes, plots (figures), tables of the model records (records) |
