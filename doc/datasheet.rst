@@ -121,6 +121,15 @@ offsets of the transfer fitted by the model testbench (section 6) and
 hold no mismatch. 10 mV of either offset alone spends the 5 %
 feedthrough budget, so half of it is left to mismatch.
 
+The copies of the V-I converters were trimmed after that run (section
+8.1). With the trim, ``signoff sim signoff/spequad.toml demod harmonic
+--corner typical,slow,fast`` on the extracted core gives a quadrature
+rejection of 57.0, 70.9 and 63.1 dB, a quiescent output of 0.2, 10.0
+and -12.5 mV from VDD/2, and a harmonic rejection of 46.6, 41.6 and
+48.6 dB at typical, slow and fast. The trim moves the in-phase output,
+FS, bandwidth, loop margins and start-up by less than 0.5 %, and THD by
+0.02 points or less (design notes, section 7.1).
+
 4.2 Mismatch
 ------------
 
@@ -427,14 +436,18 @@ what these terms add to the main figure.
 
 Each V-I converter (vi_conv) is a PMOS pair with rppd degeneration
 between two 10 uA tail sources. Each side of the pair is split into two
-equal drains of W = 40 um, L = 10 um, so both converters deliver two
-copies (a and b) of both complementary output currents, about 5 uA
-quiescent and +-2.5 uA at full scale per copy. The adder-subtractor for
-the sum (add_sub) takes x and y straight and the one for the difference
-takes y crossed. Its inputs are the sources of four common-gate NMOS
-devices held at vb by vcg, above four NMOS sinks that remove the V-I
-quiescent current plus Ib. The two common-gate drains of each side sum
-into one 36 kohm rppd load.
+drains of L = 10 um, so both converters deliver two copies (a and b) of
+both complementary output currents, about 5 uA quiescent and +-2.5 uA
+at full scale per copy. The b drains (W = 40.08 um) are 0.4 % wider than
+the a drains (W = 39.92 um). The b copies feed the difference and so
+squarer 2, whose path loses 1.3 % (typical) to 1.6 % (slow) more gain
+than squarer 1's in the output stage, and the wider drains make up about
+0.6 % of it. The even term and the phase error of the demodulator pair
+fall with it. The adder-subtractor for the sum (add_sub) takes x and y
+straight and the one for the difference takes y crossed. Its inputs are
+the sources of four common-gate NMOS devices held at vb by vcg, above
+four NMOS sinks that remove the V-I quiescent current plus Ib. The two
+common-gate drains of each side sum into one 36 kohm rppd load.
 
 Each squarer is an NMOS pair (W = 1.2 um, L = 6 um) driven with opposite
 signals, so the linear terms cancel in its joined drains. Each device

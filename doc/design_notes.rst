@@ -864,3 +864,240 @@ extracted core (``signoff sim signoff/spequad.toml model``).
        named ``phase_``.
      - wrdata does not expand $& inside a word.
      - The name is formed first with ``set record = phase_{$&index}.txt``.
+
+7. Demodulator pair
+===================
+
+The pair spequad_iq repeats the signal path of spequad once for the sine
+carrier (channel I) and once for the cosine carrier (channel Q), with the
+electrode pins on both x converters. Its rows are judged on the
+transistors with the cores extracted (spequad_iq.toml), and its phase
+error is judged again on the schematic at the crossing fast_cold
+(crossings.toml).
+
+7.1 Phase error at fast_cold
+----------------------------
+
+The phase error is atan2(Q, I) less the applied phase of x, at 45 and
+135 degrees. On the schematic at fast_cold (ff, 1.32 V, 0 C, bcs) it was
+-0.365 deg at 45 degrees and -1.036 deg at 135 degrees, against 1 deg
+(``signoff sim signoff/crossings.toml iq_demod --corner fast_cold
+--samples 0``). Two parts add up at 135 degrees. x lags y because the
+x pins carry two V-I converters (7.8 pF) and the carrier pins one
+(3.9 pF), each pin through 1 kohm. Each output also holds an even-term
+constant e, which turns the angle at 135 degrees by about
+-sqrt(2) e/A, where A is the in-phase output, and leaves it at 45
+degrees.
+
+The iq_demod post script splits the error. It solves each output at the
+four phases for its cosine and sine terms, its constant and a cos(2
+phase) term, which comes from x^2 y^2 and vanishes at 45 and 135
+degrees. It prints the constants of both channels (even_i_mv and
+even_q_mv), the 135-degree angle with the constants taken off
+(phase_lag_135_deg) and the rest of the error (phase_even_135_deg). At
+fast_cold the lag part is -0.376 deg and the even part -0.661 deg, from
+constants of 0.804 and 0.811 mV against 99.9 mV in phase. The quick
+estimate (I(90) + Q(0))/2 gives 0.726 mV, because it also holds the
+cos(2 phase) term of about -0.08 mV. Over the ten corners of
+crossings.toml the lag part lies between -0.363 and -0.398 deg and the
+even part between -0.155 deg (fast_low) and -0.661 deg (fast_cold).
+
+The constant comes from the gain difference of the two squarer paths.
+The quarter-square output is G1(x + y)^2 - G2(x - y)^2, so x^2 and y^2
+reach the output with G1 - G2, and e over A is about half the relative
+difference. ``benches/dev/path_split.sp`` steps x alone to full scale,
+which moves both squarers by the same current (529.5 nA at fast_cold),
+and follows that step through the output stage. 1.52 % less of squarer
+2's step than of squarer 1's reaches tin, which predicts 0.76 % of the
+in-phase output against the 0.81 % measured. The terms are given in
+the next table (schematic, fast_cold, ``signoff sim`` in a development
+copy of crossings.toml that lists the development benches).
+
+===========================================================  ===========
+Term                                                         Share of
+                                                             step (%)
+===========================================================  ===========
+Squarer 2 output conductance on the moving diode node        -0.50
+MQ2 output conductance on sq2                                -0.11
+Mirror, MD2 output conductance (0.70 % of its gm)            -0.69
+Mirror, MC2 below MD2 in gm (sq1 15.4 mV above sq2)          -0.23
+MQ1 and MZ on sq1                                            +0.01
+Path difference                                              -1.52
+===========================================================  ===========
+
+During the step sq2 falls by 1.89 mV and sq1 by 0.06 mV, because the
+common gate MCG holds sq1. The squarer term equals the squarers' output
+conductance over the gm of MD2 (0.47 %) to within 0.03 %, so the
+add_sub loads and the a and b copies of the V-I converters, which are
+alike in both paths, add nothing that can be seen. At the quiescent
+point each squarer pair carries 21.4 uA, MQ1, MQ2 and MZ 6.9 uA each,
+MD2 and MC2 14.5 uA and MCG 6.85 uA, with pcas at 592 mV and 369 mV of
+Vsg on MCG. The path difference is -1.28 % at typical and lies between
+-0.38 % (fast_low) and -1.60 % (slow) over the ten corners.
+
+Lowering the path difference costs harmonic rejection at slow.
+``benches/dev/even_terms.sp`` gives the DC output of each input alone
+and of x beside y. At slow, x alone and y alone each give +0.47 mV, and
+x at twice the carrier beside y gives -0.02 mV, so the two together add
+about -0.96 mV that neither gives alone (-0.29 mV at typical, -0.28 mV
+at fast_cold). The harmonic bench counts the x^2 term and this term
+together against the carrier alone, so at slow the x^2 term from the
+path difference partly cancels it. Every attempt that cancels the path
+difference at fast_cold cancels it at slow as well, and the harmonic
+rejection at slow falls.
+
+Each attempt in the next table is a copy of the leaf netlists with the
+named devices changed, run on the schematic in the development copy of
+crossings.toml (``signoff sim ... iq_demod harmonic path_split
+bandwidth margins --corner`` with all ten corners ``--samples 0 -j 4
+-D variant=NAME``). The phase error is the row's figure at fast_cold.
+Harmonic rejection on the extracted core comes from a development copy
+of spequad.toml with the same vi_conv netlist (``signoff sim ...
+harmonic --corner typical,slow,fast``). It was 44.5, 43.2 and 46.1 dB
+at typical, slow and fast before any change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 10 8 8 30 18
+
+   * - Change
+     - Phase error (deg)
+     - Lag (deg)
+     - Even (deg)
+     - Other figures that moved
+     - Result
+   * - 0: present design
+     - -1.036
+     - -0.376
+     - -0.661
+     - Worst harmonic rejection of the ten corners 42.1 dB (slow_bcs),
+       least bandwidth 29.9 MHz (fast_low_wcs)
+     - misses
+   * - 1: out_stage, MC2 1.5 % wider (W = 48.73 um)
+     - -0.501
+     - -0.375
+     - -0.126
+     - Path difference -0.19 %. Harmonic rejection at slow 40.8 dB
+       on the schematic (44.7 before), quiescent output 18.5 mV lower
+       at fast_cold
+     - meets, but changes the drawn core, so it is recorded only
+   * - 2: out_stage, MD2 and MC2 at W = 72 um, L = 1.5 um
+     - -0.937
+     - -0.376
+     - -0.561
+     - Bandwidth 24.8 MHz at fast_low_wcs (row 25 MHz) and 28.0 MHz at
+       slow
+     - misses, and fails the bandwidth row
+   * - 3: bias_ref, psq 20 % weaker (MPI at W = 40 um and ng = 10,
+       MPIS, MPIV and MPISB at W = 23.75 um so that their currents
+       stay)
+     - -0.939
+     - -0.385
+     - -0.553
+     - MQ1, MQ2 and MZ carry 5.5 uA, the mirror 16.5 uA. Least output
+       stage margin 59.6 mV at slow_bcs (72.0 before), harmonic
+       rejection at slow 42.2 dB
+     - misses
+   * - 4: vi_conv, a copies 0.76 % narrower than b (39.848 and 40.152
+       um)
+     - -0.616
+     - -0.374
+     - -0.242
+     - Harmonic rejection at slow 41.4 dB on the schematic and 40.4 dB
+       on the extracted core, quiescent output 17.9 mV lower at
+       fast_cold
+     - meets, not kept, because 0.36 dB is left on the harmonic row
+   * - 5: vi_conv, 0.5 % (39.9 and 40.1 um)
+     - -0.760
+     - -0.375
+     - -0.385
+     - Harmonic rejection at slow 42.4 dB on the schematic and 41.2 dB
+       on the extracted core
+     - meets, not kept, because its 4.9875 um finger is off the 5 nm
+       grid
+   * - 6 (kept): vi_conv, 0.4 % (39.92 and 40.08 um)
+     - -0.816
+     - -0.375
+     - -0.441
+     - Harmonic rejection at slow 42.8 dB on the schematic and 41.6 dB
+       on the extracted core, quiescent output 9.4 mV lower at
+       fast_cold
+     - meets, 0.18 deg inside the row
+
+A wider MC2 (attempt 1) cancels most of the path difference where it
+arises, but the core is drawn and would need a redraw. A longer mirror
+(attempt 2) lowers only the MD2 term and loads sq2. A weaker psq line
+(attempt 3) gives the mirror more current, which raises the gm of MD2
+against the squarer output conductance, but MD2's own output
+conductance grows with it and the phase error moves by 0.1 deg only.
+Attempts 4 to 6 leave the core alone. The b copies, which feed the
+difference cell and so squarer 2, carry a little more of each pair
+side's current than the a copies, so the sq2 path gains back part of
+what the output stage takes from it (0.55 % of 1.52 % at fast_cold in
+attempt 6). The even term falls in proportion, and the attempt is sized
+so that both the phase row and the harmonic row keep a margin. The finger widths of attempt 6 (4.99 and 5.01 um) lie on the
+kit's grid.
+
+Attempt 6 was adopted in xschem/vi_conv.sch. Its figures at the ten
+corners of crossings.toml come from ``signoff sim
+signoff/crossings.toml demod bandwidth stability servo startup bias
+margins startup_iq servo_iq iq_demod`` with all ten corners,
+``--samples 0 -j 4``, on the schematic. Every row is met. The phase
+error lies between -0.361 and -0.816 deg, the in-phase output is
+62.7 mV or more and the quadrature rejection 50.1 dB or more (44.7 dB
+before). The quiescent output lies within -12.9 to +10.9 mV of VDD/2
+(-3.8 to +17.9 mV before). The least bandwidth, loop phase margins,
+start-up times and replica density ratio move by 0.05 MHz, 0.01 degree,
+0.02 us and 0.0001 or less. The least saturation margins move by 0.4 mV
+or less, except that the least squarer margin rises from 134.4 to
+136.5 mV and the least output stage margin from 71.4 to 72.1 mV. The
+same benches on the unchanged netlists in the development copy of
+crossings.toml give the figures before.
+
+The figures at the locked corners on the extracted core are given in
+the next table, from ``signoff sim signoff/spequad.toml demod bandwidth
+thd stability startup supply vcg_signal harmonic servo`` and ``signoff
+sim signoff/spequad_iq.toml iq_demod iq_balance startup vcg_signal
+crosstalk servo supply``, both with ``--corner typical,slow,fast
+--samples 0 -j 4``, and bias_ref and vi_conv as schematics. The
+figures before the change, in parentheses, come from the same benches
+on the unchanged vi_conv netlist in development copies of both
+configurations.
+
+=======================================  ================  ================  ================
+Figure                                   typical           slow              fast
+=======================================  ================  ================  ================
+Pair phase error (deg)                   -0.656 (-0.880)   -0.548 (-0.783)   -0.535 (-0.744)
+Pair quadrature rejection (dB)           40.8 (38.5)       41.5 (38.9)       42.3 (39.8)
+Quadrature rejection (dB)                57.0 (47.5)       70.9 (51.4)       63.1 (49.7)
+Harmonic rejection (dB)                  46.6 (44.5)       41.6 (43.2)       48.6 (46.1)
+Quiescent output less VDD/2 (mV)         0.2 (8.5)         10.0 (16.8)       -12.5 (-3.3)
+In-phase output (mV)                     93.0 (93.2)       113.8 (114.1)     62.2 (62.4)
+THD (%)                                  0.81 (0.82)       1.34 (1.35)       0.43 (0.45)
+=======================================  ================  ================  ================
+
+The bandwidth is 35.6, 32.1 and 38.4 MHz (35.6, 32.0 and 38.3 MHz
+before). The loop phase margins and vcg signal of both tops are those
+of section 1.2 to the digits given there, the start-up times differ
+from them by 0.02 us or less, and the supply current at typical is
+277.9 uA for the single channel and 491.6 uA for the pair. The gain
+balance of the pair is 0.0003 % or less and its crosstalk 0.0005 % or
+less. The model bench (``signoff sim signoff/spequad.toml model
+--corner typical,slow,fast``) gives 0.12 % of FS between model and
+transistors at typical and x and y offsets of 2 nV or less. Over 30
+fixed-seed samples the a/b split sigma is 0.249 % at slow (0.247 %
+before, ``signoff sim signoff/spequad.toml vi_split --corner slow
+--samples 30``). The quiescent sigma at fast_cold is 22.56 mV on the
+schematic (22.52 mV before, ``signoff sim signoff/crossings.toml
+quiescent --corner fast_cold --samples 30``), so the open item of
+section 3.4 neither gains nor loses. The feedthrough and quadrature
+yield rows (100 samples), the quiescent sigma at the locked corners and
+the gain balance sigma were not run again.
+
+The quiescent output moves down by 6.4 to 10.0 mV over the ten corners
+on the schematic and by 6.8 to 9.3 mV at the locked corners on the
+extracted core, because the b copies carry 0.4 % more DC into the
+difference cell than the a copies carry into the sum cell. The spread,
+which was mostly positive before, is now centred closer to VDD/2. The lag
+part (-0.36 to -0.40 deg) is left as it is, because the doubled input
+capacitance of the x pins belongs to the application.

@@ -314,6 +314,20 @@ def wrapped_degrees(angle):
     return (angle + 180) % 360 - 180
 
 
+def channel_terms(outputs):
+    """Cosine, sine and constant terms of one output over IQ_PHASES.
+
+    A cos(2 phase) term from x^2 y^2 is solved for as well and dropped,
+    because it vanishes at 45 and 135 degrees, where only the constant
+    turns the angle.
+    """
+    angles = np.radians(IQ_PHASES)
+    basis = np.column_stack((np.cos(angles), np.sin(angles), np.ones(len(angles)),
+                             np.cos(2 * angles)))
+    cos_term, sin_term, constant, _ = np.linalg.solve(basis, np.asarray(outputs))
+    return cos_term, sin_term, constant
+
+
 def iq_demod(folder):
     result = Result()
     points = read_points(folder / "iq_points.txt", ("zero_i", "zero_q", "vdd"))
@@ -333,15 +347,25 @@ def iq_demod(folder):
     result.add("quadrature_rejection_db", min(rejection_i, rejection_q))
 
     # angle of the pair's output against the applied phase
-    errors = []
+    errors = {}
     for phase in (45, 135):
         outi, outq = outputs[phase]
         if outi == 0 and outq == 0:
             raise MeasurementError(f"{folder / f'iq_{phase}.txt'}: both outputs are exactly zero")
         error = wrapped_degrees(math.degrees(math.atan2(outq, outi)) - phase)
         result.add(f"phase_error_{phase}_deg", error)
-        errors.append(error)
-    result.add("phase_error_deg", max(errors, key=abs))
+        errors[phase] = error
+    result.add("phase_error_deg", max(errors.values(), key=abs))
+
+    # 135-degree error split into the lag of x and the even-term constants
+    _, _, even_i = channel_terms([outputs[phase][0] for phase in IQ_PHASES])
+    _, _, even_q = channel_terms([outputs[phase][1] for phase in IQ_PHASES])
+    outi, outq = outputs[135]
+    lag = wrapped_degrees(math.degrees(math.atan2(outq - even_q, outi - even_i)) - 135)
+    result.add("even_i_mv", even_i * 1e3)
+    result.add("even_q_mv", even_q * 1e3)
+    result.add("phase_lag_135_deg", lag)
+    result.add("phase_even_135_deg", errors[135] - lag)
     result.add("quiescent_i_mv", points["zero_i"] * 1e3)
     result.add("quiescent_q_mv", points["zero_q"] * 1e3)
     return result

@@ -89,6 +89,46 @@ def test_iq_demod_swapped_channel(capsys, tmp_path):
     assert abs(figures["phase_error_deg"]) == pytest.approx(90, abs=1e-3)
 
 
+def terms_folder(folder, lag, even, twice=0.0):
+    """I and Q of an x that lags by lag degrees, with constants even (I, Q) and a cos(2 phase) term."""
+    write_points(folder / "iq_points.txt", {"zero_i": ZERO_I, "zero_q": ZERO_Q, "vdd": 1.2})
+    for phase in (0, 45, 90, 135):
+        angle = math.radians(phase - lag)
+        double = twice * math.cos(math.radians(2 * phase))
+        means = (AMPLITUDE / 2 * math.cos(angle) + even[0] + double,
+                 AMPLITUDE / 2 * math.sin(angle) + even[1] - double)
+        pair_wave(folder / f"iq_{phase}.txt", means)
+    return folder
+
+
+def test_iq_demod_phase_split(capsys, tmp_path):
+    terms_folder(tmp_path, lag=0.4, even=(0.0008, 0.0006), twice=0.0001)
+    _, figures, _ = run(capsys, "iq_demod", tmp_path)
+    assert figures["even_i_mv"] == pytest.approx(0.8, abs=1e-3)
+    assert figures["even_q_mv"] == pytest.approx(0.6, abs=1e-3)
+    assert figures["phase_lag_135_deg"] == pytest.approx(-0.4, abs=1e-3)
+
+    # about -sqrt(2) times the mean constant over the in-phase output, in radians
+    angle = math.radians(135 - 0.4)
+    outi, outq = 0.1 * math.cos(angle) + 0.0008, 0.1 * math.sin(angle) + 0.0006
+    even = math.degrees(math.atan2(outq, outi)) - 135 + 0.4
+    assert figures["phase_even_135_deg"] == pytest.approx(even, abs=1e-3)
+    assert even == pytest.approx(-math.degrees(math.sqrt(2) * 0.0007 / 0.1), rel=0.02)
+    assert figures["phase_error_135_deg"] == pytest.approx(even - 0.4, abs=1e-3)
+
+
+def test_iq_demod_phase_split_signs(capsys, tmp_path):
+    # x ahead of the carriers and negative constants, either channel larger
+    for even in ((-0.0008, -0.0004), (-0.0004, -0.0008)):
+        terms_folder(tmp_path, lag=-0.3, even=even, twice=-0.0002)
+        _, figures, _ = run(capsys, "iq_demod", tmp_path)
+        assert figures["even_i_mv"] == pytest.approx(even[0] * 1e3, abs=1e-3)
+        assert figures["even_q_mv"] == pytest.approx(even[1] * 1e3, abs=1e-3)
+        assert figures["phase_lag_135_deg"] == pytest.approx(0.3, abs=1e-3)
+        assert figures["phase_even_135_deg"] == pytest.approx(
+            math.degrees(math.sqrt(2) * 0.0006 / 0.1), rel=0.03)
+
+
 def test_iq_demod_zero_residual(capsys, tmp_path):
     demod_folder(tmp_path)
     time = np.linspace(0, 3 * CARRIER, 301)

@@ -75,6 +75,14 @@ faults are caught: the start-up detector on pbias by the startup row, and
 a V-I tail source one finger short by the x offset of the fitted model
 (9.4 to 16.2 mV). The 50 MHz bandwidth stretch goal is missed.
 
+The V-I converter copies were trimmed after that run, so that the
+squarer 2 path makes up part of the gain it loses in the output stage
+(design notes, section 7.1). `signoff sim` on the extracted core then
+gives a quadrature rejection of 57.0, 70.9 and 63.1 dB and a quiescent
+output of 0.2, 10.0 and -12.5 mV from VDD/2 at typical, slow and fast.
+The pair's phase error is -0.66, -0.55 and -0.54 deg there, and
+-0.82 deg at its worst crossing (ff, 1.32 V, 0 C, bcs, schematic).
+
 The drawn core (signoff/spequad_core.toml) has no DRC error in the kit's
 KLayout deck, matches its netlist in LVS, keeps every N+ area within
 10.63 um of a substrate tie and every space beside wide metal 0.06 um
