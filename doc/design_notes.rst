@@ -1101,3 +1101,56 @@ difference cell than the a copies carry into the sum cell. The spread,
 which was mostly positive before, is now centred closer to VDD/2. The lag
 part (-0.36 to -0.40 deg) is left as it is, because the doubled input
 capacitance of the x pins belongs to the application.
+
+7.2 Gain balance over mismatch
+------------------------------
+
+One channel's full-scale output spreads with a sigma of 1.85 % over the
+30 samples of the demod bench at typical, so two independent channels
+were expected to differ by 1.6 to 2.6 % sigma, against the 1 % row.
+The ratio was then measured on the pair itself (``signoff sim
+signoff/spequad_iq.toml iq_balance --corner slow,fast``, extracted
+cores): 0.66 % at slow and 0.55 % at fast. The reference current and
+the lines of bias_ref set the gain of both channels, and that share,
+most of one channel's spread, cancels in the ratio. No device was
+enlarged.
+
+7.3 Failures
+------------
+
+The failures below were met while the pair and the harmonic rejection
+row were built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The harmonic rejection row gave 40.7 dB at typical and 41.2 dB at
+       slow, 3 dB below the review's figures, with the 2nd harmonic
+       cases mostly flat in phase.
+     - Each case was taken against the quiescent output at zero input.
+       The carrier alone moves the DC output by 0.29 mV at typical and
+       0.44 mV at slow (the y^2 term of the two squarer paths), which
+       is no harmonic feedthrough.
+     - Each case is taken against the carrier alone, a fifth transient:
+       44.5, 43.2 and 46.1 dB at typical, slow and fast (extracted
+       core, ``signoff sim signoff/spequad.toml harmonic``).
+   * - The planted fault that wires the Q channel's y converter to the
+       in-phase carrier pins would have stopped the balance figure
+       instead of failing its row.
+     - The post script refused a full-scale output that was not
+       positive in either channel, and signoff counts a crash as no
+       catch.
+     - Only a zero I full scale, which leaves no ratio, is an error. A
+       dead or inverted Q channel gives -100 or -200 %, which the row
+       fails.
+   * - The quiescent sigma at fast_cold read 20.2 mV in its new row of
+       crossings.toml, against 24.7 mV recorded on the schematic before.
+     - The earlier figure came from a copy of spequad.toml, which lists
+       spequad_core with its leaves in another order, so each seed drew
+       other mismatch values.
+     - None needed. Sigma figures are compared only between runs of
+       one configuration, and the pending item gives both.

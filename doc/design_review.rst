@@ -398,7 +398,12 @@ built yet stand on the pending list under keys of their own.
      - spequad_iq at slow after a 10 us ramp. nsink carries about 96 pF
        of sink gates and vcg twice the common-gate gates.
      - medium
-     - BIAS_FIX
+     - The vcg replica takes its sink gate from nsb, its own copy of the
+       nsink branch that drives no other gate, and one more filter
+       section (115 kohm, 0.3 pF) matches its pbias share to the pole of
+       nsb. At slow the pair then settles in 16.2 us and vcg carries
+       0.0079 V/V, against 23.1 us and 0.032 V/V before (design notes,
+       section 1.2).
      - own rows startup and vcg_signal of spequad_iq.toml (every corner)
        and the pair's crossing runs
    * - 27
