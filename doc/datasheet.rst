@@ -44,7 +44,7 @@ loading figures are those that the model testbench measures at typical
 =====  =========  ===========================================================
 Pin    Direction  Function
 =====  =========  ===========================================================
-vdd    supply     1.08 to 1.32 V, 272 uA at typical
+vdd    supply     1.08 to 1.32 V, 278 uA at typical
 vss    supply     ground
 xp     input      electrode signal, positive, 0.2 V common mode, 3.9 pF
 xn     input      electrode signal, negative, as xp
@@ -88,7 +88,8 @@ cycles at 0 degrees less the quiescent output, and it is signed.
 -----------
 
 The figures in the next table come from one sign-off run of
-signoff/spequad.toml (signoff 1.6c, ``signoff run signoff/spequad.toml``).
+signoff/spequad.toml (signoff 1.6c, ``signoff run signoff/spequad.toml``,
+in the CI run of the present design).
 Corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 0 C, wcs
 resistors and capacitors) and fast (ff, 1.32 V, 85 C, bcs). signoff marks
 the extracted rows as met on the schematic because the bias and the V-I
@@ -97,22 +98,23 @@ converters have no layout.
 =======================================  ===================  =========  ========  ========  ========
 Figure                                   Limit                Source     typical   slow      fast
 =======================================  ===================  =========  ========  ========  ========
-In-phase output (mV)                     >= 55                extracted  93.2      114.1     62.4
-In-phase output over FS                  0.47 to 0.53 (typ.)  extracted  0.511
-Full-scale output FS (mV)                                     extracted  182.5     221.5     123.2
-Quadrature rejection (dB)                >= 30                extracted  47.5      51.2      49.7
-THD, x 100 kHz full scale (%)            <= 2                 extracted  0.82      1.35      0.45
-x-path -3 dB bandwidth (MHz)             >= 20                extracted  35.5      32.0      38.3
-Supply current (uA)                      <= 300 (typ.)        extracted  271.9
+In-phase output (mV)                     >= 55                extracted  93.0      113.8     62.2
+In-phase output over FS                  0.47 to 0.53 (typ.)  extracted  0.510
+Full-scale output FS (mV)                                     extracted  182.4     221.5     123.1
+Quadrature rejection (dB)                >= 30                extracted  57.0      70.9      63.1
+THD, x 100 kHz full scale (%)            <= 2                 extracted  0.81      1.34      0.43
+x-path -3 dB bandwidth (MHz)             >= 20                extracted  35.6      32.1      38.4
+Supply current (uA)                      <= 300 (typ.)        extracted  277.9
 TIA loop phase margin (deg)              >= 45                extracted  58.1      57.6      59.8
-Centring servo phase margin (deg)        >= 45                extracted  64.6      67.3      64.7
-Start-up after a 10 us ramp (us)         <= 20                extracted  13.0      15.7      11.3
-Quiescent output less VDD/2 (mV)         within 50            extracted  8.5       16.8      -3.3
-Quiescent output sigma, 30 samples (mV)  <= 20                extracted  17.9      17.2      16.3
+Centring servo phase margin (deg)        >= 45                extracted  64.6      67.3      64.8
+Start-up after a 10 us ramp (us)         <= 20                extracted  12.9      14.7      10.3
+Quiescent output less VDD/2 (mV)         within 50            extracted  0.2       10.0      -12.5
+Quiescent output sigma, 30 samples (mV)  <= 20                extracted  17.1      16.4      15.2
 x offset of the model fit (mV)           within 5             extracted  0.000     0.000     0.000
 y offset of the model fit (mV)           within 5             extracted  0.000     0.000     0.000
-Model against transistors, 8 phases (%)  <= 3 (typ.)          model      0.078     0.196     0.076
-x signal on vcg, worst (V/V)             <= 0.025             extracted  0.0035    0.0042    0.0040
+Model against transistors, 8 phases (%)  <= 3 (typ.)          model      0.116     0.241     0.051
+x signal on vcg, worst (V/V)             <= 0.025             extracted  0.0034    0.0042    0.0023
+Harmonic rejection, 2nd and 3rd (dB)     >= 40                extracted  46.6      41.6      48.6
 =======================================  ===================  =========  ========  ========  ========
 
 The model agreement row is judged at typical, and its figure at slow and
@@ -121,29 +123,29 @@ offsets of the transfer fitted by the model testbench (section 6) and
 hold no mismatch. 10 mV of either offset alone spends the 5 %
 feedthrough budget, so half of it is left to mismatch.
 
-The copies of the V-I converters were trimmed after that run (section
-8.1). With the trim, ``signoff sim signoff/spequad.toml demod harmonic
---corner typical,slow,fast`` on the extracted core gives a quadrature
-rejection of 57.0, 70.9 and 63.1 dB, a quiescent output of 0.2, 10.0
-and -12.5 mV from VDD/2, and a harmonic rejection of 46.6, 41.6 and
-48.6 dB at typical, slow and fast. The trim moves the in-phase output,
-FS, bandwidth, loop margins and start-up by less than 0.5 %, and THD by
-0.02 points or less (design notes, section 7.1).
+Harmonic rejection is the change of the DC output when x is added at
+full scale at twice or three times the carrier (0 and 90 degrees) to y
+at full scale, against the carrier alone, as a share of the in-phase
+output. The worst case is the third harmonic at every corner (90
+degrees at slow, 0 degrees at typical and fast). At slow the x^2 term
+and a term that x and y form together (design notes, section 7.1)
+leave 1.6 dB of margin.
 
 4.2 Mismatch
 ------------
 
 The mismatch rows use fixed-seed samples of the kit's mismatch models
 (extracted, same run). Over 100 samples at slow and at fast, every sample
-keeps the 90-degree output at least 30 dB below in-phase (least 36.9 dB
-at slow, 36.8 dB at fast), against at least 95 of 100. Feedthrough is
-judged at slow, 1.08 V, at 0 and 85 C over 100 samples: 99 of 100
-samples stay below 5 % of FS for x at both temperatures, and 99 and 100
-of 100 for y, against at least 95 (the worst samples reach 5.30 % for x
-and 5.06 % for y). The sigma of the V-I converter a/b copy mismatch is
-0.24 % of a copy's full-scale current over 30 samples at slow, against
-the 0.5 % line of the feedthrough budget. The stretch goals give THD
-0.82 % at typical (at most 1 %, met) and a bandwidth of 32.0 to 38.3 MHz
+keeps the 90-degree output at least 30 dB below in-phase (least 38.6 dB
+at slow, 38.7 dB at fast), against at least 95 of 100. Feedthrough is
+judged at slow, 1.08 V, at 0 and 85 C over 100 samples: 97 and 98 of
+100 samples stay below 5 % of FS for x, and 100 of 100 for y at both
+temperatures, against at least 95 (the worst samples reach 6.00 % for x
+and 4.62 % for y). The sigma of the V-I converter a/b copy mismatch is
+0.25 % of a copy's full-scale current over 30 samples at slow, against
+the 0.5 % line of the feedthrough budget. Its mean is -0.55 %, the
+deliberate trim of the copies (section 8.1). The stretch goals give THD
+0.81 % at typical (at most 1 %, met) and a bandwidth of 32.1 to 38.4 MHz
 (at least 50 MHz, missed).
 
 4.3 Crossings
@@ -159,32 +161,33 @@ crossings are ss at 1.08 V, 85 C (wcs), ff at 1.08 V, 85 C (bcs), ff at
 ==============================================  ============  ======================
 Figure (schematic)                              Limit         Least to greatest
 ==============================================  ============  ======================
-In-phase output (mV)                            >= 55         62.9 to 132.0
-Quadrature rejection (dB)                       >= 30         44.7 to 59.4
-Quiescent output less VDD/2 (mV)                within 50     -3.8 to 17.9
-x-path -3 dB bandwidth (MHz)                    >= 25         29.9 to 40.6
-TIA loop phase margin (deg)                     >= 45         58.5 to 64.5
+In-phase output (mV)                            >= 55         62.7 to 131.6
+Quadrature rejection (dB)                       >= 30         50.1 to 66.7
+Quiescent output less VDD/2 (mV)                within 50     -12.9 to 10.9
+x-path -3 dB bandwidth (MHz)                    >= 25         30.0 to 40.6
+TIA loop phase margin (deg)                     >= 45         58.4 to 64.5
 Centring servo phase margin (deg)               >= 45         60.8 to 69.6
-Start-up after a 10 us ramp (us)                <= 20         11.3 to 15.1
+Start-up after a 10 us ramp (us)                <= 20         10.3 to 14.6
 Replica over squarer density                    0.9 to 1.1    0.925 to 1.091
-Common-gate Vds - Vdsat, least (mV)             >= 50         68.2
-Sink Vds - Vdsat, least (mV)                    >= 50         56.1
-Squarer Vds - Vdsat, least (mV)                 >= 50         134.4
-Output stage Vds - Vdsat, least (mV)            >= 50         71.4
+Common-gate Vds - Vdsat, least (mV)             >= 50         68.1
+Sink Vds - Vdsat, least (mV)                    >= 50         55.9
+Squarer Vds - Vdsat, least (mV)                 >= 50         136.5
+Output stage Vds - Vdsat, least (mV)            >= 50         72.1
 V-I converter Vds - Vdsat, least (mV)           >= 50         92.1
 Centring servo Vds - Vdsat, least (mV)          >= 50         74.1
+Pair phase error, fast_cold only (deg)          within 1      -0.82
+Quiescent output sigma, fast_cold only (mV)     <= 20         22.6
 ==============================================  ============  ======================
 
-At ff, 1.32 V, 0 C with bcs passives the quiescent output sigma over 30
-samples is 22.3 mV on the extracted core and 24.7 mV on the schematic
-(development copies of signoff/spequad.toml with that corner added),
-above the 20 mV held at the locked corners. The replica sets 10.7 uA in
-each squarer device there against 7.9 uA at typical, and the squarer,
-sink and mirror errors grow with that current. Larger sinks, squarers
-and DC sources reach 19.7 mV on the schematic but leave the bandwidth
-0.8 MHz above its crossing row, and they would need a redrawn core, so
-the item is listed as open in signoff/pending. Single samples reach
--55 and +53 mV at that crossing on the schematic.
+At ff, 1.32 V, 0 C with bcs passives (fast_cold) the quiescent output
+sigma over 30 samples is 22.6 mV on the schematic, above the 20 mV held
+at the locked corners, and it is kept as an own row of crossings.toml.
+The replica sets 10.7 uA in each squarer device there against 7.9 uA at
+typical, and the squarer, sink and mirror errors grow with that current.
+Larger sinks, squarers and DC sources reached 19.7 mV on the schematic
+in an earlier run but leave the bandwidth 0.8 MHz above its crossing
+row, and they need a redrawn core, so the row is listed as open in
+signoff/pending. Single samples reach -47.5 and +38.0 mV there.
 
 4.4 Noise
 ---------
@@ -239,8 +242,8 @@ Each caption names the run that made it.
    x-path response with y at full-scale DC, normalised to 10 kHz. Solid:
    extracted core, sign-off run of signoff/spequad.toml. Dashed:
    schematic, ``signoff sim signoff/spequad.toml bandwidth --schematic``
-   (``make plots``). The -3 dB frequency is 37.8, 34.4 and 40.5 MHz on
-   the schematic against 35.5, 32.0 and 38.3 MHz extracted at typical,
+   (``make plots``). The -3 dB frequency is 37.8, 34.5 and 40.6 MHz on
+   the schematic against 35.6, 32.1 and 38.4 MHz extracted at typical,
    slow and fast. The response rises about 1.7 dB near 17 MHz, because
    the gate capacitance of the V-I pair bypasses the pair's own source
    resistance.
@@ -307,24 +310,24 @@ signoff/spequad.toml).
 =====================================  ==========  ==========  ==========
 Parameter                              typical     slow        fast
 =====================================  ==========  ==========  ==========
-K (1/V)                                4.874       6.155       3.199
-Vq (mV)                                609.1       557.7       657.0
+K (1/V)                                4.872       6.153       3.197
+Vq (mV)                                600.5       550.6       647.5
 ox (mV)                                0.000       0.000       0.000
 oy (mV)                                0.000       0.000       0.000
-c3 (1/V^2)                             -0.709      -1.152      -0.390
-fp (MHz)                               38.7        34.4        42.6
+c3 (1/V^2)                             -0.708      -1.149      -0.389
+fp (MHz)                               38.8        34.5        42.6
 cin (pF)                               3.90        3.78        4.02
-rout (ohm)                             734         823         632
-idd (uA)                               272.3       201.4       373.4
-Fit residual, worst (% of FS)          0.75        0.73        0.50
-x-path delay at 250 kHz (ns)           52.5        56.7        49.1
-Model against transistors (% of FS)    0.078       0.196       0.076
+rout (ohm)                             733         822         632
+idd (uA)                               278.3       205.9       381.5
+Fit residual, worst (% of FS)          0.59        0.57        0.35
+x-path delay at 250 kHz (ns)           51.9        56.0        48.6
+Model against transistors (% of FS)    0.116       0.241       0.051
 =====================================  ==========  ==========  ==========
 
 
 rin is left at 1 Tohm, since the inputs are gates. The model does not
 carry the delay of the x path. From the pins, the transistors lag about
-52 ns at 250 kHz, far more than the 4.1 ns of a pole at 38.7 MHz. The
+52 ns at 250 kHz, far more than the 4.1 ns of a pole at 38.8 MHz. The
 lag is already present at the inputs of the adder-subtractors, 14.5
 degrees at 1 MHz while the magnitude there is flat within 1 %
 (schematic, typical, development testbench benches/dev/x_lag.sp). x and
@@ -342,24 +345,24 @@ Their results are given in the next table.
 ========================================================  =================  ===================
 Record                                                    Target             Result
 ========================================================  =================  ===================
-Phase sweep, 64 phases, in-phase output over FS           make phase-sweep   0.507
-Phase sweep, 90-degree output over FS                     make phase-sweep   -0.0004
+Phase sweep, 64 phases, in-phase output over FS           make phase-sweep   0.508
+Phase sweep, 90-degree output over FS                     make phase-sweep   -0.00002
 DC grid 41 by 41, refit of the model, worst (% of FS)     make linearity     0.018
-DC grid, departure from a line in x at y = FS (% of FS)   make linearity     1.14
+DC grid, departure from a line in x at y = FS (% of FS)   make linearity     1.13
 Spectrum, THD at 50 / 100 / 150 mV of x (%)               make spectrum      0.046 / 0.18 / 0.42
 Spectrum, THD at 200 / 250 / 300 mV of x (%)              make spectrum      0.75 / 1.18 / 1.73
 ========================================================  =================  ===================
 
 
 On the transistors (extracted core, ``make thd-amplitude``) THD at
-typical is 0.094, 0.24, 0.48, 0.82, 1.30 and 1.96 % at 50 to 300 mV of
-x, so the model falls short by 0.05 points at 50 mV, where the even term
-that it leaves out dominates, and by 0.06 to 0.23 points above. At slow
-the transistors exceed the 2 % of the THD row above full scale (2.22 %
-at 250 mV and 3.49 % at 300 mV), and they stay within it at full scale
-at every corner. At 90 degrees the model's output is 0.04 % of FS from
+typical is 0.084, 0.23, 0.46, 0.81, 1.29 and 1.95 % at 50 to 300 mV of
+x, so the model falls short by 0.04 points at 50 mV, where the even term
+that it leaves out dominates, and by 0.05 to 0.22 points above. At slow
+the transistors exceed the 2 % of the THD row above full scale (2.21 %
+at 250 mV and 3.47 % at 300 mV), and they stay within it at full scale
+at every corner. At 90 degrees the model's output is 0.002 % of FS from
 its quiescent output, which gives quadrature rejection on the model of
-63 dB against 47.5 dB on the transistors. The model holds no mismatch
+88 dB against 57.0 dB on the transistors. The model holds no mismatch
 and no difference between the x and y paths, so it cannot stand in for
 the transistors in a quadrature figure.
 
@@ -397,8 +400,8 @@ The squarers follow the square law only approximately at the overdrive
 that this headroom allows. Each squarer pair cancels its odd terms, so
 its next term is of fourth order in its drive, and the quarter-square
 difference turns it into (x + y)^4 - (x - y)^4 = 8 x y (x^2 + y^2). The
-model carries that term as c3, with c3 = -0.709 /V^2 at typical. It
-sets most of the THD (0.75 % on the model against 0.82 % on the
+model carries that term as c3, with c3 = -0.708 /V^2 at typical. It
+sets most of the THD (0.75 % on the model against 0.81 % on the
 transistors at full scale, typical).
 
 The model neglects the other terms of fourth order and the even terms of
@@ -411,10 +414,10 @@ the next table.
 ================================================  =======================
 Term left out of the model                        At full scale (% of FS)
 ================================================  =======================
-x^2 y^2 (fourth order)                            0.37
-x^4 and y^4 (fourth order)                        0.03
+x^2 y^2 (fourth order)                            0.40
+x^4 and y^4 (fourth order)                        0.02
 x^3 y against x y^3, unequal part (fourth order)  0.00
-x^2 and y^2 (second order)                        0.35
+x^2 and y^2 (second order)                        0.20
 ================================================  =======================
 
 The x^2 y^2 term is the neglected fourth-order term. It has the form
@@ -422,10 +425,10 @@ The x^2 y^2 term is the neglected fourth-order term. It has the form
 squarers, while x^2 and y^2 remain where the two squarer paths differ in
 gain. All three are even in x, so they add a second harmonic in the x
 path that the model does not show: at 50 mV of x the transistors give
-0.094 % THD against 0.046 % on the model (section 6.3). Along one y line
-the transistors depart up to 1.47 % of FS from a straight line in x,
-against 1.14 % on the model (``make linearity``). The demodulated
-outputs still agree within 0.078 % of FS at eight phases, which bounds
+0.084 % THD against 0.046 % on the model (section 6.3). Along one y line
+the transistors depart up to 1.40 % of FS from a straight line in x,
+against 1.13 % on the model (``make linearity``). The demodulated
+outputs still agree within 0.116 % of FS at eight phases, which bounds
 what these terms add to the main figure.
 
 8. Circuit
@@ -630,7 +633,7 @@ model testbench measures at typical (extracted cores).
 =====  =========  ===========================================================
 Pin    Direction  Function
 =====  =========  ===========================================================
-vdd    supply     1.08 to 1.32 V, 491 uA at typical
+vdd    supply     1.08 to 1.32 V, 492 uA at typical
 vss    supply     ground
 xp     input      electrode signal, positive, 0.2 V common mode, 7.8 pF
 xn     input      electrode signal, negative, as xp
@@ -653,38 +656,40 @@ atan2(Q, I) and leaves the magnitude. A source impedance other than
 10.2 Characteristics
 --------------------
 
-The figures in the next table come from ``signoff sim
-signoff/spequad_iq.toml iq_demod iq_balance crosstalk supply startup
-vcg_signal servo --corner typical,slow,fast --samples 0``, with both
-cores extracted and the bias and the V-I converters as schematics. The
-rows are the project's own (signoff/spequad_iq.toml). In-phase outputs
-are taken against each channel's own carrier, the phase error as
-atan2(Q, I) less the applied phase of x, and the gain balance as the
-full-scale output of Q over that of I, less one, from DC points.
+The figures in the next table come from one sign-off run of
+signoff/spequad_iq.toml (signoff 1.6c, ``signoff run
+signoff/spequad_iq.toml``, in the CI run of the present design), with
+both cores extracted and the bias and the V-I converters as schematics.
+The rows are the project's own. In-phase outputs are taken against each
+channel's own carrier, the phase error as atan2(Q, I) less the applied
+phase of x, and the gain balance as the full-scale output of Q over
+that of I, less one, from DC points.
 
-=========================================  ============  ========  ========  ========
-Figure (extracted)                         Limit         typical   slow      fast
-=========================================  ============  ========  ========  ========
-In-phase output, I (mV)                    >= 55         93.3      114.4     62.4
-In-phase output, Q (mV)                    >= 55         93.3      114.3     62.4
-Quadrature rejection, I (dB)               >= 30         38.5      38.9      39.8
-Quadrature rejection, Q (dB)               >= 30         63.2      56.2      52.5
-Phase error at 45 deg (deg)                within 1      -0.36     -0.38     -0.36
-Phase error at 135 deg (deg)               within 1      -0.88     -0.78     -0.74
-Gain balance (%)                           within 0.2    0.000     0.000     0.000
-Crosstalk into Q (% of in-phase)           <= 1          0.0002    0.0002    0.0006
-Supply current (uA)                        <= 540 (typ.) 491.4
-Start-up after a 10 us ramp (us)           <= 20         14.5      16.2      11.4
-x signal on vcg, worst (V/V)               <= 0.025      0.0054    0.0079    0.0033
-Centring servo phase margin (deg)          >= 45         68.6      70.8      68.8
-=========================================  ============  ========  ========  ========
+=========================================  =============  ========  ========  ========
+Figure (extracted)                         Limit          typical   slow      fast
+=========================================  =============  ========  ========  ========
+In-phase output, I (mV)                    >= 55          93.1      114.1     62.2
+In-phase output, Q (mV)                    >= 55          93.0      113.9     62.2
+Quadrature rejection, I (dB)               >= 30          40.8      41.5      42.3
+Quadrature rejection, Q (dB)               >= 30          49.1      46.9      46.1
+Phase error at 45 deg (deg)                within 1       -0.37     -0.39     -0.36
+Phase error at 135 deg (deg)               within 1       -0.66     -0.55     -0.54
+Gain balance (%)                           within 0.2     0.000     0.000     0.000
+Crosstalk into Q (% of in-phase)           <= 1           0.0001    0.0005    0.0005
+Supply current (uA)                        <= 540 (typ.)  491.6
+Start-up after a 10 us ramp (us)           <= 20          14.5      16.1      11.4
+x signal on vcg, worst (V/V)               <= 0.025       0.0054    0.0079    0.0033
+Centring servo phase margin (deg)          >= 45          68.6      70.8      68.8
+=========================================  =============  ========  ========  ========
 
 The two channels differ in quadrature rejection with no mismatch,
 because x lags both carriers alike. The I output at 90 degrees and the
 Q output at 0 degrees hold that lag with opposite signs, on top of the
-same even-term DC (about 0.5 mV at typical), so one residual adds and
-the other cancels. The same even term turns the angle at 135 degrees
-by about 0.5 degrees beyond the lag, and at 45 degrees not at all.
+same even-term DC (about 0.33 mV at typical), so one residual adds and
+the other cancels. The same even term turns the angle at 135 degrees by
+about 0.3 degrees beyond the lag of 0.37 degrees, and at 45 degrees not
+at all. The iq_demod bench prints the two parts (phase_lag_135_deg and
+phase_even_135_deg).
 
 Crosstalk is the change of the Q output's DC when yi goes from zero to
 full scale, with x at full scale at 250 kHz and yq at zero. It is the
@@ -695,14 +700,13 @@ mismatch that coupling is below 1 uV.
 10.3 Gain balance over mismatch
 -------------------------------
 
-Over 30 fixed-seed mismatch samples (``signoff sim
-signoff/spequad_iq.toml iq_balance --corner slow,fast``, extracted
-cores), the gain balance has a sigma of 0.66 % at slow and 0.55 % at
-fast, against at most 1 %. The full-scale output of one channel spreads
-more (sigma 2.1 % at slow and 1.2 % at fast), because the reference
-current sets both gains, and its share cancels in the ratio. The
-quiescent outputs of the two channels spread independently (sigma 16.4
-and 16.8 mV at slow).
+Over 30 fixed-seed mismatch samples (same run, extracted cores), the
+gain balance has a sigma of 0.66 % at slow and 0.55 % at fast, against
+at most 1 %. The full-scale output of one channel spreads more (sigma
+2.1 % at slow and 1.2 % at fast), because the reference current sets
+both gains, and its share cancels in the ratio. The quiescent outputs
+of the two channels spread independently (sigma 16.4 and 16.8 mV at
+slow).
 
 10.4 Model
 ----------
@@ -710,12 +714,11 @@ and 16.8 mV at slow).
 The I/Q model is two instances of the Verilog-A model of section 6 on
 shared x pins, each with the parameters fitted to its own channel on the
 pair's transistors at the run's corner (``python3 -m spequad.model
-iq-bench``, bench iq_model). At typical (``signoff sim
-signoff/spequad_iq.toml iq_model --corner typical``, extracted cores)
-the model lies within 0.109 % of FS of the transistors at eight phases
-on outi and 0.090 % on outq, against at most 3 %. The fits of the two
-channels agree to four digits: K 4.873 /V, c3 -0.709 /V2, pole
-40.0 MHz, 3.92 pF on each pin of each channel and 734 ohm at each
+iq-bench``, bench iq_model). At typical (same run, extracted cores) the
+model lies within 0.076 % of FS of the transistors at eight phases on
+outi and 0.057 % on outq, against at most 3 %. The fits of the two
+channels agree to four digits: K 4.871 /V, c3 -0.709 /V2, pole
+40.0 MHz, 3.92 pF on each pin of each channel and 733 ohm at each
 output.
 
 .. figure:: figures/iq_sweep.png
@@ -727,7 +730,7 @@ output.
    iq_model bench.
 
 The model carries the lag of x in its pin capacitances, so its angle is
-a flat -0.36 degrees. The transistors swing about it by up to 0.5
+a flat -0.36 degrees. The transistors swing about it by up to 0.3
 degrees, because the even-term DC, which the model folds into its
 quiescent output, adds a fixed vector to (I, Q).
 
@@ -739,22 +742,24 @@ schematic at the seven crossings of signoff/crossings.toml (``signoff
 sim signoff/crossings.toml startup_iq servo_iq iq_demod --corner ...
 --samples 0``, as ``make crossings`` runs them). Start-up lies within
 12.1 to 15.9 us, the servo keeps 65.2 to 72.7 degrees, the in-phase
-output is 62.8 mV or more and the quadrature rejection 37.3 dB or more.
-The phase error stays within -0.90 degrees at six crossings, but
-reaches -1.04 degrees at 135 degrees at ff, 1.32 V, 0 C with bcs
-passives, against within 1 degree. That case is kept as the own row
-phase_error_fast_cold of crossings.toml and stands on the open list
-(section 11).
+output is 62.7 mV or more and the quadrature rejection 39.3 dB or more.
+The worse phase error of 45 and 135 degrees lies between -0.36 and
+-0.82 degrees, the most at ff,
+1.32 V, 0 C with bcs passives. Before the V-I copies were trimmed it
+reached -1.04 degrees there, so that case is kept as the own row
+phase_error_fast_cold of crossings.toml.
 
 11. Open items
 ==============
 
 signoff/pending lists every open item, and CI prints it after each run.
-Two items stand. The quiescent output sigma at ff, 1.32 V, 0 C with bcs
-passives is 22.3 mV over 30 samples on the extracted core, against the
-20 mV held at the locked corners (section 4.3). It is a measured miss of
-an own row at one crossing, and the change that meets it on the
-schematic waits for a redraw of the core. The kit's KLayout deck checks the space beside
-wide metal only between a wide line and a narrower one, so the project's
-own measurement of LU.b and of that space (section 8.3) stands beside
-it.
+One measured miss stands. The quiescent output sigma at ff, 1.32 V, 0 C
+with bcs passives is 22.6 mV over 30 samples on the schematic, against
+the 20 mV held at the locked corners (section 4.3). Ten attempts are
+recorded in the design notes, and the change that came closest needs a
+redrawn core. The kit's KLayout deck checks the space beside wide metal
+only between a wide line and a narrower one, so that item stands as a
+'tool:' row, and the project's own measurement of LU.b and of that
+space (section 8.3) stands in for it. The power-down pin and the layout
+of the V-I converters, the bias reference and both tops are not built
+yet and stand on the list as such.

@@ -1137,7 +1137,8 @@ row were built.
        is no harmonic feedthrough.
      - Each case is taken against the carrier alone, a fifth transient:
        44.5, 43.2 and 46.1 dB at typical, slow and fast (extracted
-       core, ``signoff sim signoff/spequad.toml harmonic``).
+       core, ``signoff sim signoff/spequad.toml harmonic``), and 46.6,
+       41.6 and 48.6 dB once the V-I copies were trimmed (section 7.1).
    * - The planted fault that wires the Q channel's y converter to the
        in-phase carrier pins would have stopped the balance figure
        instead of failing its row.
@@ -1147,10 +1148,12 @@ row were built.
      - Only a zero I full scale, which leaves no ratio, is an error. A
        dead or inverted Q channel gives -100 or -200 %, which the row
        fails.
-   * - The quiescent sigma at fast_cold read 20.2 mV in its new row of
-       crossings.toml, against 24.7 mV recorded on the schematic before.
-     - The earlier figure came from a copy of spequad.toml, which lists
-       spequad_core with its leaves in another order, so each seed drew
-       other mismatch values.
+   * - The quiescent sigma at fast_cold read 20.2 mV in the first run of
+       its new row in crossings.toml, 22.5 mV once bias_ref had its nsb
+       branch, and 24.7 mV in the run recorded in section 3.4.
+     - Each seed draws the mismatch of the devices in netlist order. The
+       run of section 3.4 used a copy of spequad.toml, which lists
+       spequad_core with its leaves in another order, and the nsb branch
+       added devices ahead of the core, so each run drew other values.
      - None needed. Sigma figures are compared only between runs of
-       one configuration, and the pending item gives both.
+       one netlist, and the pending item names the run of its figure.

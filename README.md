@@ -40,48 +40,65 @@ channels, so both gains follow one current.
 ## 2. Results
 
 The figures below come from one sign-off run of each configuration
-(signoff 1.6c, `signoff run signoff/NAME.toml`), all three ending in
-SIGNOFF PASS. In spequad.toml the multiplier core is simulated from its
-drawn and extracted layout, with the bias reference and the V-I
-converters as schematics, which is why signoff marks these rows "on the
-schematic". The model rows compare the Verilog-A model with those
-transistors. Corners: typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 0 C,
-wcs) and fast (ff, 1.32 V, 85 C, bcs).
+(signoff 1.6c, `signoff run signoff/NAME.toml`, in the CI run of the
+present design). spequad.toml, spequad_iq.toml and spequad_core.toml end
+in SIGNOFF PASS, and crossings.toml in SIGNOFF OPEN with one measured
+miss on the open list. In spequad.toml and spequad_iq.toml the
+multiplier cores are simulated from their drawn and extracted layout,
+with the bias reference and the V-I converters as schematics, which is
+why signoff marks these rows "on the schematic". The model rows compare
+the Verilog-A model with those transistors. Corners: typical (tt, 1.2 V,
+27 C), slow (ss, 1.08 V, 0 C, wcs) and fast (ff, 1.32 V, 85 C, bcs).
+
+The figures of spequad are given in the next table.
 
 | Figure | Limit | typical | slow | fast |
 |---|---|---|---|---|
-| In-phase output (mV) | at least 55 | 93.2 | 114.1 | 62.4 |
-| In-phase output over FS | 0.47 to 0.53 at typical | 0.511 | | |
-| Full-scale output FS (mV) | none, design target 210 at typical | 182.5 | 221.5 | 123.2 |
-| Quadrature rejection (dB) | at least 30 | 47.5 | 51.2 | 49.7 |
-| THD, x 100 kHz full scale (%) | at most 2 (stretch 1 at typical) | 0.82 | 1.35 | 0.45 |
-| x-path bandwidth (MHz) | at least 20 (stretch 50) | 35.5 | 32.0 | 38.3 |
-| Supply current (uA) | at most 300 at typical | 271.9 | | |
+| In-phase output (mV) | at least 55 | 93.0 | 113.8 | 62.2 |
+| In-phase output over FS | 0.47 to 0.53 at typical | 0.510 | | |
+| Full-scale output FS (mV) | none, design target 210 at typical | 182.4 | 221.5 | 123.1 |
+| Quadrature rejection (dB) | at least 30 | 57.0 | 70.9 | 63.1 |
+| THD, x 100 kHz full scale (%) | at most 2 (stretch 1 at typical) | 0.81 | 1.34 | 0.43 |
+| x-path bandwidth (MHz) | at least 20 (stretch 50) | 35.6 | 32.1 | 38.4 |
+| Harmonic rejection, x at 2 and 3 times the carrier (dB) | at least 40 | 46.6 | 41.6 | 48.6 |
+| Supply current (uA) | at most 300 at typical | 277.9 | | |
 | TIA phase margin (deg) | at least 45 | 58.1 | 57.6 | 59.8 |
-| Centring servo phase margin (deg) | at least 45 | 64.6 | 67.3 | 64.7 |
-| Start-up time after a 10 us ramp (us) | at most 20 | 13.0 | 15.7 | 11.3 |
-| Quiescent output less VDD/2 (mV) | within 50 | 8.5 | 16.8 | -3.3 |
-| Quiescent output sigma, 30 samples (mV) | at most 20 | 17.9 | 17.2 | 16.3 |
-| x signal on vcg (V/V) | at most 0.025 | 0.0035 | 0.0042 | 0.0040 |
-| Model against transistors, 8 phases (% of FS) | at most 3 at typical | 0.078 | 0.196 | 0.076 |
+| Centring servo phase margin (deg) | at least 45 | 64.6 | 67.3 | 64.8 |
+| Start-up time after a 10 us ramp (us) | at most 20 | 12.9 | 14.7 | 10.3 |
+| Quiescent output less VDD/2 (mV) | within 50 | 0.2 | 10.0 | -12.5 |
+| Quiescent output sigma, 30 samples (mV) | at most 20 | 17.1 | 16.4 | 15.2 |
+| x signal on vcg (V/V) | at most 0.025 | 0.0034 | 0.0042 | 0.0023 |
+| Model against transistors, 8 phases (% of FS) | at most 3 at typical | 0.116 | 0.241 | 0.051 |
 | Model x and y offsets (mV) | within 5 | 0.000 | 0.000 | 0.000 |
 | rppd share of x-path noise power (%) | at least 1 at typical | 5.3 | | |
 
 Over 100 fixed-seed mismatch samples at slow and at fast every sample
-keeps quadrature rejection above 30 dB (36.8 dB least). Feedthrough at
-slow, 1.08 V, over 100 samples: 99 of 100 (x) at 0 and 85 C and 99 and
+keeps quadrature rejection above 30 dB (38.6 dB least). Feedthrough at
+slow, 1.08 V, over 100 samples: 97 and 98 of 100 (x) at 0 and 85 C and
 100 of 100 (y) stay below 5 % of FS, against at least 95. Both circuit
 faults are caught: the start-up detector on pbias by the startup row, and
-a V-I tail source one finger short by the x offset of the fitted model
-(9.4 to 16.2 mV). The 50 MHz bandwidth stretch goal is missed.
+a V-I tail source one finger short by the x offset of the fitted model.
+The 50 MHz bandwidth stretch goal is missed.
 
-The V-I converter copies were trimmed after that run, so that the
-squarer 2 path makes up part of the gain it loses in the output stage
-(design notes, section 7.1). `signoff sim` on the extracted core then
-gives a quadrature rejection of 57.0, 70.9 and 63.1 dB and a quiescent
-output of 0.2, 10.0 and -12.5 mV from VDD/2 at typical, slow and fast.
-The pair's phase error is -0.66, -0.55 and -0.54 deg there, and
--0.82 deg at its worst crossing (ff, 1.32 V, 0 C, bcs, schematic).
+The figures of the demodulator pair spequad_iq are given in the next
+table. Its rows are the project's own.
+
+| Figure | Limit | typical | slow | fast |
+|---|---|---|---|---|
+| In-phase output, weaker channel (mV) | at least 55 | 93.0 | 113.9 | 62.2 |
+| Quadrature rejection, worse channel (dB) | at least 30 | 40.8 | 41.5 | 42.3 |
+| Phase error, atan2(Q, I) less the phase of x (deg) | within 1 | -0.66 | -0.55 | -0.54 |
+| Gain balance FS_Q / FS_I - 1 (%) | within 0.2 | 0.000 | 0.000 | 0.000 |
+| Gain balance sigma, 30 samples (%) | at most 1 at slow and fast | | 0.66 | 0.55 |
+| Crosstalk from yi into outq (% of in-phase) | at most 1 | 0.0001 | 0.0005 | 0.0005 |
+| Supply current, zero input (uA) | at most 540 at typical | 491.6 | | |
+| Start-up time after a 10 us ramp (us) | at most 20 | 14.5 | 16.1 | 11.4 |
+| x signal on vcg (V/V) | at most 0.025 | 0.0054 | 0.0079 | 0.0033 |
+| Centring servo phase margin (deg) | at least 45 | 68.6 | 70.8 | 68.8 |
+| I/Q model against transistors, 8 phases (% of FS) | at most 3 at typical | 0.076 | | |
+
+The planted fault of the pair, its Q channel's y converter on the
+in-phase carrier pins, is caught by the gain balance row (-100 %).
 
 The drawn core (signoff/spequad_core.toml) has no DRC error in the kit's
 KLayout deck, matches its netlist in LVS, keeps every N+ area within
@@ -89,11 +106,13 @@ KLayout deck, matches its netlist in LVS, keeps every N+ area within
 above its rule, by the project's own measurement. Both layout faults
 are caught. The schematic rows at the locked corners and seven crossings
 of process, supply, temperature and passives (signoff/crossings.toml)
-are all met, with a bandwidth of 29.9 MHz or more and saturation margins
-of 56 mV or more. The datasheet gives the whole set, the model's records
-and the noise estimate. signoff/pending lists what is open: the quiescent
-sigma at one crossing (22.3 mV on the extracted core against 20 mV) and
-a gap in the kit's deck.
+are met, with a bandwidth of 30.0 MHz or more and saturation margins of
+55.9 mV or more, except the quiescent sigma at ff, 1.32 V, 0 C, bcs
+(22.6 mV against 20 mV). The pair's phase error there is -0.82 deg. The
+datasheet gives the whole set, the model's records and the noise
+estimate. signoff/pending lists what is open: that quiescent sigma, a
+gap in the kit's deck, and the parts not built yet (power-down and the
+layout of the other blocks and of both tops).
 
 ## 3. Use
 
