@@ -1035,8 +1035,8 @@ difference cell and so squarer 2, carry a little more of each pair
 side's current than the a copies, so the sq2 path gains back part of
 what the output stage takes from it (0.55 % of 1.52 % at fast_cold in
 attempt 6). The even term falls in proportion, and the attempt is sized
-so that both the phase row and the harmonic row keep a margin. The finger widths of attempt 6 (4.99 and 5.01 um) lie on the
-kit's grid.
+so that both the phase row and the harmonic row keep a margin. The
+finger widths of attempt 6 (4.99 and 5.01 um) lie on the kit's grid.
 
 Attempt 6 was adopted in xschem/vi_conv.sch. Its figures at the ten
 corners of crossings.toml come from ``signoff sim
@@ -1092,7 +1092,13 @@ schematic (22.52 mV before, ``signoff sim signoff/crossings.toml
 quiescent --corner fast_cold --samples 30``), so the open item of
 section 3.4 neither gains nor loses. The feedthrough and quadrature
 yield rows (100 samples), the quiescent sigma at the locked corners and
-the gain balance sigma were not run again.
+the gain balance sigma were run next in the CI run of the trimmed
+design (``signoff run`` of spequad.toml and spequad_iq.toml, extracted
+cores). x feedthrough passes in 97 and 98 of 100 samples at 0 and 85 C
+(99 and 99 in the last sign-off run before), y feedthrough in 100 of
+100, every quadrature sample keeps 38.6 dB or more, the quiescent sigma
+is 17.1, 16.4 and 15.2 mV, and the gain balance sigma 0.66 and 0.55 %
+at slow and fast.
 
 The quiescent output moves down by 6.4 to 10.0 mV over the ten corners
 on the schematic and by 6.8 to 9.3 mV at the locked corners on the

@@ -32,6 +32,13 @@ def write_wave(path, columns):
     return Path(path)
 
 
+def write_flat(path, stop, points, **levels):
+    """Write columns that hold one level each from time 0 to stop."""
+    time = np.linspace(0, stop, points)
+    return write_wave(path, {"time": time, **{name: np.full(time.size, level)
+                                              for name, level in levels.items()}})
+
+
 def write_points(path, points):
     Path(path).write_text("".join(f"{name} {value!r}\n" for name, value in points.items()))
     return Path(path)

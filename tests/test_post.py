@@ -11,7 +11,7 @@ import sys
 import numpy as np
 import pytest
 
-from conftest import ROOT, uneven_time, write_points, write_wave
+from conftest import ROOT, uneven_time, write_flat, write_points, write_wave
 from spequad.post import main
 
 CARRIER = 4e-6
@@ -108,8 +108,7 @@ def test_demod_zero_full_scale(capsys, tmp_path):
 
 def test_demod_zero_quadrature(capsys, tmp_path):
     demod_folder(tmp_path)
-    time = np.linspace(0, 10 * CARRIER, 101)
-    write_wave(tmp_path / "demod_90.txt", {"time": time, "out": np.full(time.size, 0.6)})
+    write_flat(tmp_path / "demod_90.txt", 10 * CARRIER, 101, out=0.6)
     fails(capsys, "demod", tmp_path, "demod_90.txt", "quadrature output is exactly zero")
 
 
@@ -233,16 +232,14 @@ def test_harmonic_garbled_points(capsys, tmp_path):
 
 def test_harmonic_zero_inphase(capsys, tmp_path):
     harmonic_folder(tmp_path)
-    time = np.linspace(0, 3 * CARRIER, 301)
-    write_wave(tmp_path / "harmonic_inphase.txt", {"time": time, "out": np.full(time.size, 0.6)})
+    write_flat(tmp_path / "harmonic_inphase.txt", 3 * CARRIER, 301, out=0.6)
     fails(capsys, "harmonic", tmp_path, "harmonic_inphase.txt", "in-phase output is exactly zero")
 
 
 def test_harmonic_zero_worst(capsys, tmp_path):
     harmonic_folder(tmp_path)
-    time = np.linspace(0, 3 * CARRIER, 301)
     for name in ["carrier"] + list(HARMONIC_DC):
-        write_wave(tmp_path / f"harmonic_{name}.txt", {"time": time, "out": np.full(time.size, 0.6003)})
+        write_flat(tmp_path / f"harmonic_{name}.txt", 3 * CARRIER, 301, out=0.6003)
     fails(capsys, "harmonic", tmp_path, "exactly zero in every case")
 
 

@@ -7,7 +7,7 @@ import math
 import numpy as np
 import pytest
 
-from conftest import uneven_time, write_points, write_wave
+from conftest import uneven_time, write_flat, write_points, write_wave
 from test_post import CARRIER, fails, run
 
 ZERO_I = 0.61
@@ -131,9 +131,7 @@ def test_iq_demod_phase_split_signs(capsys, tmp_path):
 
 def test_iq_demod_zero_residual(capsys, tmp_path):
     demod_folder(tmp_path)
-    time = np.linspace(0, 3 * CARRIER, 301)
-    write_wave(tmp_path / "iq_90.txt", {"time": time, "outi": np.full(time.size, ZERO_I),
-                                        "outq": np.full(time.size, ZERO_Q + 0.1)})
+    write_flat(tmp_path / "iq_90.txt", 3 * CARRIER, 301, outi=ZERO_I, outq=ZERO_Q + 0.1)
     fails(capsys, "iq_demod", tmp_path, "iq_90.txt", "exactly zero")
 
 
