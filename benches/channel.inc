@@ -5,6 +5,8 @@
 .include spice/spequad.spice
 .include benches/drive.inc
 
-xdut vdd 0 xp xn yp yn out spequad
+.include benches/pd_low.inc
+
+xdut vdd 0 xp xn yp yn out pd spequad
 
 .include benches/load.inc

@@ -10,10 +10,11 @@
 .param yidc=0 yiamp=0 yqdc=0 yqamp=0 fy=1k
 vdd vdd 0 {vdd}
 .include benches/drive_iq.inc
+.include benches/pd_low.inc
 
 * pair with the servo open, ncs to loopin and nc to loopret
-xbias vdd 0 pbias nbias vcg nsink ncent psq loopret loopin bias_ref
-xchannels vdd 0 xp xn yip yin yqp yqn outi outq pbias nbias vcg nsink ncent psq
+xbias vdd 0 pbias nbias vcg nsink ncent psq loopret loopin pd bias_ref
+xchannels vdd 0 xp xn yip yin yqp yqn outi outq pbias nbias vcg nsink ncent psq pd
 + spequad_iq_channels
 
 .include benches/load_iq.inc

@@ -10,9 +10,10 @@
 .param ydc=0 yamp=0 fy=1k
 vdd vdd 0 {vdd}
 .include benches/drive.inc
+.include benches/pd_low.inc
 
 * channel with 0 V probes between the x converter and the core inputs
-xbias vdd 0 pbias nbias vcg nsink ncent psq nc nc bias_ref
+xbias vdd 0 pbias nbias vcg nsink ncent psq nc nc pd bias_ref
 xvix  vdd 0 xp xn pbias vxpa vxna vxpb vxnb vi_conv
 xviy  vdd 0 yp yn pbias ypa yna ypb ynb vi_conv
 vopa  vxpa xpa 0
@@ -20,7 +21,7 @@ vona  vxna xna 0
 vopb  vxpb xpb 0
 vonb  vxnb xnb 0
 xcore vdd 0 pbias nbias vcg nsink ncent psq xpa xna xpb xnb ypa yna ypb ynb
-+ out tin tin spequad_core
++ out tin tin pd spequad_core
 xnets 0 pbias nsink psq xpa xna xpb xnb ypa yna ypb ynb spequad_nets
 
 .include benches/load.inc

@@ -269,17 +269,50 @@ def loop_margins(frequency, gain):
 # Settling
 # ----------------------------------------------------------------------
 
-def settle_time(time, values, final, band=0.01):
+def settle_time(time, values, final, band=0.01, tolerance=None):
     """Time of the last sample outside final +- band, and whether it settled.
 
-    A quantity that is outside its band at the last sample has not settled.
+    band is relative to final; tolerance, where given, is an absolute band
+    in its place. A quantity that is outside its band at the last sample
+    has not settled.
     """
-    if final == 0:
-        raise MeasurementError("working value is zero, so it has no relative band")
-    outside = np.nonzero(np.abs(values - final) > band * abs(final))[0]
+    if tolerance is None:
+        if final == 0:
+            raise MeasurementError("working value is zero, so it has no relative band")
+        tolerance = band * abs(final)
+    if tolerance <= 0:
+        raise MeasurementError(f"settling band {tolerance:.4g} is not positive")
+    outside = np.nonzero(np.abs(values - final) > tolerance)[0]
     if not outside.size:
         return float(time[0]), True
     return float(time[outside[-1]]), bool(outside[-1] != values.size - 1)
+
+
+def level_edges(time, values):
+    """Crossings of values through the middle of their swing.
+
+    Each edge is (time, rising), with its time interpolated between the
+    samples on both sides.
+    """
+    middle = (np.max(values) + np.min(values)) / 2
+    high = values > middle
+    edges = []
+    for index in np.nonzero(high[1:] != high[:-1])[0]:
+        t0, t1 = time[index], time[index + 1]
+        v0, v1 = values[index], values[index + 1]
+        edges.append((float(t0 + (middle - v0) / (v1 - v0) * (t1 - t0)), bool(high[index + 1])))
+    return edges
+
+
+def span_mean(time, values, start, stop):
+    """Time-weighted mean of values from start to stop."""
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasurementError(
+            f"span {start * 1e6:.4g} to {stop * 1e6:.4g} us lies outside the record")
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    level = np.interp(grid, time, values)
+    return float(np.sum((level[1:] + level[:-1]) / 2 * np.diff(grid)) / (stop - start))
 
 
 # ----------------------------------------------------------------------

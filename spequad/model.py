@@ -123,18 +123,19 @@ def transistor_dut(folder, header, netlist):
     (folder / "spequad_top.spice").write_text(top_netlist(netlist))
     (folder / "dut.inc").write_text(
         f".include {header}\n.include {netlist}\n.include spequad_top.spice\n"
-        "xdut vdd 0 xp xn yp yn out spequad\n")
+        ".include benches/pd_low.inc\nxdut vdd 0 xp xn yp yn out pd spequad\n")
 
 
 def pair_dut(folder, header, netlist, channel=None):
     """The transistor pair, whole or with one channel on the single-channel decks' pins."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "spequad_iq_top.spice").write_text(top_netlist(netlist, PAIR_TOP))
-    text = f".include {header}\n.include {netlist}\n.include spequad_iq_top.spice\n"
+    text = (f".include {header}\n.include {netlist}\n.include spequad_iq_top.spice\n"
+            ".include benches/pd_low.inc\n")
     if channel is None:
-        text += "xdut vdd 0 xp xn yip yin yqp yqn outi outq spequad_iq\n"
+        text += "xdut vdd 0 xp xn yip yin yqp yqn outi outq pd spequad_iq\n"
     else:
-        text += (f"xdut vdd 0 {PAIR_PINS[channel]} spequad_iq\n\n"
+        text += (f"xdut vdd 0 {PAIR_PINS[channel]} pd spequad_iq\n\n"
                  "* other carrier at zero, other output loaded as out\n"
                  f"vidlep sidlep 0 dc {COMMON_MODE_V:g}\n"
                  f"vidlen sidlen 0 dc {COMMON_MODE_V:g}\n"

@@ -12,8 +12,9 @@ from pathlib import Path
 import numpy as np
 
 from spequad.measure import (MeasurementError, bandwidth, cycle_mean, harmonics,
-                             loop_margins, middlebrook, noise_totals, peak, read_points,
-                             read_waveform, resistor_share, settle_time, thd)
+                             level_edges, loop_margins, middlebrook, noise_totals, peak,
+                             read_points, read_waveform, resistor_share, settle_time,
+                             span_mean, thd)
 
 CARRIER_HZ      = 250e3
 THD_TONE_HZ     = 100e3
@@ -28,6 +29,9 @@ VCG_LOW_HZ      = 10e3
 VCG_HIGH_HZ     = 100e6
 SETTLE_CYCLES   = 1
 AVERAGE_CYCLES  = 2
+PD_SETTLED_S    = 10e-6
+PD_AVERAGE_S    = 5e-6
+PD_GUARD_S      = 50e-9
 
 CORNERS         = ("pp", "pn", "np", "nn")
 HARMONIC_CASES  = ("h2_0", "h2_90", "h3_0", "h3_90")
@@ -228,21 +232,25 @@ def feedthrough(folder):
     return result
 
 
+def reference_working(path, required=()):
+    """Working values of a run, with its reference current in the design state."""
+    working = read_points(path, ("iref", "iref_design") + tuple(required))
+    design = working.pop("iref_design")
+    if design <= 0:
+        raise MeasurementError(f"{path}: iref_design is {design:.4g} A, not positive")
+    iref = working["iref"]
+    if not IREF_LOW * design <= iref <= IREF_HIGH * design:
+        raise MeasurementError(
+            f"{path}: reference rests in a wrong state "
+            f"(iref {iref:.4g} A against iref_design {design:.4g} A)")
+    return working
+
+
 def startup(folder):
     result = Result()
     op_path = folder / "startup_op.txt"
     wave_path = folder / "startup.txt"
-    working = read_points(op_path, ("iref", "iref_design"))
-
-    # working point
-    design = working.pop("iref_design")
-    if design <= 0:
-        raise MeasurementError(f"{op_path}: iref_design is {design:.4g} A, not positive")
-    iref = working["iref"]
-    if not IREF_LOW * design <= iref <= IREF_HIGH * design:
-        raise MeasurementError(
-            f"{op_path}: reference rests in a wrong state "
-            f"(iref {iref:.4g} A against iref_design {design:.4g} A)")
+    working = reference_working(op_path)
 
     # watched quantities
     wave = read_waveform(wave_path)
@@ -266,7 +274,92 @@ def startup(folder):
     # outside the band is the last sample of the record.
     result.add("settle_us", worst * 1e6)
     result.add("settled", 0 if result.warnings else 1)
-    result.add("iref_ua", iref * 1e6)
+    result.add("iref_ua", working["iref"] * 1e6)
+    return result
+
+
+def wake(folder):
+    """Supply current in power-down and the time to wake from each pd fall."""
+    result = Result()
+    op_path = folder / "wake_op.txt"
+    wave_path = folder / "wake.txt"
+    out_path = folder / "wake_out.txt"
+    working = reference_working(op_path)
+    wave = read_waveform(wave_path)
+    outputs = read_waveform(out_path)
+    time = wave.scale
+    if outputs.scale.size != time.size or not np.allclose(outputs.scale, time, rtol=0, atol=1e-12):
+        raise MeasurementError(f"{out_path}: time points differ from those of {wave_path.name}")
+
+    # bias lines in a band of their own working value, outputs in 1 % of FS
+    watched = []
+    for name in wave.names[1:]:
+        if name in ("idd", "pd"):
+            continue
+        if name not in working:
+            raise MeasurementError(f"{wave_path}: no working value in {op_path.name} for {name}")
+        watched.append((name, wave.column(name), working[name], None))
+    for name in outputs.names[1:]:
+        points = {corner: working.get(f"{name}_{corner}") for corner in CORNERS}
+        missing = [f"{name}_{corner}" for corner, value in points.items() if value is None]
+        if name not in working or missing:
+            raise MeasurementError(
+                f"{out_path}: no working value or full-scale point in {op_path.name} "
+                f"for {' '.join([name] * (name not in working) + missing)}")
+        fs = full_scale(points)
+        if fs <= 0:
+            raise MeasurementError(f"{op_path}: full-scale output of {name} is {fs:.4g} V, not positive")
+        result.add(f"fs_{name}_mv", fs * 1e3)
+        watched.append((name, outputs.column(name), working[name], SETTLE_BAND * fs))
+    if not watched:
+        raise MeasurementError(f"{wave_path}: no bias line or output to watch")
+
+    # pd intervals between its edges
+    edges = level_edges(time, wave.column("pd"))
+    falls = [index for index, (_, rising) in enumerate(edges) if not rising]
+    if not falls:
+        raise MeasurementError(f"{wave_path}: pd never falls")
+    bounds = [edge for edge, _ in edges] + [float(time[-1])]
+
+    # Power-down current from intervals entered from operation, not from
+    # the first one, which starts from an operating point.
+    currents = []
+    idd = wave.column("idd")
+    for index, (start, rising) in enumerate(edges):
+        stop = bounds[index + 1]
+        if rising and stop - start >= PD_SETTLED_S + PD_AVERAGE_S:
+            with blame(wave_path):
+                currents.append(span_mean(time, idd, stop - PD_AVERAGE_S, stop))
+    if not currents:
+        raise MeasurementError(
+            f"{wave_path}: no power-down entered from operation lasts "
+            f"{(PD_SETTLED_S + PD_AVERAGE_S) * 1e6:.4g} us")
+    result.add("pd_idd_ua", max(currents) * 1e6)
+
+    # Wake from each fall, until shortly before the next edge, since the
+    # lines react before pd reaches the middle of its swing.
+    worst = 0.0
+    for count, index in enumerate(falls, 1):
+        start, stop = bounds[index], bounds[index + 1]
+        if index + 1 < len(edges):
+            stop -= PD_GUARD_S
+        window = (time >= start) & (time <= stop)
+        slowest = 0.0
+        for name, values, final, tolerance in watched:
+            with blame(f"{wave_path}: {name}"):
+                settled_at, settled = settle_time(
+                    time[window], values[window], final, SETTLE_BAND, tolerance)
+            slowest = max(slowest, settled_at - start)
+            if not settled:
+                result.warnings.append(
+                    f"{wave_path}: {name} never settled after pd fell at {start * 1e6:.4g} us "
+                    f"(last sample {values[window][-1]:.4g}, working value {final:.4g})")
+        result.add(f"wake_{count}_us", slowest * 1e6)
+        worst = max(worst, slowest)
+
+    result.add("wake_us", worst * 1e6)
+    result.add("settled", 0 if result.warnings else 1)
+    result.add("iref_ua", working["iref"] * 1e6)
     return result
 
 
@@ -418,6 +511,7 @@ BENCHES = {
     "stability":   stability,
     "feedthrough": feedthrough,
     "startup":     startup,
+    "wake":        wake,
     "noise":       noise,
     "iq_demod":    iq_demod,
     "iq_balance":  iq_balance,

@@ -28,10 +28,10 @@ cwpq  psq   vss 100f
 * ----------------------------------------------------------------------
 * Demodulator
 * ----------------------------------------------------------------------
-.subckt spequad vdd vss xp xn yp yn out
+.subckt spequad vdd vss xp xn yp yn out pd
 
 * bias
-xbias vdd vss pbias nbias vcg nsink ncent psq nc nc bias_ref
+xbias vdd vss pbias nbias vcg nsink ncent psq nc nc pd bias_ref
 
 * V-I converters, two copies of each output
 xvix vdd vss xp xn pbias xpa xna xpb xnb vi_conv
@@ -39,6 +39,6 @@ xviy vdd vss yp yn pbias ypa yna ypb ynb vi_conv
 
 * core, transimpedance loop closed
 xcore vdd vss pbias nbias vcg nsink ncent psq xpa xna xpb xnb ypa yna ypb ynb
-+ out tin tin spequad_core
++ out tin tin pd spequad_core
 xnets vss pbias nsink psq xpa xna xpb xnb ypa yna ypb ynb spequad_nets
 .ends spequad

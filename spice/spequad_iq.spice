@@ -33,29 +33,29 @@ cwpq psq   vss 100f
 * The reference is left out of this level so that the servo testbench
 * can open the centring loop between nc and ncs.
 .subckt spequad_iq_channels vdd vss xp xn yip yin yqp yqn outi outq
-+ pbias nbias vcg nsink ncent psq
++ pbias nbias vcg nsink ncent psq pd
 xnets vss xp xn pbias nbias vcg nsink ncent psq spequad_iq_nets
 
 * in-phase channel, carrier yi
 xvixi vdd vss xp xn pbias ixpa ixna ixpb ixnb vi_conv
 xviyi vdd vss yip yin pbias iypa iyna iypb iynb vi_conv
 xcorei vdd vss pbias nbias vcg nsink ncent psq ixpa ixna ixpb ixnb iypa iyna iypb iynb
-+ outi tini tini spequad_core
++ outi tini tini pd spequad_core
 xnetsi vss pbias nsink psq ixpa ixna ixpb ixnb iypa iyna iypb iynb spequad_nets
 
 * quadrature channel, carrier yq
 xvixq vdd vss xp xn pbias qxpa qxna qxpb qxnb vi_conv
 xviyq vdd vss yqp yqn pbias qypa qyna qypb qynb vi_conv
 xcoreq vdd vss pbias nbias vcg nsink ncent psq qxpa qxna qxpb qxnb qypa qyna qypb qynb
-+ outq tinq tinq spequad_core
++ outq tinq tinq pd spequad_core
 xnetsq vss pbias nsink psq qxpa qxna qxpb qxnb qypa qyna qypb qynb spequad_nets
 .ends spequad_iq_channels
 
 * ----------------------------------------------------------------------
 * Demodulator pair
 * ----------------------------------------------------------------------
-.subckt spequad_iq vdd vss xp xn yip yin yqp yqn outi outq
-xbias vdd vss pbias nbias vcg nsink ncent psq nc nc bias_ref
-xchannels vdd vss xp xn yip yin yqp yqn outi outq pbias nbias vcg nsink ncent psq
+.subckt spequad_iq vdd vss xp xn yip yin yqp yqn outi outq pd
+xbias vdd vss pbias nbias vcg nsink ncent psq nc nc pd bias_ref
+xchannels vdd vss xp xn yip yin yqp yqn outi outq pbias nbias vcg nsink ncent psq pd
 + spequad_iq_channels
 .ends spequad_iq

@@ -131,7 +131,7 @@ def test_pair_records_on_single_channel_pins(tmp_path):
                      ".subckt vi_conv a\n.ends\n")
     model.pair_dut(tmp_path / "q", tmp_path / "header.spice", given, "q")
     text = (tmp_path / "q" / "dut.inc").read_text()
-    assert "xdut vdd 0 xp xn idle_p idle_n yp yn idle_out out spequad_iq" in text
+    assert "xdut vdd 0 xp xn idle_p idle_n yp yn idle_out out pd spequad_iq" in text
     assert "rloadidle idle_out idle_mid 100k" in text
 
     top = (tmp_path / "q" / "spequad_iq_top.spice").read_text()

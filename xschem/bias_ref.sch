@@ -15,6 +15,7 @@ C {opin.sym} 0 -520 0 0 {name=p7 lab=ncent}
 C {opin.sym} 0 -490 0 0 {name=p8 lab=psq}
 C {opin.sym} 0 -460 0 0 {name=p9 lab=nc}
 C {ipin.sym} 0 -430 0 0 {name=p10 lab=ncs}
+C {ipin.sym} 0 -370 0 0 {name=p11 lab=pd}
 T {nc and ncs are joined one level up; they are two ports so that a testbench can open the servo loop} 40 -400 0 0 0.2 0.2 {}
 T {beta multiplier} 200 -760 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -660 0 0 {name=MP1 l=2u w=12u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -47,9 +48,9 @@ C {lab_pin.sym} 600 -590 0 0 {name=l17 lab=rs}
 C {lab_pin.sym} 600 -530 0 0 {name=l18 lab=vss}
 T {start-up} 800 -760 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 -660 0 0 {name=MSU l=50u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {weak pull-up, about 0.1 uA} 840 -720 0 0 0.2 0.2 {}
+T {weak pull-up, about 0.1 uA; gate on pd, so it is off in power-down} 840 -720 0 0 0.2 0.2 {}
 C {lab_pin.sym} 820 -690 0 0 {name=l19 lab=vdd}
-C {lab_pin.sym} 780 -660 0 0 {name=l20 lab=vss}
+C {lab_pin.sym} 780 -660 0 0 {name=l20 lab=pd}
 C {lab_pin.sym} 820 -630 0 0 {name=l21 lab=st}
 C {lab_pin.sym} 820 -660 0 0 {name=l22 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 -560 0 0 {name=MSD l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -67,7 +68,7 @@ C {lab_pin.sym} 1020 -560 0 0 {name=l30 lab=vss}
 T {squarer replica} 200 -440 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 200 -380 0 0 {name=RR1 w=1u l=139u model=rppd body=vss spiceprefix=X b=0 m=1}
 T {2.5 R_L as two R_L segments and a half, so 2Ib is 2.5 times the replica current} 220 -400 0 0 0.2 0.2 {}
-C {lab_pin.sym} 200 -410 0 0 {name=l31 lab=vdd}
+C {lab_pin.sym} 200 -410 0 0 {name=l31 lab=rtop}
 C {lab_pin.sym} 200 -350 0 0 {name=l32 lab=r1}
 C {sg13g2_pr/rppd.sym} 300 -380 0 0 {name=RR2 w=1u l=139u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 -410 0 0 {name=l33 lab=r1}
@@ -201,7 +202,7 @@ C {lab_pin.sym} 2120 -100 0 0 {name=l160 lab=vss}
 T {centring servo} 200 40 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 200 100 0 0 {name=RC1 w=0.5u l=222u model=rppd body=vss spiceprefix=X b=0 m=1}
 T {two RF segments above and below: Thevenin vdd/2 through RF} 220 80 0 0 0.2 0.2 {}
-C {lab_pin.sym} 200 70 0 0 {name=l89 lab=vdd}
+C {lab_pin.sym} 200 70 0 0 {name=l89 lab=ctop}
 C {lab_pin.sym} 200 130 0 0 {name=l90 lab=c1}
 C {sg13g2_pr/rppd.sym} 300 100 0 0 {name=RC2 w=0.5u l=222u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 70 0 0 {name=l91 lab=c1}
@@ -273,3 +274,70 @@ C {lab_pin.sym} 1220 270 0 0 {name=l133 lab=vdd}
 C {lab_pin.sym} 1180 300 0 0 {name=l134 lab=ncent}
 C {lab_pin.sym} 1220 330 0 0 {name=l135 lab=vdd}
 C {lab_pin.sym} 1220 300 0 0 {name=l136 lab=vdd}
+T {power-down} 200 440 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 540 0 0 {name=MIP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {inverter for pdb; drives only the gates of MHPB and MHPQ} 240 480 0 0 0.2 0.2 {}
+C {lab_pin.sym} 220 510 0 0 {name=l201 lab=vdd}
+C {lab_pin.sym} 180 540 0 0 {name=l202 lab=pd}
+C {lab_pin.sym} 220 570 0 0 {name=l203 lab=pdb}
+C {lab_pin.sym} 220 540 0 0 {name=l204 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 640 0 0 {name=MIN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {as MIP} 240 580 0 0 0.2 0.2 {}
+C {lab_pin.sym} 220 610 0 0 {name=l205 lab=pdb}
+C {lab_pin.sym} 180 640 0 0 {name=l206 lab=pd}
+C {lab_pin.sym} 220 670 0 0 {name=l207 lab=vss}
+C {lab_pin.sym} 220 640 0 0 {name=l208 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 540 0 0 {name=MSR l=0.13u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {opens the replica chain; about 0.3 kohm against 90 kohm, so Ib moves 0.3 % or less} 440 480 0 0 0.2 0.2 {}
+C {lab_pin.sym} 420 510 0 0 {name=l209 lab=vdd}
+C {lab_pin.sym} 380 540 0 0 {name=l210 lab=pd}
+C {lab_pin.sym} 420 570 0 0 {name=l211 lab=rtop}
+C {lab_pin.sym} 420 540 0 0 {name=l212 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 540 0 0 {name=MSC l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {opens the servo divider; 1.5 kohm against 460 kohm moves nc by under 1 mV} 640 480 0 0 0.2 0.2 {}
+C {lab_pin.sym} 620 510 0 0 {name=l213 lab=vdd}
+C {lab_pin.sym} 580 540 0 0 {name=l214 lab=pd}
+C {lab_pin.sym} 620 570 0 0 {name=l215 lab=ctop}
+C {lab_pin.sym} 620 540 0 0 {name=l216 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 540 0 0 {name=MHPB l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {holds pbias at vdd; smallest device, since only leakage and MP2 fight it} 840 480 0 0 0.2 0.2 {}
+C {lab_pin.sym} 820 510 0 0 {name=l217 lab=vdd}
+C {lab_pin.sym} 780 540 0 0 {name=l218 lab=pdb}
+C {lab_pin.sym} 820 570 0 0 {name=l219 lab=pbias}
+C {lab_pin.sym} 820 540 0 0 {name=l220 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 540 0 0 {name=MHPQ l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {holds psq at vdd, as MHPB, once MSR has starved MNRC} 1040 480 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1020 510 0 0 {name=l221 lab=vdd}
+C {lab_pin.sym} 980 540 0 0 {name=l222 lab=pdb}
+C {lab_pin.sym} 1020 570 0 0 {name=l223 lab=psq}
+C {lab_pin.sym} 1020 540 0 0 {name=l224 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 640 0 0 {name=MHNB l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {holds nbias at vss; L 0.13 um has the highest threshold, so the least leakage in normal operation} 440 580 0 0 0.2 0.2 {}
+C {lab_pin.sym} 420 610 0 0 {name=l225 lab=nbias}
+C {lab_pin.sym} 380 640 0 0 {name=l226 lab=pd}
+C {lab_pin.sym} 420 670 0 0 {name=l227 lab=vss}
+C {lab_pin.sym} 420 640 0 0 {name=l228 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 640 0 0 {name=MHNS l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {holds nsink at vss, as MHNB} 640 580 0 0 0.2 0.2 {}
+C {lab_pin.sym} 620 610 0 0 {name=l229 lab=nsink}
+C {lab_pin.sym} 580 640 0 0 {name=l230 lab=pd}
+C {lab_pin.sym} 620 670 0 0 {name=l231 lab=vss}
+C {lab_pin.sym} 620 640 0 0 {name=l232 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 640 0 0 {name=MHCG l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {holds vcg at vss, as MHNB} 840 580 0 0 0.2 0.2 {}
+C {lab_pin.sym} 820 610 0 0 {name=l233 lab=vcg}
+C {lab_pin.sym} 780 640 0 0 {name=l234 lab=pd}
+C {lab_pin.sym} 820 670 0 0 {name=l235 lab=vss}
+C {lab_pin.sym} 820 640 0 0 {name=l236 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 640 0 0 {name=MHNC l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {holds ncent at vss, as MHNB} 1040 580 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1020 610 0 0 {name=l237 lab=ncent}
+C {lab_pin.sym} 980 640 0 0 {name=l238 lab=pd}
+C {lab_pin.sym} 1020 670 0 0 {name=l239 lab=vss}
+C {lab_pin.sym} 1020 640 0 0 {name=l240 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 640 0 0 {name=MHST l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {holds the injector gate low, so the start-up branch stays off} 1240 580 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1220 610 0 0 {name=l241 lab=st}
+C {lab_pin.sym} 1180 640 0 0 {name=l242 lab=pd}
+C {lab_pin.sym} 1220 670 0 0 {name=l243 lab=vss}
+C {lab_pin.sym} 1220 640 0 0 {name=l244 lab=vss}

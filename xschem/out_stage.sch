@@ -16,6 +16,7 @@ C {iopin.sym} 0 -190 0 0 {name=p8 lab=sq2}
 C {iopin.sym} 0 -160 0 0 {name=p9 lab=tin}
 C {iopin.sym} 0 -130 0 0 {name=p10 lab=fb}
 C {opin.sym} 0 -100 0 0 {name=p11 lab=out}
+C {ipin.sym} 0 -70 0 0 {name=p12 lab=pd}
 T {squarer DC sources} 200 -460 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -360 0 0 {name=MQ1 l=6u w=28u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {7 psq fingers, about half the squarer quiescent current, so MC2 carries only the rest} 240 -420 0 0 0.2 0.2 {}
@@ -38,13 +39,13 @@ C {lab_pin.sym} 820 -360 0 0 {name=l12 lab=vdd}
 T {difference of the squarer currents} 200 -260 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -160 0 0 {name=MD2 l=1u w=48u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {L 1 um for length matching; W 48 um keeps Vsg low for the squarer drains at slow} 240 -220 0 0 0.2 0.2 {}
-C {lab_pin.sym} 220 -190 0 0 {name=l13 lab=vdd}
+C {lab_pin.sym} 220 -190 0 0 {name=l13 lab=vsw}
 C {lab_pin.sym} 180 -160 0 0 {name=l14 lab=sq2}
 C {lab_pin.sym} 220 -130 0 0 {name=l15 lab=sq2}
 C {lab_pin.sym} 220 -160 0 0 {name=l16 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 -160 0 0 {name=MC2 l=1u w=48u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {1:1 copy of MD2 into sq1, where squarer 1 takes it away again} 540 -220 0 0 0.2 0.2 {}
-C {lab_pin.sym} 520 -190 0 0 {name=l17 lab=vdd}
+C {lab_pin.sym} 520 -190 0 0 {name=l17 lab=vsw}
 C {lab_pin.sym} 480 -160 0 0 {name=l18 lab=sq2}
 C {lab_pin.sym} 520 -130 0 0 {name=l19 lab=sq1}
 C {lab_pin.sym} 520 -160 0 0 {name=l20 lab=vdd}
@@ -57,7 +58,7 @@ C {lab_pin.sym} 820 -160 0 0 {name=l24 lab=sq1}
 T {common-gate bias} 1100 -460 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -360 0 0 {name=MRD l=1u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {MD2 at its density from 1 uA: the level of sq2} 1140 -420 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1120 -390 0 0 {name=l25 lab=vdd}
+C {lab_pin.sym} 1120 -390 0 0 {name=l25 lab=vswr}
 C {lab_pin.sym} 1080 -360 0 0 {name=l26 lab=rd}
 C {lab_pin.sym} 1120 -330 0 0 {name=l27 lab=rd}
 C {lab_pin.sym} 1120 -360 0 0 {name=l28 lab=vdd}
@@ -100,3 +101,22 @@ C {lab_pin.sym} 1120 70 0 0 {name=l49 lab=tin}
 C {lab_pin.sym} 1080 100 0 0 {name=l50 lab=ncent}
 C {lab_pin.sym} 1120 130 0 0 {name=l51 lab=vss}
 C {lab_pin.sym} 1120 100 0 0 {name=l52 lab=vss}
+T {power-down} 1400 -460 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -360 0 0 {name=MSW l=0.13u w=24u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {cuts the squarer path through MD2 and MC2; W 24 um keeps its drop under 3 mV at 21 uA at fast_cold} 1440 -420 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1420 -390 0 0 {name=l101 lab=vdd}
+C {lab_pin.sym} 1380 -360 0 0 {name=l102 lab=pd}
+C {lab_pin.sym} 1420 -330 0 0 {name=l103 lab=vsw}
+C {lab_pin.sym} 1420 -360 0 0 {name=l104 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -260 0 0 {name=MSWR l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MSW at 1/16 for the 1 uA of MRD, so sq1 and sq2 drop alike} 1440 -320 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1420 -290 0 0 {name=l105 lab=vdd}
+C {lab_pin.sym} 1380 -260 0 0 {name=l106 lab=pd}
+C {lab_pin.sym} 1420 -230 0 0 {name=l107 lab=vswr}
+C {lab_pin.sym} 1420 -260 0 0 {name=l108 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -160 0 0 {name=MHT l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {holds tin low in power-down; sinks the 3 uA that RF carries from the load} 1440 -220 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1420 -190 0 0 {name=l109 lab=tin}
+C {lab_pin.sym} 1380 -160 0 0 {name=l110 lab=pd}
+C {lab_pin.sym} 1420 -130 0 0 {name=l111 lab=vss}
+C {lab_pin.sym} 1420 -160 0 0 {name=l112 lab=vss}
