@@ -86,7 +86,7 @@ signoff: netlist model $(VENV)/ready
 
 # each block's shortest bench once at every crossing, outside CI
 CROSSINGS        := slow_hot fast_low fast_cold slow_bcs fast_wcs fast_low_wcs fast_low_cold_wcs
-CROSSING_BENCHES := bias margins stability servo bandwidth startup startup_iq servo_iq iq_demod
+CROSSING_BENCHES := bias margins stability servo bandwidth startup wake startup_iq servo_iq iq_demod wake_iq
 crossings: netlist $(VENV)/ready
 	@mkdir -p build/crossings
 	@for corner in $(CROSSINGS); do \

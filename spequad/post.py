@@ -321,12 +321,14 @@ def wake(folder):
         raise MeasurementError(f"{wave_path}: pd never falls")
     bounds = [edge for edge, _ in edges] + [float(time[-1])]
 
-    # Power-down current from intervals entered from operation, not from
-    # the first one, which starts from an operating point.
+    # Power-down current at the end of each interval entered from
+    # operation, not of the first, which starts from an operating point.
+    # Windows end shortly before the next edge, because the circuit reacts
+    # before pd reaches the middle of its swing.
     currents = []
     idd = wave.column("idd")
     for index, (start, rising) in enumerate(edges):
-        stop = bounds[index + 1]
+        stop = bounds[index + 1] - PD_GUARD_S
         if rising and stop - start >= PD_SETTLED_S + PD_AVERAGE_S:
             with blame(wave_path):
                 currents.append(span_mean(time, idd, stop - PD_AVERAGE_S, stop))
@@ -336,8 +338,7 @@ def wake(folder):
             f"{(PD_SETTLED_S + PD_AVERAGE_S) * 1e6:.4g} us")
     result.add("pd_idd_ua", max(currents) * 1e6)
 
-    # Wake from each fall, until shortly before the next edge, since the
-    # lines react before pd reaches the middle of its swing.
+    # wake from each fall
     worst = 0.0
     for count, index in enumerate(falls, 1):
         start, stop = bounds[index], bounds[index + 1]

@@ -9,8 +9,8 @@ import pytest
 
 from conftest import uneven_time, write_points, write_wave
 from spequad.measure import (MeasurementError, bandwidth, cycle_mean, harmonics,
-                             loop_margins, middlebrook, read_points, read_waveform,
-                             settle_time, thd)
+                             level_edges, loop_margins, middlebrook, read_points,
+                             read_waveform, settle_time, span_mean, thd)
 
 PERIOD = 4e-6
 
@@ -356,3 +356,60 @@ def test_settle_of_zero_working_value():
     time = np.linspace(0, 1e-6, 11)
     with pytest.raises(MeasurementError, match="working value is zero"):
         settle_time(time, time, 0.0)
+
+
+def test_settle_in_absolute_band():
+    time = np.linspace(0, 40e-6, 40001)
+    values = 0.5 * (1 - np.exp(-time / TAU))
+    settled_at, settled = settle_time(time, values, 0.5, tolerance=0.5e-3)
+    assert settled
+    assert settled_at == pytest.approx(TAU * math.log(1000), abs=2e-9)
+
+
+def test_absolute_band_of_zero_working_value():
+    time = np.linspace(0, 40e-6, 40001)
+    values = 0.2 * np.exp(-time / TAU)
+    settled_at, _ = settle_time(time, values, 0.0, tolerance=2e-3)
+    assert settled_at == pytest.approx(TAU * math.log(100), abs=2e-9)
+
+
+def test_settle_band_not_positive():
+    time = np.linspace(0, 1e-6, 11)
+    with pytest.raises(MeasurementError, match="not positive"):
+        settle_time(time, time, 0.5, tolerance=0.0)
+
+
+# ----------------------------------------------------------------------
+# Edges and span means
+# ----------------------------------------------------------------------
+
+def test_edges_of_a_pulse():
+    time = np.linspace(0, 10e-6, 1001)
+    values = np.interp(time, [0, 2e-6, 2.2e-6, 6e-6, 6.1e-6, 10e-6], [0, 0, 1.2, 1.2, 0, 0])
+    edges = level_edges(time, values)
+    assert [rising for _, rising in edges] == [True, False]
+    assert edges[0][0] == pytest.approx(2.1e-6, abs=1e-12)
+    assert edges[1][0] == pytest.approx(6.05e-6, abs=1e-12)
+
+
+def test_edges_of_a_flat_record():
+    time = np.linspace(0, 1e-6, 11)
+    assert level_edges(time, np.full(time.size, 1.2)) == []
+
+
+def test_span_mean_of_a_ramp():
+    time = uneven_time(10e-6, 500)
+    assert span_mean(time, 3.0 * time, 2e-6, 6e-6) == pytest.approx(12e-6, rel=1e-9)
+
+
+def test_span_mean_weighs_by_time():
+    time = np.array([0, 1e-6, 1.1e-6, 4e-6])
+    values = np.array([1.0, 1.0, 5.0, 5.0])
+    expected = (1.0 * 1e-6 + 3.0 * 0.1e-6 + 5.0 * 2.9e-6) / 4e-6
+    assert span_mean(time, values, 0, 4e-6) == pytest.approx(expected)
+
+
+def test_span_mean_outside_record():
+    time = np.linspace(0, 1e-6, 11)
+    with pytest.raises(MeasurementError, match="outside the record"):
+        span_mean(time, time, 0.5e-6, 2e-6)

@@ -652,3 +652,192 @@ def test_module_entry(tmp_path):
     assert done.returncode == 1
     assert done.stdout == ""
     assert "supply.txt: empty file" in done.stderr
+
+
+# ----------------------------------------------------------------------
+# wake
+# ----------------------------------------------------------------------
+
+WAKE_WORKING = {"iref": 3e-6, "iref_design": 3e-6, "pbias": 0.6, "nbias": 0.33,
+                "out": 0.6, "out_pp": 0.8, "out_pn": 0.4, "out_np": 0.4, "out_nn": 0.8}
+WAKE_ASLEEP = {"iref": 0.0, "pbias": 1.2, "nbias": 0.0, "out": 0.3}
+WAKE_TAUS = {"iref": 1e-6, "pbias": 0.8e-6, "nbias": 1.2e-6, "out": 0.5e-6}
+WAKE_EDGES = [(5e-6, False), (35e-6, True), (55e-6, False), (85e-6, True), (85.3e-6, False)]
+WAKE_STOP = 115e-6
+WAKE_BAND = {"iref": 0.03e-6, "pbias": 0.006, "nbias": 0.0033, "out": 0.002}
+
+
+def wake_folder(folder, taus=WAKE_TAUS, slow_event=None, leak=(5e-6, 0.4e-6),
+                edges=WAKE_EDGES, working=WAKE_WORKING, tail=None, out_time=None):
+    """pd from high, lines that settle from their power-down values after each fall.
+
+    slow_event (1 to 3) multiplies the time constants of that wake by 3.
+    leak gives idd in the first power-down and in the later ones, after a
+    decay of 2 us; idd is 200 uA while awake.
+    """
+    time = np.unique(np.concatenate((np.linspace(0, WAKE_STOP, 23001),
+                                     [edge for edge, _ in edges])))
+    pd = np.full(time.size, 1.2)
+    idd = np.full(time.size, leak[0])
+    lines = {name: np.full(time.size, level) for name, level in WAKE_ASLEEP.items()}
+    bounds = [edge for edge, _ in edges] + [WAKE_STOP + 1e-9]
+    fall = 0
+    for index, (edge, rising) in enumerate(edges):
+        span = (time >= edge) & (time < bounds[index + 1])
+        since = time[span] - edge
+        if rising:
+            pd[span] = 1.2
+            idd[span] = leak[1] + 20e-6 * np.exp(-since / 0.5e-6)
+            for name, level in WAKE_ASLEEP.items():
+                lines[name][span] = level
+            continue
+        fall += 1
+        pd[span] = 0.0
+        idd[span] = 200e-6
+        factor = 3 if fall == slow_event else 1
+        for name, level in WAKE_ASLEEP.items():
+            final = WAKE_WORKING[name]
+            lines[name][span] = final + (level - final) * np.exp(-since / (factor * taus[name]))
+    if tail:
+        name, factor = tail
+        lines[name] = lines[name] * np.where(time > 110e-6, factor, 1.0)
+
+    write_points(folder / "wake_op.txt", working)
+    write_wave(folder / "wake.txt", {"time": time, "idd": idd, "pd": pd,
+                                     **{name: lines[name] for name in ("iref", "pbias", "nbias")}})
+    write_wave(folder / "wake_out.txt", {"time": time if out_time is None else out_time,
+                                         "out": lines["out"]})
+    return folder
+
+
+def expected_wake(name, factor=1):
+    start = abs(WAKE_ASLEEP[name] - WAKE_WORKING[name])
+    return factor * WAKE_TAUS[name] * math.log(start / WAKE_BAND[name]) * 1e6
+
+
+def test_wake(capsys, tmp_path):
+    code, figures, err = run(capsys, "wake", wake_folder(tmp_path))
+    assert code == 0 and err == ""
+    slowest = max(expected_wake(name) for name in WAKE_TAUS)
+    assert figures["wake_us"] == pytest.approx(slowest, abs=0.01)
+    for count in (1, 2, 3):
+        assert figures[f"wake_{count}_us"] == pytest.approx(slowest, abs=0.01)
+    assert figures["pd_idd_ua"] == pytest.approx(0.4, rel=1e-3)
+    assert figures["fs_out_mv"] == pytest.approx(200)
+    assert figures["settled"] == 1
+    assert figures["iref_ua"] == pytest.approx(3)
+
+
+@pytest.mark.parametrize("event", [1, 2, 3])
+def test_wake_worst_event(capsys, tmp_path, event):
+    code, figures, _ = run(capsys, "wake", wake_folder(tmp_path, slow_event=event))
+    assert code == 0
+    slowest = max(expected_wake(name, 3) for name in WAKE_TAUS)
+    assert figures["wake_us"] == pytest.approx(slowest, abs=0.01)
+    assert figures[f"wake_{event}_us"] == pytest.approx(slowest, abs=0.01)
+    others = [count for count in (1, 2, 3) if count != event]
+    assert all(figures[f"wake_{count}_us"] < slowest / 2 for count in others)
+
+
+@pytest.mark.parametrize("slow", ["iref", "pbias", "nbias", "out"])
+def test_wake_slowest_quantity(capsys, tmp_path, slow):
+    taus = dict(WAKE_TAUS, **{slow: 2.5e-6})
+    code, figures, _ = run(capsys, "wake", wake_folder(tmp_path, taus=taus))
+    assert code == 0
+    start = abs(WAKE_ASLEEP[slow] - WAKE_WORKING[slow])
+    assert figures["wake_us"] == pytest.approx(2.5 * math.log(start / WAKE_BAND[slow]), abs=0.01)
+
+
+def test_wake_output_band_follows_full_scale(capsys, tmp_path):
+    taus = dict(WAKE_TAUS, out=2.5e-6)
+    working = dict(WAKE_WORKING, out_pp=0.7, out_nn=0.7, out_pn=0.5, out_np=0.5)
+    code, figures, _ = run(capsys, "wake", wake_folder(tmp_path, taus=taus, working=working))
+    assert code == 0
+    assert figures["fs_out_mv"] == pytest.approx(100)
+    assert figures["wake_us"] == pytest.approx(2.5 * math.log(0.3 / 0.001), abs=0.01)
+
+
+@pytest.mark.parametrize("leak, worst", [((0.4e-6, 0.9e-6), 0.9), ((3e-6, 0.2e-6), 0.2)])
+def test_wake_current_after_operation(capsys, tmp_path, leak, worst):
+    code, figures, _ = run(capsys, "wake", wake_folder(tmp_path, leak=leak))
+    assert code == 0
+    assert figures["pd_idd_ua"] == pytest.approx(worst, rel=1e-3)
+
+
+@pytest.mark.parametrize("order", [(0.3e-6, 0.7e-6), (0.7e-6, 0.3e-6)])
+def test_wake_current_worst_of_two(capsys, tmp_path, order):
+    edges = [(5e-6, False), (20e-6, True), (40e-6, False), (60e-6, True), (80e-6, False)]
+    folder = wake_folder(tmp_path, edges=edges)
+    wave = np.loadtxt(folder / "wake.txt", skiprows=1)
+    time = wave[:, 0]
+    wave[:, 1] = np.where(time < 40e-6, order[0], order[1])
+    write_wave(folder / "wake.txt", {"time": time, "idd": wave[:, 1], "pd": wave[:, 2],
+                                     "iref": wave[:, 3], "pbias": wave[:, 4], "nbias": wave[:, 5]})
+    code, figures, _ = run(capsys, "wake", folder)
+    assert code == 0
+    assert figures["pd_idd_ua"] == pytest.approx(0.7)
+
+
+def test_wake_never_settles(capsys, tmp_path):
+    code, figures, err = run(capsys, "wake", wake_folder(tmp_path, tail=("nbias", 1.03)))
+    assert code == 0
+    assert figures["wake_3_us"] == pytest.approx((WAKE_STOP - 85.3e-6) * 1e6, abs=0.01)
+    assert figures["settled"] == 0
+    assert "nbias never settled after pd fell at 85.3 us" in err
+
+
+@pytest.mark.parametrize("iref", [20e-6, 0.5e-6])
+def test_wake_wrong_state(capsys, tmp_path, iref):
+    wake_folder(tmp_path, working=dict(WAKE_WORKING, iref=iref))
+    fails(capsys, "wake", tmp_path, "wake_op.txt", "reference rests in a wrong state")
+
+
+def test_wake_pd_never_falls(capsys, tmp_path):
+    wake_folder(tmp_path, edges=[(5e-6, True)])
+    fails(capsys, "wake", tmp_path, "pd never falls")
+
+
+def test_wake_no_power_down_from_operation(capsys, tmp_path):
+    wake_folder(tmp_path, edges=[(5e-6, False), (80e-6, True), (85e-6, False)])
+    fails(capsys, "wake", tmp_path, "no power-down entered from operation")
+
+
+def test_wake_missing_full_scale_point(capsys, tmp_path):
+    working = dict(WAKE_WORKING)
+    del working["out_np"]
+    wake_folder(tmp_path, working=working)
+    fails(capsys, "wake", tmp_path, "wake_out.txt", "out_np")
+
+
+def test_wake_negative_full_scale(capsys, tmp_path):
+    working = dict(WAKE_WORKING, out_pp=0.4, out_nn=0.4, out_pn=0.8, out_np=0.8)
+    wake_folder(tmp_path, working=working)
+    fails(capsys, "wake", tmp_path, "full-scale output of out", "not positive")
+
+
+def test_wake_line_without_working_value(capsys, tmp_path):
+    working = dict(WAKE_WORKING)
+    del working["nbias"]
+    wake_folder(tmp_path, working=working)
+    fails(capsys, "wake", tmp_path, "no working value", "nbias")
+
+
+def test_wake_files_on_other_time_points(capsys, tmp_path):
+    folder = wake_folder(tmp_path)
+    wave = np.loadtxt(folder / "wake_out.txt", skiprows=1)
+    write_wave(folder / "wake_out.txt", {"time": wave[::2, 0], "out": wave[::2, 1]})
+    fails(capsys, "wake", tmp_path, "time points differ")
+
+
+@pytest.mark.parametrize("name", ["wake_op.txt", "wake.txt", "wake_out.txt"])
+def test_wake_missing_file(capsys, tmp_path, name):
+    (wake_folder(tmp_path) / name).unlink()
+    fails(capsys, "wake", tmp_path, name, "file not found")
+
+
+def test_wake_truncated_row(capsys, tmp_path):
+    folder = wake_folder(tmp_path)
+    lines = (folder / "wake.txt").read_text().splitlines()
+    lines[-1] = " ".join(lines[-1].split()[:3])
+    (folder / "wake.txt").write_text("\n".join(lines) + "\n")
+    fails(capsys, "wake", tmp_path, "wake.txt")

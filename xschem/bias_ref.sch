@@ -40,7 +40,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 400 -560 0 0 {name=MN2 l=2u w=24u ng=12 m=1 model
 T {4 x MN1} 440 -520 0 0 0.2 0.2 {}
 C {lab_pin.sym} 420 -590 0 0 {name=l13 lab=pbias}
 C {lab_pin.sym} 380 -560 0 0 {name=l14 lab=nbias}
-C {lab_pin.sym} 420 -530 0 0 {name=l15 lab=rs}
+C {lab_pin.sym} 420 -530 0 0 {name=l15 lab=n2s}
 C {lab_pin.sym} 420 -560 0 0 {name=l16 lab=vss}
 C {sg13g2_pr/rppd.sym} 600 -560 0 0 {name=RS w=1u l=88u model=rppd body=vss spiceprefix=X b=0 m=1}
 T {22.8 kohm sets 3 uA at typical} 620 -580 0 0 0.2 0.2 {}
@@ -117,7 +117,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 600 -100 0 0 {name=MNS l=10u w=40u ng=2 m=1 model
 T {two sink fingers at half the sink current; drives about 45 pF of nsink} 640 -60 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 -130 0 0 {name=l63 lab=y}
 C {lab_pin.sym} 580 -100 0 0 {name=l64 lab=nsink}
-C {lab_pin.sym} 620 -70 0 0 {name=l65 lab=vss}
+C {lab_pin.sym} 620 -70 0 0 {name=l65 lab=fs}
 C {lab_pin.sym} 620 -100 0 0 {name=l66 lab=vss}
 T {common-gate bias} 800 -280 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 -200 0 0 {name=MPCV l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -164,7 +164,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1000 0 0 0 {name=MNB l=10u w=40u ng=2 m=1 model=s
 T {two sink fingers at 95 % density, just inside triode, so x tracks their Vdsat} 1040 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1020 -30 0 0 {name=l85 lab=x}
 C {lab_pin.sym} 980 0 0 0 {name=l86 lab=nsb}
-C {lab_pin.sym} 1020 30 0 0 {name=l87 lab=vss}
+C {lab_pin.sym} 1020 30 0 0 {name=l87 lab=fb}
 C {lab_pin.sym} 1020 0 0 0 {name=l88 lab=vss}
 C {sg13g2_pr/rppd.sym} 1400 60 0 0 {name=RPB3 w=0.5u l=222u model=rppd body=vss spiceprefix=X b=0 m=1}
 T {one RPB segment, which with CPB2 gives the direct pbias share of the replica the pole that nsb gives the other} 1420 0 0 0 0.2 0.2 {}
@@ -197,7 +197,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 2100 -100 0 0 {name=MNSB l=10u w=40u ng=2 m=1 mod
 T {as MNS, with only MNB on nsb, so it settles well ahead of nsink and its pole sits near 2 MHz} 2140 -60 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2120 -130 0 0 {name=l157 lab=yb}
 C {lab_pin.sym} 2080 -100 0 0 {name=l158 lab=nsb}
-C {lab_pin.sym} 2120 -70 0 0 {name=l159 lab=vss}
+C {lab_pin.sym} 2120 -70 0 0 {name=l159 lab=fsb}
 C {lab_pin.sym} 2120 -100 0 0 {name=l160 lab=vss}
 T {centring servo} 200 40 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 200 100 0 0 {name=RC1 w=0.5u l=222u model=rppd body=vss spiceprefix=X b=0 m=1}
@@ -268,15 +268,15 @@ C {lab_pin.sym} 1020 270 0 0 {name=l129 lab=ncent}
 C {lab_pin.sym} 980 300 0 0 {name=l130 lab=oa}
 C {lab_pin.sym} 1020 330 0 0 {name=l131 lab=vss}
 C {lab_pin.sym} 1020 300 0 0 {name=l132 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 300 0 0 {name=MCN l=16u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {about 9 pF of gate to vdd on ncent, for 60 degrees or more of servo phase margin against the pole at nc} 1240 240 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1220 270 0 0 {name=l133 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 300 0 0 {name=MCN l=16u w=40u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {about 6 pF of gate to vss on ncent, for 60 degrees or more of servo phase margin against the pole at nc; an NMOS to vss, because a PMOS to vdd leaks 0.2 uA through its gate in power-down at fast} 1240 240 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1220 270 0 0 {name=l133 lab=vss}
 C {lab_pin.sym} 1180 300 0 0 {name=l134 lab=ncent}
-C {lab_pin.sym} 1220 330 0 0 {name=l135 lab=vdd}
-C {lab_pin.sym} 1220 300 0 0 {name=l136 lab=vdd}
+C {lab_pin.sym} 1220 330 0 0 {name=l135 lab=vss}
+C {lab_pin.sym} 1220 300 0 0 {name=l136 lab=vss}
 T {power-down} 200 440 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 540 0 0 {name=MIP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {inverter for pdb; drives only the gates of MHPB and MHPQ} 240 480 0 0 0.2 0.2 {}
+T {inverter for pdb; drives the holds on pbias and psq and the source switches} 240 480 0 0 0.2 0.2 {}
 C {lab_pin.sym} 220 510 0 0 {name=l201 lab=vdd}
 C {lab_pin.sym} 180 540 0 0 {name=l202 lab=pd}
 C {lab_pin.sym} 220 570 0 0 {name=l203 lab=pdb}
@@ -341,3 +341,33 @@ C {lab_pin.sym} 1220 610 0 0 {name=l241 lab=st}
 C {lab_pin.sym} 1180 640 0 0 {name=l242 lab=pd}
 C {lab_pin.sym} 1220 670 0 0 {name=l243 lab=vss}
 C {lab_pin.sym} 1220 640 0 0 {name=l244 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 740 0 0 {name=MSN2 l=0.13u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {cuts the leakage of MN2 at fast; 65 ohm against the 22.8 kohm of RS moves the reference by 0.3 %} 440 680 0 0 0.2 0.2 {}
+C {lab_pin.sym} 420 710 0 0 {name=l301 lab=n2s}
+C {lab_pin.sym} 380 740 0 0 {name=l302 lab=pdb}
+C {lab_pin.sym} 420 770 0 0 {name=l303 lab=rs}
+C {lab_pin.sym} 420 740 0 0 {name=l304 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 740 0 0 {name=MFS l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MNS source switch at the current density of the add_sub foot switch, so nsink rises by the same drop as the sink sources} 640 680 0 0 0.2 0.2 {}
+C {lab_pin.sym} 620 710 0 0 {name=l305 lab=fs}
+C {lab_pin.sym} 580 740 0 0 {name=l306 lab=pdb}
+C {lab_pin.sym} 620 770 0 0 {name=l307 lab=vss}
+C {lab_pin.sym} 620 740 0 0 {name=l308 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 740 0 0 {name=MFB l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {as MFS for MNB, so vb follows the sink sources} 840 680 0 0 0.2 0.2 {}
+C {lab_pin.sym} 820 710 0 0 {name=l309 lab=fb}
+C {lab_pin.sym} 780 740 0 0 {name=l310 lab=pdb}
+C {lab_pin.sym} 820 770 0 0 {name=l311 lab=vss}
+C {lab_pin.sym} 820 740 0 0 {name=l312 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 740 0 0 {name=MFSB l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {as MFS for MNSB} 1040 680 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1020 710 0 0 {name=l313 lab=fsb}
+C {lab_pin.sym} 980 740 0 0 {name=l314 lab=pdb}
+C {lab_pin.sym} 1020 770 0 0 {name=l315 lab=vss}
+C {lab_pin.sym} 1020 740 0 0 {name=l316 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 740 0 0 {name=MHRP l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {holds the replica gate low, so MNRC does not copy what MSR leaks} 1240 680 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1220 710 0 0 {name=l317 lab=rep}
+C {lab_pin.sym} 1180 740 0 0 {name=l318 lab=pd}
+C {lab_pin.sym} 1220 770 0 0 {name=l319 lab=vss}
+C {lab_pin.sym} 1220 740 0 0 {name=l320 lab=vss}

@@ -17,6 +17,7 @@ C {iopin.sym} 0 -160 0 0 {name=p9 lab=tin}
 C {iopin.sym} 0 -130 0 0 {name=p10 lab=fb}
 C {opin.sym} 0 -100 0 0 {name=p11 lab=out}
 C {ipin.sym} 0 -70 0 0 {name=p12 lab=pd}
+C {opin.sym} 0 -40 0 0 {name=p13 lab=pdb}
 T {squarer DC sources} 200 -460 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -360 0 0 {name=MQ1 l=6u w=28u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {7 psq fingers, about half the squarer quiescent current, so MC2 carries only the rest} 240 -420 0 0 0.2 0.2 {}
@@ -120,3 +121,15 @@ C {lab_pin.sym} 1420 -190 0 0 {name=l109 lab=tin}
 C {lab_pin.sym} 1380 -160 0 0 {name=l110 lab=pd}
 C {lab_pin.sym} 1420 -130 0 0 {name=l111 lab=vss}
 C {lab_pin.sym} 1420 -160 0 0 {name=l112 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -360 0 0 {name=MIPO l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {inverter for the foot switches of both add_sub cells} 1640 -420 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1620 -390 0 0 {name=l201 lab=vdd}
+C {lab_pin.sym} 1580 -360 0 0 {name=l202 lab=pd}
+C {lab_pin.sym} 1620 -330 0 0 {name=l203 lab=pdb}
+C {lab_pin.sym} 1620 -360 0 0 {name=l204 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -260 0 0 {name=MINO l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {as MIPO} 1640 -320 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1620 -290 0 0 {name=l205 lab=pdb}
+C {lab_pin.sym} 1580 -260 0 0 {name=l206 lab=pd}
+C {lab_pin.sym} 1620 -230 0 0 {name=l207 lab=vss}
+C {lab_pin.sym} 1620 -260 0 0 {name=l208 lab=vss}
