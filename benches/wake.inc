@@ -3,10 +3,12 @@
 * ======================================================================
 
 * The deck instances the device under test as xdut with pd cycled by
-* pd_cycles.inc, and starts wake_op.txt with the working values of its
-* outputs and their full-scale outputs before the include.
+* pd_cycles.inc and its outputs loaded to vmid, and starts wake_op.txt
+* with the working values of its outputs and their full-scale outputs
+* before the include. iload is the current that the outputs draw from
+* their load's mid-supply.
 
-.save v(pd) i(vdd) v(xdut.pbias) v(xdut.nbias) v(xdut.vcg) v(xdut.nsink) v(xdut.ncent)
+.save v(pd) i(vdd) i(vmid) v(xdut.pbias) v(xdut.nbias) v(xdut.vcg) v(xdut.nsink) v(xdut.ncent)
 .save v(xdut.psq) @n.xdut.xbias.xmn2.nsg13_lv_nmos[ids]
 
 .control
@@ -34,6 +36,7 @@ echo "psq $&psq" >> wake_op.txt
 * the pd cycles, from power-down
 tran 10n 115u 0 20n
 let idd   = -i(vdd)
+let iload = -i(vmid)
 let pd    = v(pd)
 let iref  = @n.xdut.xbias.xmn2.nsg13_lv_nmos[ids]
 let pbias = v(xdut.pbias)
@@ -42,7 +45,7 @@ let vcg   = v(xdut.vcg)
 let nsink = v(xdut.nsink)
 let ncent = v(xdut.ncent)
 let psq   = v(xdut.psq)
-wrdata wake.txt idd pd iref pbias nbias vcg nsink ncent psq
+wrdata wake.txt idd iload pd iref pbias nbias vcg nsink ncent psq
 let points = length(iref)
 echo "wake_points = $&points"
 .endc

@@ -106,6 +106,23 @@ def startup(spec, out, source):
     finish(figure, axis, f"Reference after a 10 us supply ramp ({source})", out / "startup.png")
 
 
+def wake(spec, out, source):
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.2), sharex=True)
+    for corner in CORNERS:
+        folder = spec / "wake" / corner
+        wave = read_waveform(folder / "wake.txt")
+        output = read_waveform(folder / "wake_out.txt")
+        top.plot(wave.scale * 1e6, wave.column("iref") * 1e6, label=corner)
+        bottom.plot(output.scale * 1e6, output.column("out"), label=corner)
+    top.set_ylabel("reference (uA)")
+    bottom.set_ylabel("out (V)")
+    bottom.set_xlabel("time (us)")
+    bottom.legend()
+    bottom.grid(alpha=0.3)
+    finish(figure, top, f"pd high to 5 us, 35 to 55 us and for 300 ns at 85 us ({source})",
+           out / "wake.png")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m spequad.plots")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -134,6 +151,7 @@ def main(argv=None):
         bandwidth(spec, args.out, args.source,
                   args.schematic / "spec" if args.schematic else None)
         startup(spec, args.out, args.source)
+        wake(spec, args.out, args.source)
     except MeasurementError as error:
         print(f"python3 -m spequad.plots: {error}", file=sys.stderr)
         return 1

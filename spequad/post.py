@@ -294,7 +294,7 @@ def wake(folder):
     # bias lines in a band of their own working value, outputs in 1 % of FS
     watched = []
     for name in wave.names[1:]:
-        if name in ("idd", "pd"):
+        if name in ("idd", "iload", "pd"):
             continue
         if name not in working:
             raise MeasurementError(f"{wave_path}: no working value in {op_path.name} for {name}")
@@ -324,19 +324,26 @@ def wake(folder):
     # Power-down current at the end of each interval entered from
     # operation, not of the first, which starts from an operating point.
     # Windows end shortly before the next edge, because the circuit reacts
-    # before pd reaches the middle of its swing.
-    currents = []
+    # before pd reaches the middle of its swing. Current that the outputs
+    # draw from their load adds to the supply's, while current that they
+    # give to the load has come from vdd already.
+    supply, load = [], []
     idd = wave.column("idd")
+    iload = wave.column("iload")
     for index, (start, rising) in enumerate(edges):
         stop = bounds[index + 1] - PD_GUARD_S
         if rising and stop - start >= PD_SETTLED_S + PD_AVERAGE_S:
             with blame(wave_path):
-                currents.append(span_mean(time, idd, stop - PD_AVERAGE_S, stop))
-    if not currents:
+                supply.append(span_mean(time, idd, stop - PD_AVERAGE_S, stop))
+                load.append(span_mean(time, iload, stop - PD_AVERAGE_S, stop))
+    if not supply:
         raise MeasurementError(
             f"{wave_path}: no power-down entered from operation lasts "
             f"{(PD_SETTLED_S + PD_AVERAGE_S) * 1e6:.4g} us")
-    result.add("pd_idd_ua", max(currents) * 1e6)
+    drawn = [vdd + max(output, 0.0) for vdd, output in zip(supply, load)]
+    result.add("pd_idd_ua", max(supply) * 1e6)
+    result.add("pd_load_ua", max(load, key=abs) * 1e6)
+    result.add("pd_current_ua", max(drawn) * 1e6)
 
     # wake from each fall
     worst = 0.0

@@ -667,18 +667,20 @@ WAKE_STOP = 115e-6
 WAKE_BAND = {"iref": 0.03e-6, "pbias": 0.006, "nbias": 0.0033, "out": 0.002}
 
 
-def wake_folder(folder, taus=WAKE_TAUS, slow_event=None, leak=(5e-6, 0.4e-6),
+def wake_folder(folder, taus=WAKE_TAUS, slow_event=None, leak=(5e-6, 0.4e-6), load=0.0,
                 edges=WAKE_EDGES, working=WAKE_WORKING, tail=None, out_time=None):
     """pd from high, lines that settle from their power-down values after each fall.
 
     slow_event (1 to 3) multiplies the time constants of that wake by 3.
     leak gives idd in the first power-down and in the later ones, after a
-    decay of 2 us; idd is 200 uA while awake.
+    decay of 2 us; idd is 200 uA while awake. load is the current drawn
+    from the output load in the later power-downs.
     """
     time = np.unique(np.concatenate((np.linspace(0, WAKE_STOP, 23001),
                                      [edge for edge, _ in edges])))
     pd = np.full(time.size, 1.2)
     idd = np.full(time.size, leak[0])
+    iload = np.zeros(time.size)
     lines = {name: np.full(time.size, level) for name, level in WAKE_ASLEEP.items()}
     bounds = [edge for edge, _ in edges] + [WAKE_STOP + 1e-9]
     fall = 0
@@ -688,6 +690,7 @@ def wake_folder(folder, taus=WAKE_TAUS, slow_event=None, leak=(5e-6, 0.4e-6),
         if rising:
             pd[span] = 1.2
             idd[span] = leak[1] + 20e-6 * np.exp(-since / 0.5e-6)
+            iload[span] = load
             for name, level in WAKE_ASLEEP.items():
                 lines[name][span] = level
             continue
@@ -703,7 +706,7 @@ def wake_folder(folder, taus=WAKE_TAUS, slow_event=None, leak=(5e-6, 0.4e-6),
         lines[name] = lines[name] * np.where(time > 110e-6, factor, 1.0)
 
     write_points(folder / "wake_op.txt", working)
-    write_wave(folder / "wake.txt", {"time": time, "idd": idd, "pd": pd,
+    write_wave(folder / "wake.txt", {"time": time, "idd": idd, "iload": iload, "pd": pd,
                                      **{name: lines[name] for name in ("iref", "pbias", "nbias")}})
     write_wave(folder / "wake_out.txt", {"time": time if out_time is None else out_time,
                                          "out": lines["out"]})
@@ -722,7 +725,9 @@ def test_wake(capsys, tmp_path):
     assert figures["wake_us"] == pytest.approx(slowest, abs=0.01)
     for count in (1, 2, 3):
         assert figures[f"wake_{count}_us"] == pytest.approx(slowest, abs=0.01)
+    assert figures["pd_current_ua"] == pytest.approx(0.4, rel=1e-3)
     assert figures["pd_idd_ua"] == pytest.approx(0.4, rel=1e-3)
+    assert figures["pd_load_ua"] == 0
     assert figures["fs_out_mv"] == pytest.approx(200)
     assert figures["settled"] == 1
     assert figures["iref_ua"] == pytest.approx(3)
@@ -761,7 +766,7 @@ def test_wake_output_band_follows_full_scale(capsys, tmp_path):
 def test_wake_current_after_operation(capsys, tmp_path, leak, worst):
     code, figures, _ = run(capsys, "wake", wake_folder(tmp_path, leak=leak))
     assert code == 0
-    assert figures["pd_idd_ua"] == pytest.approx(worst, rel=1e-3)
+    assert figures["pd_current_ua"] == pytest.approx(worst, rel=1e-3)
 
 
 @pytest.mark.parametrize("order", [(0.3e-6, 0.7e-6), (0.7e-6, 0.3e-6)])
@@ -771,11 +776,21 @@ def test_wake_current_worst_of_two(capsys, tmp_path, order):
     wave = np.loadtxt(folder / "wake.txt", skiprows=1)
     time = wave[:, 0]
     wave[:, 1] = np.where(time < 40e-6, order[0], order[1])
-    write_wave(folder / "wake.txt", {"time": time, "idd": wave[:, 1], "pd": wave[:, 2],
-                                     "iref": wave[:, 3], "pbias": wave[:, 4], "nbias": wave[:, 5]})
+    write_wave(folder / "wake.txt", {"time": time, "idd": wave[:, 1], "iload": wave[:, 2],
+                                     "pd": wave[:, 3], "iref": wave[:, 4], "pbias": wave[:, 5],
+                                     "nbias": wave[:, 6]})
     code, figures, _ = run(capsys, "wake", folder)
     assert code == 0
-    assert figures["pd_idd_ua"] == pytest.approx(0.7)
+    assert figures["pd_current_ua"] == pytest.approx(0.7)
+
+
+@pytest.mark.parametrize("load, drawn", [(2.5e-6, 2.9), (-0.3e-6, 0.4)])
+def test_wake_current_drawn_from_the_load(capsys, tmp_path, load, drawn):
+    code, figures, _ = run(capsys, "wake", wake_folder(tmp_path, load=load))
+    assert code == 0
+    assert figures["pd_idd_ua"] == pytest.approx(0.4, rel=1e-3)
+    assert figures["pd_load_ua"] == pytest.approx(load * 1e6, rel=1e-3)
+    assert figures["pd_current_ua"] == pytest.approx(drawn, rel=1e-3)
 
 
 def test_wake_never_settles(capsys, tmp_path):

@@ -15,7 +15,7 @@ C {ipin.sym} 0 -180 0 0 {name=p7 lab=bp}
 C {ipin.sym} 0 -150 0 0 {name=p8 lab=bn}
 C {opin.sym} 0 -120 0 0 {name=p9 lab=outp}
 C {opin.sym} 0 -90 0 0 {name=p10 lab=outn}
-C {ipin.sym} 0 -60 0 0 {name=p11 lab=pdb}
+C {iopin.sym} 0 -60 0 0 {name=p11 lab=foot}
 T {loads} 200 -420 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 240 -300 0 0 {name=RLP w=1u l=139u model=rppd body=vss spiceprefix=X b=0 m=1}
 T {36 kohm: R_L*2Ib = vdd - Vgs_sq; 139 um2 for 0.3 % matching} 260 -320 0 0 0.2 0.2 {}
@@ -52,7 +52,7 @@ C {lab_pin.sym} 820 -70 0 0 {name=l19 lab=bn}
 C {lab_pin.sym} 820 -100 0 0 {name=l20 lab=vss}
 T {sinks: V-I quiescent current plus Ib} 200 0 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 100 0 0 {name=MSAP l=10u w=80u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {800 um2: Vdsat about 0.14 V, 20 um fingers as MNS and MNB; sources on the foot switch} 240 60 0 0 0.2 0.2 {}
+T {800 um2: Vdsat about 0.14 V, 20 um fingers as MNS and MNB; sources on foot, the power-down switch of the core} 240 60 0 0 0.2 0.2 {}
 C {lab_pin.sym} 220 70 0 0 {name=l21 lab=ap}
 C {lab_pin.sym} 180 100 0 0 {name=l22 lab=nsink}
 C {lab_pin.sym} 220 130 0 0 {name=l23 lab=foot}
@@ -75,10 +75,3 @@ C {lab_pin.sym} 820 70 0 0 {name=l33 lab=bn}
 C {lab_pin.sym} 780 100 0 0 {name=l34 lab=nsink}
 C {lab_pin.sym} 820 130 0 0 {name=l35 lab=foot}
 C {lab_pin.sym} 820 100 0 0 {name=l36 lab=vss}
-T {power-down} 1000 0 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 100 0 0 {name=MSF l=0.13u w=12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {foot switch of the four sinks; L 0.13 um leaks least, and with the sinks above it the cell leaks about 20 nA in power-down at fast; 4 to 5 mV of drop, which MFS, MFB and MFSB copy} 1040 40 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1020 70 0 0 {name=l101 lab=foot}
-C {lab_pin.sym} 980 100 0 0 {name=l102 lab=pdb}
-C {lab_pin.sym} 1020 130 0 0 {name=l103 lab=vss}
-C {lab_pin.sym} 1020 100 0 0 {name=l104 lab=vss}

@@ -48,9 +48,9 @@ C {lab_pin.sym} 600 -590 0 0 {name=l17 lab=rs}
 C {lab_pin.sym} 600 -530 0 0 {name=l18 lab=vss}
 T {start-up} 800 -760 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 -660 0 0 {name=MSU l=50u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {weak pull-up, about 0.1 uA; gate on pd, so it is off in power-down} 840 -720 0 0 0.2 0.2 {}
+T {weak pull-up, about 0.1 uA; gate on pdr, so it is off in power-down} 840 -720 0 0 0.2 0.2 {}
 C {lab_pin.sym} 820 -690 0 0 {name=l19 lab=vdd}
-C {lab_pin.sym} 780 -660 0 0 {name=l20 lab=pd}
+C {lab_pin.sym} 780 -660 0 0 {name=l20 lab=pdr}
 C {lab_pin.sym} 820 -630 0 0 {name=l21 lab=st}
 C {lab_pin.sym} 820 -660 0 0 {name=l22 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 -560 0 0 {name=MSD l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -275,8 +275,8 @@ C {lab_pin.sym} 1180 300 0 0 {name=l134 lab=ncent}
 C {lab_pin.sym} 1220 330 0 0 {name=l135 lab=vss}
 C {lab_pin.sym} 1220 300 0 0 {name=l136 lab=vss}
 T {power-down} 200 440 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 540 0 0 {name=MIP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {inverter for pdb; drives the holds on pbias and psq and the source switches} 240 480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 540 0 0 {name=MIP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {input inverter, threshold near 0.45 V; a narrow PMOS, because with pd at 90 % of vdd it leaks 30 nA at fast} 240 480 0 0 0.2 0.2 {}
 C {lab_pin.sym} 220 510 0 0 {name=l201 lab=vdd}
 C {lab_pin.sym} 180 540 0 0 {name=l202 lab=pd}
 C {lab_pin.sym} 220 570 0 0 {name=l203 lab=pdb}
@@ -290,13 +290,13 @@ C {lab_pin.sym} 220 640 0 0 {name=l208 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 540 0 0 {name=MSR l=0.13u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {opens the replica chain; about 0.3 kohm against 90 kohm, so Ib moves 0.3 % or less} 440 480 0 0 0.2 0.2 {}
 C {lab_pin.sym} 420 510 0 0 {name=l209 lab=vdd}
-C {lab_pin.sym} 380 540 0 0 {name=l210 lab=pd}
+C {lab_pin.sym} 380 540 0 0 {name=l210 lab=pdr}
 C {lab_pin.sym} 420 570 0 0 {name=l211 lab=rtop}
 C {lab_pin.sym} 420 540 0 0 {name=l212 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 540 0 0 {name=MSC l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {opens the servo divider; 1.5 kohm against 460 kohm moves nc by under 1 mV} 640 480 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 510 0 0 {name=l213 lab=vdd}
-C {lab_pin.sym} 580 540 0 0 {name=l214 lab=pd}
+C {lab_pin.sym} 580 540 0 0 {name=l214 lab=pdr}
 C {lab_pin.sym} 620 570 0 0 {name=l215 lab=ctop}
 C {lab_pin.sym} 620 540 0 0 {name=l216 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 540 0 0 {name=MHPB l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -314,31 +314,31 @@ C {lab_pin.sym} 1020 540 0 0 {name=l224 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 640 0 0 {name=MHNB l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {holds nbias at vss; L 0.13 um has the highest threshold, so the least leakage in normal operation} 440 580 0 0 0.2 0.2 {}
 C {lab_pin.sym} 420 610 0 0 {name=l225 lab=nbias}
-C {lab_pin.sym} 380 640 0 0 {name=l226 lab=pd}
+C {lab_pin.sym} 380 640 0 0 {name=l226 lab=pdr}
 C {lab_pin.sym} 420 670 0 0 {name=l227 lab=vss}
 C {lab_pin.sym} 420 640 0 0 {name=l228 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 640 0 0 {name=MHNS l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {holds nsink at vss, as MHNB} 640 580 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 610 0 0 {name=l229 lab=nsink}
-C {lab_pin.sym} 580 640 0 0 {name=l230 lab=pd}
+C {lab_pin.sym} 580 640 0 0 {name=l230 lab=pdr}
 C {lab_pin.sym} 620 670 0 0 {name=l231 lab=vss}
 C {lab_pin.sym} 620 640 0 0 {name=l232 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 640 0 0 {name=MHCG l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {holds vcg at vss, as MHNB} 840 580 0 0 0.2 0.2 {}
 C {lab_pin.sym} 820 610 0 0 {name=l233 lab=vcg}
-C {lab_pin.sym} 780 640 0 0 {name=l234 lab=pd}
+C {lab_pin.sym} 780 640 0 0 {name=l234 lab=pdr}
 C {lab_pin.sym} 820 670 0 0 {name=l235 lab=vss}
 C {lab_pin.sym} 820 640 0 0 {name=l236 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 640 0 0 {name=MHNC l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {holds ncent at vss, as MHNB} 1040 580 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1020 610 0 0 {name=l237 lab=ncent}
-C {lab_pin.sym} 980 640 0 0 {name=l238 lab=pd}
+C {lab_pin.sym} 980 640 0 0 {name=l238 lab=pdr}
 C {lab_pin.sym} 1020 670 0 0 {name=l239 lab=vss}
 C {lab_pin.sym} 1020 640 0 0 {name=l240 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 640 0 0 {name=MHST l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {holds the injector gate low, so the start-up branch stays off} 1240 580 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1220 610 0 0 {name=l241 lab=st}
-C {lab_pin.sym} 1180 640 0 0 {name=l242 lab=pd}
+C {lab_pin.sym} 1180 640 0 0 {name=l242 lab=pdr}
 C {lab_pin.sym} 1220 670 0 0 {name=l243 lab=vss}
 C {lab_pin.sym} 1220 640 0 0 {name=l244 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 740 0 0 {name=MSN2 l=0.13u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -348,7 +348,7 @@ C {lab_pin.sym} 380 740 0 0 {name=l302 lab=pdb}
 C {lab_pin.sym} 420 770 0 0 {name=l303 lab=rs}
 C {lab_pin.sym} 420 740 0 0 {name=l304 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 740 0 0 {name=MFS l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {MNS source switch at the current density of the add_sub foot switch, so nsink rises by the same drop as the sink sources} 640 680 0 0 0.2 0.2 {}
+T {MNS source switch at the current density of the foot switch of the core (MNS carries half a sink current), so nsink rises by the same drop as the sink sources} 640 680 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 710 0 0 {name=l305 lab=fs}
 C {lab_pin.sym} 580 740 0 0 {name=l306 lab=pdb}
 C {lab_pin.sym} 620 770 0 0 {name=l307 lab=vss}
@@ -368,6 +368,18 @@ C {lab_pin.sym} 1020 740 0 0 {name=l316 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 740 0 0 {name=MHRP l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {holds the replica gate low, so MNRC does not copy what MSR leaks} 1240 680 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1220 710 0 0 {name=l317 lab=rep}
-C {lab_pin.sym} 1180 740 0 0 {name=l318 lab=pd}
+C {lab_pin.sym} 1180 740 0 0 {name=l318 lab=pdr}
 C {lab_pin.sym} 1220 770 0 0 {name=l319 lab=vss}
 C {lab_pin.sym} 1220 740 0 0 {name=l320 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 540 0 0 {name=MIPR l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {restores pd at full swing for the holds, the series switches and MSU} 1440 480 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1420 510 0 0 {name=l413 lab=vdd}
+C {lab_pin.sym} 1380 540 0 0 {name=l414 lab=pdb}
+C {lab_pin.sym} 1420 570 0 0 {name=l415 lab=pdr}
+C {lab_pin.sym} 1420 540 0 0 {name=l416 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 640 0 0 {name=MINR l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {as MIPR} 1440 580 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1420 610 0 0 {name=l417 lab=pdr}
+C {lab_pin.sym} 1380 640 0 0 {name=l418 lab=pdb}
+C {lab_pin.sym} 1420 670 0 0 {name=l419 lab=vss}
+C {lab_pin.sym} 1420 640 0 0 {name=l420 lab=vss}

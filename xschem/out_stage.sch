@@ -17,7 +17,7 @@ C {iopin.sym} 0 -160 0 0 {name=p9 lab=tin}
 C {iopin.sym} 0 -130 0 0 {name=p10 lab=fb}
 C {opin.sym} 0 -100 0 0 {name=p11 lab=out}
 C {ipin.sym} 0 -70 0 0 {name=p12 lab=pd}
-C {opin.sym} 0 -40 0 0 {name=p13 lab=pdb}
+C {iopin.sym} 0 -40 0 0 {name=p13 lab=foot}
 T {squarer DC sources} 200 -460 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -360 0 0 {name=MQ1 l=6u w=28u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {7 psq fingers, about half the squarer quiescent current, so MC2 carries only the rest} 240 -420 0 0 0.2 0.2 {}
@@ -83,7 +83,7 @@ C {lab_pin.sym} 180 60 0 0 {name=l38 lab=pbias}
 C {lab_pin.sym} 220 90 0 0 {name=l39 lab=out}
 C {lab_pin.sym} 220 60 0 0 {name=l40 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 200 0 0 {name=MTIA l=0.18u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {L 0.18 um: its higher Vth lifts tin above the MCENT Vdsat, and the gate cap against Rf stays small} 240 240 0 0 0.2 0.2 {}
+T {L 0.18 um: its higher Vth lifts tin above the MCENT Vdsat, and the gate cap against Rf stays small; source on MST} 240 240 0 0 0.2 0.2 {}
 C {lab_pin.sym} 220 170 0 0 {name=l41 lab=out}
 C {lab_pin.sym} 180 200 0 0 {name=l42 lab=tin}
 C {lab_pin.sym} 220 230 0 0 {name=l43 lab=vss}
@@ -91,11 +91,11 @@ C {lab_pin.sym} 220 200 0 0 {name=l44 lab=vss}
 C {sg13g2_pr/rppd.sym} 500 100 0 0 {name=RF w=0.5u l=222u model=rppd body=vss spiceprefix=X b=0 m=1}
 T {about 115 kohm for FS near 185 mV; 0.5 um width keeps its end caps small} 520 80 0 0 0.2 0.2 {}
 C {lab_pin.sym} 500 70 0 0 {name=l45 lab=out}
-C {lab_pin.sym} 500 130 0 0 {name=l46 lab=fb}
+C {lab_pin.sym} 500 130 0 0 {name=l46 lab=rfb}
 C {sg13g2_pr/cap_cmim.sym} 800 100 0 0 {name=CF w=2.58u l=2.58u m=1 model=cap_cmim spiceprefix=X}
 T {about 10 fF across RF for 60 degrees of phase margin} 820 80 0 0 0.2 0.2 {}
 C {lab_pin.sym} 800 70 0 0 {name=l47 lab=out}
-C {lab_pin.sym} 800 130 0 0 {name=l48 lab=fb}
+C {lab_pin.sym} 800 130 0 0 {name=l48 lab=rfb}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 100 0 0 {name=MCENT l=12u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {centring sink, 1:1 with MNCL; L 12 um for matching, W/L 2 keeps Vdsat under tin at fast} 1140 140 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1120 70 0 0 {name=l49 lab=tin}
@@ -106,23 +106,17 @@ T {power-down} 1400 -460 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -360 0 0 {name=MSW l=0.13u w=24u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {cuts the squarer path through MD2 and MC2; W 24 um keeps its drop under 3 mV at 21 uA at fast_cold} 1440 -420 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1420 -390 0 0 {name=l101 lab=vdd}
-C {lab_pin.sym} 1380 -360 0 0 {name=l102 lab=pd}
+C {lab_pin.sym} 1380 -360 0 0 {name=l102 lab=pdr}
 C {lab_pin.sym} 1420 -330 0 0 {name=l103 lab=vsw}
 C {lab_pin.sym} 1420 -360 0 0 {name=l104 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -260 0 0 {name=MSWR l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {MSW at 1/16 for the 1 uA of MRD, so sq1 and sq2 drop alike} 1440 -320 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1420 -290 0 0 {name=l105 lab=vdd}
-C {lab_pin.sym} 1380 -260 0 0 {name=l106 lab=pd}
+C {lab_pin.sym} 1380 -260 0 0 {name=l106 lab=pdr}
 C {lab_pin.sym} 1420 -230 0 0 {name=l107 lab=vswr}
 C {lab_pin.sym} 1420 -260 0 0 {name=l108 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -160 0 0 {name=MHT l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {holds tin low in power-down; sinks the 3 uA that RF carries from the load} 1440 -220 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1420 -190 0 0 {name=l109 lab=tin}
-C {lab_pin.sym} 1380 -160 0 0 {name=l110 lab=pd}
-C {lab_pin.sym} 1420 -130 0 0 {name=l111 lab=vss}
-C {lab_pin.sym} 1420 -160 0 0 {name=l112 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -360 0 0 {name=MIPO l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {inverter for the foot switches of both add_sub cells} 1640 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -360 0 0 {name=MIPO l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {input inverter, threshold near 0.45 V; a narrow PMOS, because with pd at 90 % of vdd it leaks 30 nA at fast} 1640 -420 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1620 -390 0 0 {name=l201 lab=vdd}
 C {lab_pin.sym} 1580 -360 0 0 {name=l202 lab=pd}
 C {lab_pin.sym} 1620 -330 0 0 {name=l203 lab=pdb}
@@ -133,3 +127,33 @@ C {lab_pin.sym} 1620 -290 0 0 {name=l205 lab=pdb}
 C {lab_pin.sym} 1580 -260 0 0 {name=l206 lab=pd}
 C {lab_pin.sym} 1620 -230 0 0 {name=l207 lab=vss}
 C {lab_pin.sym} 1620 -260 0 0 {name=l208 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -160 0 0 {name=MSF l=0.13u w=24u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {foot switch of the eight sinks of both add_sub cells, one for both, so its own mismatch moves them alike; L 0.13 um leaks least, and with the sinks above it about 45 nA leak in power-down at fast; 3 to 4 mV of drop, which MFS, MFB and MFSB copy} 1640 -220 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1620 -190 0 0 {name=l301 lab=foot}
+C {lab_pin.sym} 1580 -160 0 0 {name=l302 lab=pdb}
+C {lab_pin.sym} 1620 -130 0 0 {name=l303 lab=vss}
+C {lab_pin.sym} 1620 -160 0 0 {name=l304 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -360 0 0 {name=MIPR l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {restores pd at full swing for MSW and MSWR} 1840 -420 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1820 -390 0 0 {name=l401 lab=vdd}
+C {lab_pin.sym} 1780 -360 0 0 {name=l402 lab=pdb}
+C {lab_pin.sym} 1820 -330 0 0 {name=l403 lab=pdr}
+C {lab_pin.sym} 1820 -360 0 0 {name=l404 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -260 0 0 {name=MINR l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {as MIPR} 1840 -320 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1820 -290 0 0 {name=l405 lab=pdr}
+C {lab_pin.sym} 1780 -260 0 0 {name=l406 lab=pdb}
+C {lab_pin.sym} 1820 -230 0 0 {name=l407 lab=vss}
+C {lab_pin.sym} 1820 -260 0 0 {name=l408 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -360 0 0 {name=MHT l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {holds tin low in power-down, so MTIA is off} 2040 -420 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2020 -390 0 0 {name=l601 lab=tin}
+C {lab_pin.sym} 1980 -360 0 0 {name=l602 lab=pdr}
+C {lab_pin.sym} 2020 -330 0 0 {name=l603 lab=vss}
+C {lab_pin.sym} 2020 -360 0 0 {name=l604 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -260 0 0 {name=MSRF l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {opens RF and CF in power-down, so out rests at the level of its load and draws no current through RF; 0.2 kohm adds 0.2 % to RF} 2040 -320 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2020 -290 0 0 {name=l605 lab=rfb}
+C {lab_pin.sym} 1980 -260 0 0 {name=l606 lab=pdb}
+C {lab_pin.sym} 2020 -230 0 0 {name=l607 lab=fb}
+C {lab_pin.sym} 2020 -260 0 0 {name=l608 lab=vss}

@@ -26,7 +26,7 @@ foreach level 0 0.1
   op
   let msw  = max(msw, v(vdd) - v(xdut.xcore.xout.vsw))
   let mswr = max(mswr, v(vdd) - v(xdut.xcore.xout.vswr))
-  let msf  = max(msf, v(xdut.xcore.xsum.foot))
+  let msf  = max(msf, v(xdut.xcore.foot))
   let mfs  = max(mfs, v(xdut.xbias.fs))
   let msr  = max(msr, v(vdd) - v(xdut.xbias.rtop))
   let msn2 = max(msn2, v(xdut.xbias.n2s) - v(xdut.xbias.rs))
