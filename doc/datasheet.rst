@@ -52,6 +52,7 @@ yp     input      carrier, positive, as xp
 yn     input      carrier, negative, as xp
 out    output     demodulated output around VDD/2, 734 ohm, for 2 pF and
                   100 kohm
+pd     input      power-down, active high, CMOS levels (section 11)
 =====  =========  ===========================================================
 
 The inputs are MOS gates with no DC path. The input capacitance is the
@@ -507,7 +508,8 @@ The centring current must be the standing current of MCG plus
 RF (four RF segments) and a copy of MZ feed node nc, and an error
 amplifier drives MNCL, a copy of MCENT, until nc sits at the gate level
 of MTR, a replica of the TIA device at its current density. ncent carries
-about 9 pF of PMOS gate, which sets the servo's phase margin.
+about 6 pF of NMOS gate to vss (MCN), which sets the servo's phase
+margin.
 
 8.3 Layout
 ----------
@@ -645,6 +647,7 @@ yqn    input      quadrature carrier, negative, as yip
 outi   output     in-phase output around VDD/2, 734 ohm, for 2 pF and
                   100 kohm
 outq   output     quadrature output, as outi
+pd     input      power-down of both channels, as pd of spequad
 =====  =========  ===========================================================
 
 The x pins carry two V-I pairs and the carrier pins one, so through a
@@ -749,7 +752,8 @@ The worse phase error of 45 and 135 degrees lies between -0.36 and
 reached -1.04 degrees there, so that case is kept as the own row
 phase_error_fast_cold of crossings.toml.
 
-11. Open items
+@POWERDOWN@
+12. Open items
 ==============
 
 signoff/pending lists every open item, and CI prints it after each run.
@@ -760,6 +764,6 @@ recorded in the design notes, and the change that came closest needs a
 redrawn core. The kit's KLayout deck checks the space beside wide metal
 only between a wide line and a narrower one, so that item stands as a
 'tool:' row, and the project's own measurement of LU.b and of that
-space (section 8.3) stands in for it. The power-down pin and the layout
-of the V-I converters, the bias reference and both tops are not built
-yet and stand on the list as such.
+space (section 8.3) stands in for it. The layout of the V-I converters,
+the bias reference and both tops is not built yet and stands on the
+list as such.

@@ -686,6 +686,46 @@ The table predates the pbias filter and the vcg capacitor of section 1.1,
 which move the TIA phase margin, bandwidth and start-up columns by the
 amounts given there.
 
+Attempt 11 was made when the core was to be redrawn for power-down
+(section 8). It starts from attempt 9 (with MNSB as MNB) on the schematic
+with the first power-down devices. Its tries are given in the next table,
+from ``signoff sim`` runs of crossings.toml (quiescent, and every row at
+the ten corners with ``--samples 0``) and of spequad.toml and
+spequad_iq.toml with ``--schematic`` at the locked corners.
+
+====  =================================================  =====  =======  ========  =========  ========
+Try   Change                                             Sigma  Pair     Phase     BW least   Supply
+                                                         (mV)   start-up error at  (MHz)      typical
+                                                                (us)     fast_cold            (uA)
+                                                                         (deg)
+====  =================================================  =====  =======  ========  =========  ========
+11a   attempt 9                                          18.66  20.65    -1.18     26.20      278.9
+11b   11a, nsink branch at twice its current (MNS,       18.62  16.79    -1.16     26.21      284.9
+      MPIS, MPQS, MNCS doubled)
+11c   11b without the output-stage change                19.94  16.79    -0.85     27.28      284.9
+11d   11c, MQ1 and MQ2 44 um ng 11, MD2 and MC2 36 um    20.63
+      ng 9
+====  =================================================  =====  =======  ========  =========  ========
+
+The pair's start-up in 11a misses its row at slow_hot, because nsink of
+both channels settles last. Doubling the nsink branch at the same
+current density gives it twice the charging current, for 6 uA of supply.
+The output-stage change of attempt 5 halves the mirror current, which
+doubles the even-order output and puts the pair's phase error at
+fast_cold past 1 degree, so 11c leaves it out. 11d gives its devices odd
+finger counts and so new draws.
+
+11c meets the row by 0.06 mV on its 30 samples. Over 100 samples each at
+three seeds (``--samples 100 --seed 1, 2, 3``), with one foot switch for
+the core, the sigma at fast_cold is 24.1, 20.4 and 18.8 mV for 11c (rms
+21.2 mV), 26.8, 23.5 and 20.7 mV for the present sizes (rms 23.8 mV),
+and 24.1, 20.6 and 20.7 mV for the design before power-down (rms
+21.9 mV). 11c lowers the sigma by about a tenth, which does not hold
+20 mV, and on the row's own seeds it gave 24.3 mV once the power-down
+devices had changed the order of the draws. The core therefore keeps its
+sizes, and the row stays open with 24.1 mV on the present schematic
+(``signoff sim signoff/crossings.toml quiescent --corner fast_cold``).
+
 4. Layout
 =========
 
@@ -1163,3 +1203,114 @@ row were built.
        added devices ahead of the core, so each run drew other values.
      - None needed. Sigma figures are compared only between runs of
        one netlist, and the pending item names the run of its figure.
+
+8. Power-down
+=============
+
+The pd pin stops the whole IP. bias_ref and each out_stage restore it
+with two inverters of their own (pdb, then pdr at full swing), so that
+any CMOS level that crosses about 0.45 V is enough. In power-down
+bias_ref holds pbias and psq at vdd and nbias, nsink, vcg, ncent, the
+injector gate st and the replica gate rep at vss, and opens the replica
+chain (MSR) and the servo divider (MSC) at their tops. In each core MSW
+opens the common source of MD2 and MC2, MSF the sources of the eight
+add_sub sinks, MHT holds tin low and MSRF opens RF and CF, so out rests
+at the level of its load. The figures below come from ``signoff sim``
+runs of signoff/crossings.toml on the schematic unless a line says
+otherwise.
+
+8.1 Leakage at fast
+-------------------
+
+The first cut held only the bias lines, as the plan had it, and drew
+1.74 uA in power-down at fast (spequad) and 2.96 uA (spequad_iq), from
+the wake testbench with pd at 0 and vdd. A DC operating point with pd at
+vdd, read device by device, gave the shares in the next table. sg13_lv
+NMOS with long channels keep a threshold near 0.13 V at ff and 85 C, so
+they leak at a gate voltage of zero.
+
+==========================================================  ============  =======================================
+Path at fast, one channel                                   Share (uA)    Fix
+==========================================================  ============  =======================================
+R_L, common gate and sink of each add_sub input, eight      0.98          MSF, one foot switch under all eight
+in series, gates at zero                                                  sinks of the core (L 0.13 um)
+Gate tunnelling of the PMOS servo capacitor MCN (to vdd)    0.21          MCN an NMOS capacitor to vss
+pbias hold into MN2 (W 24 um, L 2 um) and RS                0.18          MSN2 under MN2
+MSR leakage copied by MNRC into psq                         0.05          MHRP holds the replica gate low
+MSW, MLOAD and the rest                                     0.32          none
+==========================================================  ============  =======================================
+
+The foot switch was first drawn into each add_sub cell. With the sizes
+of attempt 11 (section 3.4) the sigma of the quiescent output at
+fast_cold over the row's 30 samples was 21.9 mV, and 19.5 mV on the same
+draws with both switches four times wider, so the mismatch of the two
+switches moved the two cells' sinks apart. One switch for both cells
+moves all eight alike. MFS, MFB and
+MFSB give the copies of the sinks in bias_ref the same drop, within
+0.17 mV at every corner, so nsink and vb follow the sink sources.
+
+Three faults of this cut were found by the review of the power-down
+design (design review, section 7). With tin held low, the load's
+mid-supply drove 3.27 uA at fast through its 100 kohm and RF into the
+tin hold, which the vdd current did not show. The pins of every hold
+and switch took pd directly, and a pd of 0.3 V moved vcg by 73 mV while
+a pd of vdd less 0.12 V let 1.7 uA through the PMOS switches. The drawn
+core had none of the new devices. A first fix that let tin follow out
+and opened the source of MTIA still drew 0.37 uA from the load, through
+the well diode of MCG, whose well sits on sq1 near vss. MSRF, which
+opens RF and CF instead, leaves only the drain leakage of MTIA on out.
+
+The present design draws the currents in the next table with pd at 90 %
+of vdd (wake testbench, pd current row).
+
+==============  ==========  ===========  ============
+Corner          vdd (uA)    load (uA)    total (uA)
+==============  ==========  ===========  ============
+spequad fast    0.40        0.10         0.51
+spequad_iq fast 0.68        0.20         0.89
+==============  ==========  ===========  ============
+
+Per channel at fast, gate tunnelling of the four squarer devices (their
+gates sit at vdd through R_L) takes 0.12 uA, the drain of MTIA 0.12 uA
+from the load and MLOAD, MSW 0.07 uA, and each input inverter 0.04 uA.
+
+8.2 Cost in operation
+---------------------
+
+``benches/dev/switch_drop.sp`` reads the drop of each switch at zero
+input and at x = y = +FS. The largest drops over the ten corners and
+crossings are given in the next table.
+
+=================  ==========  ==========================================
+Switch             Drop (mV)   Effect
+=================  ==========  ==========================================
+MSW                1.2 to 2.2  sq2 lower, MSWR gives MRD 1.0 to 1.9 mV
+MSF                2.3 to 3.6  sinks, copied by MFS within 0.17 mV
+MSR                0.9 to 1.3  replica chain, 0.3 % of its 90 kohm
+MSN2               0.1 to 0.3  reference, 0.3 % of the current
+=================  ==========  ==========================================
+
+The least margins over the ten corners stay at 67.8 mV (common gate),
+54.8 mV (sink, both at fast_low_wcs), 71.5 mV (output stage, slow_bcs),
+and the bandwidth at 29.8 MHz (fast_low_wcs). The supply current at
+typical is 277.6 uA on the schematic against 278.2 uA before, because
+MSN2 lowers the reference current by 0.3 %. The quiescent output moved
+by -2.0 mV at typical and by -7.7 mV at fast (``signoff sim
+signoff/spequad.toml demod --schematic`` against the same run of the
+design before power-down), 6.7 mV of it because MCN no longer leaks
+into ncent. MSRF costs 1.7 degrees of transimpedance
+phase margin at slow_bcs (56.4 degrees).
+
+8.3 Wake
+--------
+
+When pd falls the start-up branch starts the reference as after a
+supply ramp, and ncent is slewed up from vss by the servo. The wake
+testbench takes the time until the reference current and every bias
+line are within 1 % of their working values and out within 1 % of full
+scale of its own. Over the ten corners spequad wakes in 3.8 to 6.9 us
+(slow) and the pair in 6.1 to 9.6 us (slow_hot), and a 300 ns pulse
+wakes faster than a long power-down. In power-down out rests at the
+level of its load. It falls to near vss for about 3 us after pd falls,
+while ncent is still low, and it rises by up to 0.17 V for about 1 us
+when pd rises.

@@ -373,10 +373,12 @@ built yet stand on the pending list under keys of their own.
        replica chain have no switch. Holding tin low leaves out near
        0.3 V, not at VDD/2.
      - high
-     - A PMOS switch at the common source of MD2 and MC2, series
-       switches at the tops of the divider and the replica chain, and
-       the 0.3 V power-down output stated in the datasheet.
-     - not built yet (pending item power_down)
+     - A PMOS switch at the common source of MD2 and MC2 and series
+       switches at the tops of the divider and the replica chain. The
+       0.3 V output and its 3 uA from the load were found again by the
+       review of section 7 (P2) and removed.
+     - own rows pd_current and wake of spequad.toml and spequad_iq.toml
+       (every corner), wake and wake_pair of crossings.toml
    * - 24
      - Slow, x full scale at 750 kHz. From the fitted c3 alone the
        x y^3 term puts the DC output 38.5 dB below the in-phase output,
@@ -478,4 +480,56 @@ found are listed in the next table.
      - The target builds the layout first, and .ci/run runs
        ``make demod`` on the clean clone before ``make check``.
      - .ci/run
+
+7. Review of the power-down design
+==================================
+
+The power-down design, with the foot switches and source switches that
+the leakage at fast had called for (design notes, section 8.1), was read
+by a reviewer who had no part in it, against the specification, the
+plan and the netlists, with short schematic runs. Its findings are
+listed in the next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - The drawn core had none of the power-down devices, so the rows
+       of both tops judged on the extracted core could not hold. The
+       new bias_ref around the old core drew 128 uA at fast in
+       power-down.
+     - high
+     - The core is drawn again with every power-down device and the pd
+       and foot nets.
+     - LVS of spequad_core.toml; pd_current of spequad.toml and
+       spequad_iq.toml on the extracted cores
+   * - P2
+     - Power-down at fast. With tin held low the load's mid-supply
+       drove 3.27 uA per channel through 100 kohm and RF into the tin
+       hold, and the pd current row read vdd alone.
+     - medium
+     - MSRF opens RF and CF, so out rests at its load's level. The pd
+       current adds what the outputs draw from their load.
+     - pd_current (wake bench, pd_load_ua and pd_current_ua)
+   * - P3
+     - pd at 0.3 V moved vcg by 73 mV at fast and collapsed the bias at
+       0.36 V. pd at vdd less 0.12 V let 1.7 uA through the PMOS
+       switches. The holds and switches took pd directly.
+     - medium
+     - Two inverters in bias_ref and in each out_stage restore pd. Every
+       testbench drives pd at 10 % of vdd, and the wake bench cycles it
+       between 10 and 90 %.
+     - every row (pd_low.inc), pd_current and wake
+
+The reviewer found no fault in the leakage of the holds in operation
+(1.3 nA at most at fast), the drops of the switches, the margins at the
+worst crossings, the servo with MCN to vss, pulses of 20 ns to 3 us and
+repeated cycles at slow and fast, DC sweeps of pd up and down (no
+latched state), and the wake post script.
 

@@ -817,24 +817,18 @@ def test_wake_no_power_down_from_operation(capsys, tmp_path):
     fails(capsys, "wake", tmp_path, "no power-down entered from operation")
 
 
-def test_wake_missing_full_scale_point(capsys, tmp_path):
+@pytest.mark.parametrize("name, file", [("out_np", "wake_out.txt"), ("nbias", "wake.txt")])
+def test_wake_missing_working_value(capsys, tmp_path, name, file):
     working = dict(WAKE_WORKING)
-    del working["out_np"]
+    del working[name]
     wake_folder(tmp_path, working=working)
-    fails(capsys, "wake", tmp_path, "wake_out.txt", "out_np")
+    fails(capsys, "wake", tmp_path, file, "no working value", name)
 
 
 def test_wake_negative_full_scale(capsys, tmp_path):
     working = dict(WAKE_WORKING, out_pp=0.4, out_nn=0.4, out_pn=0.8, out_np=0.8)
     wake_folder(tmp_path, working=working)
     fails(capsys, "wake", tmp_path, "full-scale output of out", "not positive")
-
-
-def test_wake_line_without_working_value(capsys, tmp_path):
-    working = dict(WAKE_WORKING)
-    del working["nbias"]
-    wake_folder(tmp_path, working=working)
-    fails(capsys, "wake", tmp_path, "no working value", "nbias")
 
 
 def test_wake_files_on_other_time_points(capsys, tmp_path):
