@@ -34,7 +34,8 @@ set sinkright [expr {[sinkterm 10] + 0.15}]
 set pad2      [expr {[lindex $row2 0] - 0.22}]
 set pad1      [expr {[lindex $row1 1] + 0.22}]
 
-# taps and rails
+# taps, their joint at the left edge, and rails
+set tiejoint  3.9
 set tapbottom 0.53
 set tapmiddle 22.25
 set taptop    43.93
@@ -45,6 +46,14 @@ set vddrail   44.9
 set track1 [dict create ap 39.0 bp 39.8 an 40.6 bn 41.4]
 set track2 [dict create ap 11.0 bp 11.8 an 12.6 bn 13.4]
 set margin [dict create ap 0.8  bp 1.6  an 2.4  bn 3.2]
+
+# Foot bars on Metal2 across the rows, clear of the drain tracks and the
+# vss rail, under one Metal3 plate. The plate joins the row 2 bars right
+# of the drain tracks and leaves through a neck at the top edge.
+set footleft  4.2
+set footright 108.3
+set footbars  {1.8 9.5 14.9 21.5 23.3 37.15}
+set neck      {88.6 108.3}
 
 # channel between the sinks and the loads
 set nsinkline 109.2
@@ -103,16 +112,20 @@ tap $sinkleft $sinkright $tapbottom
 tap $sinkleft $sinkright $tapmiddle
 tap $sinkleft 126.2      $taptop
 
-# sources to the middle tap, the outer ones also to the outer taps
-foreach i {0 1 3 5 7 9 10} {
-    vline m1 [sinkterm $i] [expr {[lindex $row2 1] - 0.07}] [expr {[lindex $row1 0] + 0.07}]
-}
-foreach i {0 10} {
-    vline m1 [sinkterm $i] $tapbottom [expr {[lindex $row2 0] + 0.07}]
-    vline m1 [sinkterm $i] [expr {[lindex $row1 1] - 0.07}] $taptop
+# The sources are on foot, so a Metal1 line at the left edge ties the
+# outer taps to the middle one under the vss rail.
+vline m1 $tiejoint $tapbottom $taptop
+foreach y [list $tapbottom $tapmiddle $taptop] {
+    hline m1 $y $tiejoint [expr {$sinkleft + 0.1}] 0.13
 }
 
-# dummy gates to the outer sources
+# end terminals to the dummy gate straps
+foreach i {0 10} {
+    vline m1 [sinkterm $i] [expr {$pad2 - 0.08}] [expr {[lindex $row2 0] + 0.07}]
+    vline m1 [sinkterm $i] [expr {[lindex $row1 1] - 0.07}] [expr {$pad1 + 0.08}]
+}
+
+# dummy gates to the end terminals
 foreach pad [list $pad2 $pad1] {
     rect m1 [expr {[sinkterm 0] - 0.13}] [expr {$pad - 0.08}] \
         [expr {[sinkgate 0] + 4.0}] [expr {$pad + 0.08}]
@@ -136,6 +149,28 @@ hline m2 $vssrail 0 $width 0.35
 for {set x 5.0} {$x < $sinkright - 0.3} {set x [expr {$x + 1.0}]} {
     rect via1 [expr {$x - 0.1}] [expr {$vssrail - 0.1}] [expr {$x + 0.1}] [expr {$vssrail + 0.1}]
 }
+
+# ----------------------------------------------------------------------
+# Foot
+# ----------------------------------------------------------------------
+
+# Sources and end terminals of both rows to the bars, and the bars to
+# the plate beside each of them. The end dummies then have gate, source
+# and drain on foot.
+foreach {low high} $footbars {
+    rect m2 $footleft $low $footright $high
+    foreach i {0 1 3 5 7 9 10} {
+        set x [sinkterm $i]
+        viafield via1 [expr {$x - 0.1}] [expr {$low + 0.1}] [expr {$x + 0.1}] [expr {$high - 0.1}]
+        viafield via2 [expr {max($x - 0.45, $footleft + 0.1)}] [expr {$low + 0.1}] \
+            [expr {min($x + 0.45, $footright - 0.1)}] [expr {$high - 0.1}]
+    }
+}
+lassign $footbars low2 high2 low3 high3 low1 high1
+rect m3 $footleft $low2 $footright $high2
+rect m3 $footleft $low3 $footright $high1
+rect m3 [lindex $neck 0] $high2 $footright $low3
+rect m3 [lindex $neck 0] $high1 [lindex $neck 1] [expr {$vddrail + 0.4}]
 
 # ----------------------------------------------------------------------
 # Sink drains
@@ -274,6 +309,7 @@ foreach net {ap an bp bn} {
 foreach net {outp outn} y [list $outptrack $outntrack] {
     pin $net [expr {$width - 0.5}] [expr {$y - 0.15}] $width [expr {$y + 0.15}]
 }
+pin foot [lindex $neck 0] [expr {$vddrail - 0.4}] [lindex $neck 1] [expr {$vddrail + 0.4}] m3
 
 write_cell add_sub
 quit -noprompt

@@ -12,6 +12,14 @@ proc stack {x y} {
     }
 }
 
+# via2 on 0.4 um pads, for the least area of Metal3
+proc via2 {x y} {
+    foreach metal {m2 m3} {
+        rect $metal [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    }
+    rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
 # substrate tie (psd) or well tie (nsd)
 proc tap {type x1 x2 y} {
     set contact [expr {$type == "psd" ? "psc" : "nsc"}]
@@ -91,8 +99,31 @@ set sourcenets [dict create \
 set mirrorfirst 3.3
 proc mirrorterm {i} {expr {$::mirrorfirst + $i * [pitch 1.0]}}
 set mirrordrains {sq1 sq2 sq2 sq1 sq1 sq2 sq2 sq1 sq1 sq2 sq2 sq1}
-set mrdfirst 42.0
+set mrdfirst 48.4
 set rdrow    22.94
+
+# power-down switches, MSW turned on its side right of the mirror
+set barlow    20.0
+set barhigh   20.9
+set mswleft   39.75
+set mswrfirst 47.1
+set pdjoint   46.5
+set pdrow     20.2
+set mhtfirst  68.6
+
+# power-down strip under the vss rail: NMOS hanging from the rail, the
+# inverter PMOS in a well of their own, and the pdb bus
+set striptop  -0.6
+set ptop      -3.0
+set welltap   -5.6
+set pdbrow    -6.6
+set pdinrow   -2.05
+set pdbjog    -2.3
+set invfirst  {1.8 3.6}
+set pdrriser  4.11
+set vddriser  5.2
+set msffirst  7.0
+set footplate {7.3 -3.55 16.0 -0.95}
 
 # load rows: bottom, first terminal, fingers, gate joint
 set upperloads {30.3 36.1}
@@ -129,10 +160,13 @@ set outline     97.3
 set tinrow      6.6
 set mtiarow     3.3
 set mcgrow      3.0
+set mhtbottom   2.75
 set cf          {86.4 3.3}
 set cfout       89.0
 set fbstack     84.8
-set fbrow       1.6
+set rfbrow      1.6
+set rfbjoint    -2.0
+set fbrow       -3.0
 
 # Six segments of 36.77 um rather than six of 37 um, because each
 # segment adds two contact heads of 70 ohm and the shorter body keeps
@@ -159,6 +193,15 @@ device out_stage_mrc    sg13_lv_pmos [concat $mos {w 3 l 0.5 nf 1 topc 1 botc 0}
 device out_stage_mrs    sg13_lv_nmos [concat $mos {w 2 l 2 nf 1 topc 1 botc 0}]
 device out_stage_mtia   sg13_lv_nmos [concat $mos {w 4 l 0.18 nf 8 topc 1 botc 0}]
 device out_stage_mcent  sg13_lv_nmos [concat $mos {w 6 l 12 nf 2 topc 1 botc 0}]
+device out_stage_msw    sg13_lv_pmos [concat $mos {w 6 l 0.13 nf 4 topc 1 botc 0}]
+device out_stage_mswr   sg13_lv_pmos [concat $mos {w 1.5 l 0.13 nf 1 topc 1 botc 0}]
+device out_stage_mht    sg13_lv_nmos [concat $mos {w 0.5 l 0.13 nf 1 topc 1 botc 0}]
+device out_stage_mino   sg13_lv_nmos [concat $mos {w 0.5 l 0.13 nf 1 topc 0 botc 1}]
+device out_stage_mipo   sg13_lv_pmos [concat $mos {w 0.5 l 0.13 nf 1 topc 1 botc 0}]
+device out_stage_minr   sg13_lv_nmos [concat $mos {w 1 l 0.13 nf 1 topc 0 botc 1}]
+device out_stage_mipr   sg13_lv_pmos [concat $mos {w 2 l 0.13 nf 1 topc 1 botc 0}]
+device out_stage_msf    sg13_lv_nmos [concat $mos {w 3 l 0.13 nf 8 topc 0 botc 1}]
+device out_stage_msrf   sg13_lv_nmos [concat $mos {w 4 l 0.13 nf 1 topc 0 botc 1}]
 device out_stage_rf     rppd [list w 0.5 l $reslength nx 6 guard 0 bar 0 vias 0 doports 0]
 device out_stage_cf     cap_cmim {w 2.58 l 2.58 doports 0}
 
@@ -171,7 +214,12 @@ snap internal
 
 rect nwell 2.6 2.3 60.6 42.85
 rect nwell 64.0 28.9 88.8 40.7
+# The strip under the mirror carries vsw in place of a tap. The taps of
+# the rows either side tie its well.
 dict for {row bottom} $rows {
+    if {$row eq "mirror"} {
+        continue
+    }
     set y [expr {$bottom - 0.9}]
     tap nsd $tapleft $tapright $y
     hline m1 $y [expr {$tapright - 0.5}] [expr {$vddspine + 0.15}] 0.13
@@ -187,7 +235,7 @@ for {set x 58.4} {$x < $loadvdd + 1.1} {set x [expr {$x + 0.6}]} {
     rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
-# vss rail over a substrate tie along the bottom edge
+# vss rail over a substrate tie, the power-down strip below it
 tap psd 0.4 [expr {$width - 0.4}] 0.4
 hline m2 0.4 0 $width 0.4
 for {set x 1.0} {$x < $width - 0.5} {set x [expr {$x + 1.0}]} {
@@ -274,7 +322,7 @@ vline m2 $stub [expr {$bottom + 2.75}] [expr {$bottom + 4.45}] 0.15
 vline m1 $sq1line [expr {$sq1row - 0.15}] [expr {$bottom + 1.25}] 0.15
 vline m1 $sq2line [expr {$sq2row - 0.15}] [expr {$bottom + 3.05}] 0.15
 
-# MRD beside the mirror, diode connected
+# MRD right of the switches, diode connected
 mos out_stage_mrd $mrdfirst $bottom 3 1.0 2
 set rd [expr {$mrdfirst + [pitch 1.0]}]
 down $mrdfirst $bottom $tapy
@@ -282,6 +330,207 @@ down [expr {$rd + [pitch 1.0]}] $bottom $tapy
 strap $bottom 3 [expr {$mrdfirst + 0.21}] [expr {$rd + [pitch 1.0] - 0.21}]
 up $rd $bottom 3
 via $rd $rdrow
+
+# ----------------------------------------------------------------------
+# Power-down switches
+# ----------------------------------------------------------------------
+
+# vsw bar under the mirror row
+set barmiddle [expr {($barlow + $barhigh) / 2}]
+set mswright  [expr {$mswleft + 6.0}]
+rect m1 $tapleft $barlow [expr {$mswright - 0.07}] $barhigh
+rect m2 $tapleft $barlow [expr {$mswleft + 2.45}] $barhigh
+for {set x 3.5} {$x < $mswleft} {set x [expr {$x + 1.0}]} {
+    via $x $barmiddle
+}
+
+# MSW terminals, bottom up
+set mswcentre [expr {$bottom + 1.17}]
+place out_stage_msw [expr {$mswleft + 3.095}] $mswcentre 90
+foreach name {vsw0 vdd1 vsw2 vdd3 vsw4} k {0 1 2 3 4} {
+    set $name [expr {$bottom + 0.15 + 0.51 * $k}]
+}
+
+# Terminal 0 joins the bar through narrow stubs. Joined solidly it would
+# be the edge of a wide line 0.25 um from terminal 1, only 0.03 um over
+# the M1.e space.
+for {set x [expr {$mswleft + 0.25}]} {$x < $mswright} {set x [expr {$x + 0.6}]} {
+    rect m1 [expr {$x - 0.13}] $barhigh [expr {$x + 0.13}] $vsw0
+}
+foreach y [list $vsw0 $vsw2 $vsw4] {
+    for {set i 0} {$i < 4} {incr i} {
+        via [expr {$mswleft + 0.35 + 0.6 * $i}] $y
+    }
+}
+rect m2 [expr {$mswleft + 0.05}] $barlow [expr {$mswleft + 2.45}] [expr {$vsw4 + 0.15}]
+
+# vdd up to the load1 tap, and along it to the spine
+set vddrow [expr {[dict get $rows load1] - 0.9}]
+foreach y [list $vdd1 $vdd3] {
+    for {set i 0} {$i < 5} {incr i} {
+        via [expr {$mswleft + 3.35 + 0.6 * $i}] $y
+    }
+}
+rect m2 [expr {$mswleft + 3.2}] [expr {$bottom + 0.5}] [expr {$mswleft + 5.9}] $vddrow
+hline m2 $vddrow [expr {$mswleft + 3.2}] [expr {$vddspine + 0.15}] 0.5
+for {set x [expr {$mswleft + 3.35}]} {$x < $vddspine - 0.5} {set x [expr {$x + 1.0}]} {
+    via $x $vddrow
+}
+via $vddspine $vddrow
+
+# MSWR source to the vdd plate, drain down to the vswr bar under MRD
+set tapy     [expr {$bottom - 0.9}]
+set swrdrain [expr {$mswrfirst + [pitch 0.13]}]
+mos out_stage_mswr $mswrfirst $bottom 1.5 0.13 1
+via $mswrfirst [expr {$bottom + 0.65}]
+hline m2 [expr {$bottom + 0.65}] [expr {$mswleft + 5.85}] [expr {$mswrfirst + 0.15}]
+down $swrdrain $bottom $tapy
+rect m1 [expr {$swrdrain - 0.13}] $barlow [expr {$mrdfirst + 2 * [pitch 1.0] + 0.13}] $barhigh
+
+# pdr across the gate pads of MSW and MSWR, and up to Metal3
+set padleft [expr {$mswright + 0.14}]
+set pdgate  [padrow $bottom 1.5]
+rect m1 $padleft [expr {$mswcentre - 0.895}] [expr {$padleft + 0.16}] [expr {$mswcentre + 0.895}]
+strap $bottom 1.5 $padleft [expr {$mswrfirst + [pitch 0.13] / 2 + 0.13}]
+via $pdjoint $pdgate
+via2 $pdjoint $pdgate
+vline m3 $pdjoint [expr {$pdrow - 0.15}] $pdgate 0.15
+
+# MHT between MRS and MCG, drain to the tin track of MCG. Its source
+# and drain pads stand 0.21 um apart, the least Metal2 space.
+set htdrain [expr {$mhtfirst + [pitch 0.13]}]
+set htgate  [expr {$mhtfirst + [pitch 0.13] / 2}]
+set htjoint [expr {[padrow $mhtbottom 0.5] + 0.7}]
+mos out_stage_mht $mhtfirst $mhtbottom 0.5 0.13 1
+via $mhtfirst $mcgrow
+vline m2 $mhtfirst 0.4 $mcgrow 0.15
+via $htdrain $mcgrow
+hline m2 $mcgrow [expr {$htdrain - 0.15}] [expr {$mcgfirst + [pitch 0.5]}]
+vline m1 $htgate [expr {[padrow $mhtbottom 0.5] - 0.08}] [expr {$htjoint + 0.15}]
+via $htgate $htjoint
+via2 $htgate $htjoint
+
+# pdr on Metal3 from the inverters to both joints
+hline m3 $pdrow [expr {$pdrriser - 0.15}] [expr {$htgate + 0.15}]
+vline m3 $htgate $htjoint $pdrow 0.15
+
+# ----------------------------------------------------------------------
+# Power-down control
+# ----------------------------------------------------------------------
+
+# Inverters pd to pdb and pdb to pdr, each NMOS over its PMOS with the
+# input between their pads and the output on Metal2
+rect nwell 1.2 [expr {$welltap - 0.5}] 5.8 -2.3
+tap nsd 1.5 5.5 $welltap
+foreach {nname pname nw pw} {out_stage_mino out_stage_mipo 0.5 0.5 out_stage_minr out_stage_mipr 1.0 2.0} \
+        first $invfirst {
+    set drain   [expr {$first + [pitch 0.13]}]
+    set gate    [expr {$first + [pitch 0.13] / 2}]
+    set nbottom [expr {$striptop - $nw}]
+    set pbottom [expr {$ptop - $pw}]
+    mos $nname $first $nbottom $nw 0.13 1 bottom
+    mos $pname $first $pbottom $pw 0.13 1
+    vline m1 $first [expr {$striptop - 0.07}] 0.4
+    down $first $pbottom $welltap
+    vline m1 $gate [expr {$ptop + 0.14}] [expr {$nbottom - 0.14}] 0.15
+    set nvia [expr {$striptop - $nw / 2}]
+    set pvia [expr {$ptop - 0.25}]
+    via $drain $nvia
+    via $drain $pvia
+    vline m2 $drain [expr {$pvia - 0.15}] [expr {$nvia + 0.15}] 0.15
+}
+
+# pd from its pin to the first input on Metal1
+set pdbline [expr {[lindex $invfirst 0] + [pitch 0.13]}]
+set input1 [expr {[lindex $invfirst 0] + [pitch 0.13] / 2}]
+set input2 [expr {[lindex $invfirst 1] + [pitch 0.13] / 2}]
+hline m2 $pdinrow 0 1.05
+via 0.9 $pdinrow
+hline m1 $pdinrow 0.75 $input1
+
+# pdb to the second input, and down to its bus
+set jog [expr {[lindex $invfirst 1] - 0.5}]
+hline m2 $pdbjog [expr {$pdbline - 0.15}] [expr {$jog + 0.15}]
+via $jog $pdbjog
+hline m1 $pdbjog [expr {$jog - 0.15}] $input2
+vline m2 $pdbline [expr {$pdbrow - 0.15}] [expr {$ptop - 0.25}] 0.15
+
+# pdr up to the switch joints on Metal3
+set pdrlow [expr {$striptop - 0.5}]
+via2 $pdrriser $pdrlow
+vline m3 $pdrriser $pdrlow [expr {$pdrow + 0.15}] 0.15
+
+# vdd for the well tap from the mz row tap, on Metal3
+foreach y [list $welltap [expr {[dict get $rows mz] - 0.9}]] {
+    via $vddriser $y
+    via2 $vddriser $y
+}
+vline m3 $vddriser $welltap [expr {[dict get $rows mz] - 0.9}] 0.15
+
+# ----------------------------------------------------------------------
+# Foot switch
+# ----------------------------------------------------------------------
+
+# MSF carries the sinks of both add_sub cells, so its sources join the
+# rail over their whole width and its drains rise to Metal5 through
+# fields of cuts.
+set msfbottom [expr {$striptop - 3.0}]
+set msflast   [expr {$msffirst + 8 * [pitch 0.13]}]
+mos out_stage_msf $msffirst $msfbottom 3 0.13 8 bottom
+rect m1 [expr {$msffirst - 0.13}] -0.45 [expr {$msflast + 0.13}] 0.55
+for {set i 0} {$i <= 8} {incr i} {
+    set x [expr {$msffirst + $i * [pitch 0.13]}]
+    if {$i % 2 == 0} {
+        vline m1 $x [expr {$striptop - 0.07}] -0.45
+    } else {
+        viafield via1 [expr {$x - 0.1}] [expr {$msfbottom + 0.1}] [expr {$x + 0.1}] [expr {$striptop - 0.15}]
+    }
+}
+
+# vss rail widened down over the source joint, with via2 and via3 up to
+# a Metal4 strip that the core's vss run overlaps at the left edge
+rect m2 [expr {$msffirst - 0.13}] -0.45 [expr {$msflast + 0.13}] 0
+viafield via1 $msffirst -0.4 $msflast 0.5
+viafield via2 $msffirst -0.4 $msflast 0.72
+viafield via3 $msffirst -0.4 $msflast 0.72
+rect m4 0 0 [expr {$msflast + 0.05}] 0.8
+
+# foot plate
+lassign $footplate x1 y1 x2 y2
+rect m2 $x1 $y1 $x2 $y2
+foreach cut {via2 via3 via4} {
+    viafield $cut [expr {$x1 + 0.05}] [expr {$y1 + 0.05}] [expr {$x2 - 0.05}] [expr {$y2 - 0.05}]
+}
+
+# gates to the pdb bus
+set msfgate [expr {$msffirst + 3.5 * [pitch 0.13]}]
+rect m1 [expr {$msffirst + 0.105}] [expr {$msfbottom - 0.30}] \
+    [expr {$msflast - 0.105}] [expr {$msfbottom - 0.14}]
+vline m1 $msfgate [expr {$pdbrow - 0.15}] [expr {$msfbottom - 0.14}] 0.15
+via $msfgate $pdbrow
+
+# ----------------------------------------------------------------------
+# Feedback switch
+# ----------------------------------------------------------------------
+
+# MSRF under the first RF head: rfb comes down on Metal3, fb leaves for
+# its pin at the right edge
+set msrffirst  [resx 0]
+set msrfbottom [expr {$striptop - 4.0}]
+set msrfsource [expr {$msrffirst + [pitch 0.13]}]
+set msrfgate   [expr {$msrffirst + [pitch 0.13] / 2}]
+mos out_stage_msrf $msrffirst $msrfbottom 4 0.13 1 bottom
+via2 $msrffirst $rfbrow
+vline m3 $msrffirst $rfbjoint $rfbrow 0.15
+via $msrffirst $rfbjoint
+via2 $msrffirst $rfbjoint
+via $msrfsource $fbrow
+hline m2 $fbrow [expr {$msrfsource - 0.15}] $width
+vline m1 $msrfgate [expr {$pdbrow - 0.15}] [expr {$msrfbottom - 0.14}] 0.15
+via $msrfgate $pdbrow
+
+# pdb bus
+hline m2 $pdbrow [expr {$pdbline - 0.15}] [expr {$msrfgate + 0.15}]
 
 # ----------------------------------------------------------------------
 # Load
@@ -415,14 +664,14 @@ padvia $tinline $nmosbottom 4
 vline m2 $tinline [expr {$mcgrow - 0.15}] [expr {[lindex $mcentbottom 1] + 3.15}] 0.15
 hline m2 $tinrow [expr {$tinline - 0.15}] $width
 
-# CF, top plate to out on TopMetal1, bottom plate to fb
+# CF, top plate to out on TopMetal1, bottom plate to rfb
 lassign $cf x y
 place out_stage_cf $x $y
 rect m6 [expr {$x + 0.6}] [expr {$y - 0.82}] [expr {$cfout + 0.63}] [expr {$y + 0.82}]
 rect via5 [expr {$cfout - 0.31}] [expr {$y - 0.31}] [expr {$cfout + 0.31}] [expr {$y + 0.31}]
 stack $cfout $y
-stack $fbstack $fbrow
-hline m2 $fbrow [expr {$fbstack - 0.2}] $width
+stack $fbstack $rfbrow
+hline m2 $rfbrow [expr {$fbstack - 0.2}] [expr {[resx 0] + 0.15}]
 
 # RF, six segments in series
 place out_stage_rf {*}$rescentre
@@ -450,6 +699,9 @@ foreach net {pbias nbias psq ncent sq1 sq2} y [list $pbiasrow $nbiasrow $psqrow 
 foreach net {tin fb out} y [list $tinrow $fbrow $outrow] {
     pin $net [expr {$width - 0.5}] [expr {$y - 0.15}] $width [expr {$y + 0.15}]
 }
+pin pd 0 [expr {$pdinrow - 0.15}] 0.5 [expr {$pdinrow + 0.15}]
+lassign $footplate x1 y1 x2 y2
+pin foot $x1 $y1 $x2 $y2 m5
 
 write_cell out_stage
 quit -noprompt

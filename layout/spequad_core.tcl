@@ -18,10 +18,10 @@ proc via3 {x y} {
     rect via3 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
-# Centre of a leaf's port, read from the rlabel lines of its .mag file,
+# Box of a leaf's port, read from the rlabel lines of its .mag file,
 # because findlabel needs a window, which batch Magic has not. The file's
 # unit is 10 nm times its magscale ratio.
-proc portcentre {cell name} {
+proc portbox {cell name} {
     set file [open [file join $::layoutdir $cell.mag]]
     set text [read $file]
     close $file
@@ -31,11 +31,15 @@ proc portcentre {cell name} {
             set unit [expr {0.01 * [lindex $line 1] / double([lindex $line 2])}]
         }
         if {[lindex $line 0] eq "rlabel" && [lindex $line end] eq $name} {
-            lassign [lrange $line 2 5] x1 y1 x2 y2
-            return [list [expr {($x1 + $x2) * $unit / 2}] [expr {($y1 + $y2) * $unit / 2}]]
+            return [lmap value [lrange $line 2 5] {expr {$value * $unit}}]
         }
     }
     error "no port $name in $cell.mag"
+}
+
+proc portcentre {cell name} {
+    lassign [portbox $cell $name] x1 y1 x2 y2
+    return [list [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}]]
 }
 
 # Place a leaf with its origin at x y, upright or flipped about the
@@ -63,9 +67,9 @@ proc at {cell name x y {flip 0}} {
 # ----------------------------------------------------------------------
 
 foreach {cell names} {
-    add_sub   {vdd vss vcg nsink ap an bp bn outp outn}
+    add_sub   {vdd vss vcg nsink ap an bp bn outp outn foot}
     squarer   {vss inp inn out}
-    out_stage {vdd vss pbias nbias psq ncent sq1 sq2 tin fb out}
+    out_stage {vdd vss pbias nbias psq ncent sq1 sq2 tin fb out pd foot}
 } {
     foreach name $names {
         set port($cell,$name) [portcentre $cell $name]
@@ -206,10 +210,10 @@ via2 $jog $out2y
 via2 $jog $sq2y
 hline m2 $sq2y [expr {$jog - 0.15}] $pinend
 
-# Bias lines rise on Metal3 in the gap from pins at the bottom edge and
-# turn into the output stage on Metal2.
-foreach name {psq pbias ncent nbias} x [list \
-        [expr {$jog + 0.8}] [expr {$jog + 1.6}] [expr {$jog + 2.4}] [expr {$jog + 3.2}]] {
+# Bias lines and pd rise on Metal3 in the gap from pins at the bottom
+# edge and turn into the output stage on Metal2.
+foreach name {psq pbias ncent nbias pd} x [list [expr {$jog + 0.8}] [expr {$jog + 1.6}] \
+        [expr {$jog + 2.4}] [expr {$jog + 3.2}] [expr {$jog + 4.0}]] {
     lassign [outpin $name] px py
     vline m3 $x -2.0 [expr {$py + 0.15}] 0.15
     via2 $x $py
@@ -217,16 +221,15 @@ foreach name {psq pbias ncent nbias} x [list \
     pin $name [expr {$x - 0.15}] -2.0 [expr {$x + 0.15}] -1.7 m3
 }
 
-# vss from the Metal3 strap beside squarer 1, on Metal4 below it
+# vss from the Metal3 strap beside squarer 1, on Metal4 below it. It
+# carries the return of the foot switch too, so it is wide and lands on
+# fields of cuts at both ends.
 lassign [outpin vss] x outvss
 set vssrun [expr {$outy + 0.4}]
-hline m4 $vssrun [expr {$vssx - 0.5}] [expr {$outx + 3.0}] 0.4
-foreach x [list $vssx [expr {$outx + 1.0}] [expr {$outx + 2.5}]] {
-    via3 $x $vssrun
-}
-foreach x [list [expr {$outx + 1.0}] [expr {$outx + 2.5}]] {
-    via2 $x $vssrun
-}
+hline m4 $vssrun [expr {$vssx - 0.5}] [expr {$outx + 3.0}] 0.8
+viafield via3 [expr {$vssx - 0.4}] [expr {$vssrun - 0.7}] [expr {$vssx + 0.4}] [expr {$vssrun + 0.7}]
+viafield via2 [expr {$outx + 0.6}] [expr {$outy + 0.08}] [expr {$outx + 2.9}] [expr {$outy + 0.72}]
+viafield via3 [expr {$outx + 0.6}] [expr {$outy + 0.08}] [expr {$outx + 2.9}] [expr {$outy + 0.72}]
 
 # vdd from the bar between the cells, on Metal4 over the difference cell
 lassign [outpin vdd] x outvdd
@@ -243,6 +246,29 @@ foreach x [list [expr {$outx + 1.0}] [expr {$outx + 2.5}]] {
     via2 $x $outvdd
     via3 $x $outvdd
 }
+
+# ----------------------------------------------------------------------
+# Foot
+# ----------------------------------------------------------------------
+
+# The foot switch in the output stage feeds both add_sub cells on one
+# Metal5 trunk. The trunk ends on the axis between the cells, over their
+# necks and the Metal3 that joins them, so each cell sees the same
+# resistance to the switch.
+lassign [portbox add_sub foot] neckleft y neckright
+lassign [portbox out_stage foot] x1 y1 x2 y2
+set switchleft  [expr {$outx + $x1}]
+set switchright [expr {$outx + $x2}]
+set switchlow   [expr {$outy + $y1}]
+set axis        [expr {$diffy / 2}]
+set trunkhalf   4.35
+rect m3 $neckleft $addheight $neckright [expr {$diffy - $addheight}]
+foreach cut {via3 via4} {
+    viafield $cut [expr {$neckleft + 0.1}] [expr {$axis - $trunkhalf + 0.1}] \
+        [expr {$neckright - 0.1}] [expr {$axis + $trunkhalf - 0.1}]
+}
+rect m5 $neckleft [expr {$axis - $trunkhalf}] $switchright [expr {$axis + $trunkhalf}]
+rect m5 $switchleft $switchlow $switchright [expr {$axis + $trunkhalf}]
 
 # output-stage pins at the right edge of the core
 foreach name {out fb tin} {
