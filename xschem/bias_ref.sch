@@ -275,8 +275,8 @@ C {lab_pin.sym} 1180 300 0 0 {name=l134 lab=ncent}
 C {lab_pin.sym} 1220 330 0 0 {name=l135 lab=vss}
 C {lab_pin.sym} 1220 300 0 0 {name=l136 lab=vss}
 T {power-down} 200 440 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 540 0 0 {name=MIP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {input inverter, threshold near 0.45 V; a narrow PMOS, because with pd at 90 % of vdd it leaks 30 nA at fast} 240 480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 540 0 0 {name=MIP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {input inverter, threshold near 0.4 V; a narrow PMOS, because with pd at 90 % of vdd it leaks about 20 nA at fast} 240 480 0 0 0.2 0.2 {}
 C {lab_pin.sym} 220 510 0 0 {name=l201 lab=vdd}
 C {lab_pin.sym} 180 540 0 0 {name=l202 lab=pd}
 C {lab_pin.sym} 220 570 0 0 {name=l203 lab=pdb}

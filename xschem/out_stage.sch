@@ -115,8 +115,8 @@ C {lab_pin.sym} 1420 -290 0 0 {name=l105 lab=vdd}
 C {lab_pin.sym} 1380 -260 0 0 {name=l106 lab=pdr}
 C {lab_pin.sym} 1420 -230 0 0 {name=l107 lab=vswr}
 C {lab_pin.sym} 1420 -260 0 0 {name=l108 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -360 0 0 {name=MIPO l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {input inverter, threshold near 0.45 V; a narrow PMOS, because with pd at 90 % of vdd it leaks 30 nA at fast} 1640 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -360 0 0 {name=MIPO l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {input inverter, threshold near 0.4 V; a narrow PMOS, because with pd at 90 % of vdd it leaks about 20 nA at fast} 1640 -420 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1620 -390 0 0 {name=l201 lab=vdd}
 C {lab_pin.sym} 1580 -360 0 0 {name=l202 lab=pd}
 C {lab_pin.sym} 1620 -330 0 0 {name=l203 lab=pdb}
@@ -151,8 +151,8 @@ C {lab_pin.sym} 2020 -390 0 0 {name=l601 lab=tin}
 C {lab_pin.sym} 1980 -360 0 0 {name=l602 lab=pdr}
 C {lab_pin.sym} 2020 -330 0 0 {name=l603 lab=vss}
 C {lab_pin.sym} 2020 -360 0 0 {name=l604 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -260 0 0 {name=MSRF l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {opens RF and CF in power-down, so out rests at the level of its load and draws no current through RF; 0.2 kohm adds 0.2 % to RF} 2040 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -260 0 0 {name=MSRF l=0.13u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {opens RF and CF in power-down, so out rests at the level of its load and draws no current through RF; its gate has only about 0.1 V over tin at slow, so 12 um: 0.5 kohm adds 0.4 % to RF, where 4 um lowered the harmonic rejection by 1.4 dB} 2040 -320 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2020 -290 0 0 {name=l605 lab=rfb}
 C {lab_pin.sym} 1980 -260 0 0 {name=l606 lab=pdb}
 C {lab_pin.sym} 2020 -230 0 0 {name=l607 lab=fb}
