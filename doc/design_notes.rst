@@ -1298,8 +1298,28 @@ MSN2 lowers the reference current by 0.3 %. The quiescent output moved
 by -2.0 mV at typical and by -7.7 mV at fast (``signoff sim
 signoff/spequad.toml demod --schematic`` against the same run of the
 design before power-down), 6.7 mV of it because MCN no longer leaks
-into ncent. MSRF costs 1.7 degrees of transimpedance
-phase margin at slow_bcs (56.4 degrees).
+into ncent.
+
+MSRF is the costliest switch, because it lies in the feedback path at
+the level of tin, where its gate at vdd has only about 0.1 V of
+overdrive at slow. At 4 um it added about 1.7 kohm to RF at slow and an
+even-order term that took the harmonic rejection of the extracted core
+at slow to 39.96 dB, below its 40 dB row (sign-off run of spequad.toml).
+Its width was swept on the schematic, with a short in its place for
+comparison, in the next table (``signoff sim`` of the harmonic bench at
+slow, of bandwidth at fast_low_wcs and of stability at slow_bcs).
+
+============  ===============  ===============  ================
+MSRF W (um)   Harmonic (dB)    Bandwidth (MHz)  TIA margin (deg)
+============  ===============  ===============  ================
+short         43.12            29.91            58.31
+4             40.99            29.76            56.43
+8             41.94            29.61            55.66
+12            42.43            29.41            54.71
+20            42.78            28.94            53.04
+============  ===============  ===============  ================
+
+12 um keeps most of the harmonic rejection for 0.5 MHz and 3.6 degrees.
 
 8.3 Wake
 --------
@@ -1314,3 +1334,54 @@ wakes faster than a long power-down. In power-down out rests at the
 level of its load. It falls to near vss for about 3 us after pd falls,
 while ncent is still low, and it rises by up to 0.17 V for about 1 us
 when pd rises.
+
+8.4 Layout
+----------
+
+MSW and MSWR sit beside the mirror and MRD, MHT beside MCG, and a strip
+under the vss rail of out_stage holds the restoring inverters (in a well
+of their own), MSF and MSRF. In each add_sub cell the sink sources rise
+to Metal2 bars under one Metal3 plate, which leaves the cell at its top
+edge as the pin foot. In the core an 8.7 um Metal5 trunk runs from MSF to
+the axis between the two cells, so that about 1.8 ohm (a hand estimate
+from the kit's sheet and via resistances) is shared by both cells and
+their two branches are mirror images. The core keeps its outline of
+271.8 um by 96.6 um. The failures met while it was drawn are listed in
+the next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - MSW did not fit a row of out_stage.
+     - Its 6 um fingers and pads need about 6.7 um, and the rows are
+       5.8 um apart.
+     - MSW is placed turned by 90 degrees (place in layout/common.tcl
+       takes an orientation).
+   * - The Metal1 wide-space margin fell from 0.25 to 0.08 um.
+     - The vsw bar under the mirror sat 0.30 um from the gate strap of
+       the row below.
+     - The bar's lower edge moved up, which leaves 0.18 um.
+   * - Joining MSW's lower terminal solidly to the vsw bar would have
+       left 0.03 um of wide-space margin.
+     - The terminal would then be the edge of a wide line 0.25 um from
+       the next terminal.
+     - Narrow stubs join it, so it stays a narrow line.
+   * - The Metal3 wide-space margin went negative (-0.5 um on M3.f).
+     - The via2 fields beside the end terminals of the foot plate
+       reached 0.65 um past it, 0.1 um from the nsink line.
+     - The fields end at the plate's edges, which leaves 0.15 um.
+   * - foot coupled 23 fF to ap but 5.6 fF to an.
+     - The foot bars ran 0.35 um from the drain tracks, and the track
+       of ap runs 84 um beside one of them.
+     - The bar edges moved to 1.35 um from the tracks: 10.8, 5.8, 4.8
+       and 4.8 fF, all on low-impedance nodes.
+   * - The planted tie fault of add_sub no longer applied.
+     - Its context held the old wiring of the sink sources.
+     - The patch was made again on the new script, with the same slip.
+
+MHT's two Metal2 pads sit 0.21 um apart, exactly the least space, since
+a 0.5 um device has no room for more with a via on each terminal.

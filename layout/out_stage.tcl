@@ -165,8 +165,9 @@ set cf          {86.4 3.3}
 set cfout       89.0
 set fbstack     84.8
 set rfbrow      1.6
-set rfbjoint    -2.0
 set fbrow       -3.0
+set msrfleft    90.8
+set fbvia       97.45
 
 # Six segments of 36.77 um rather than six of 37 um, because each
 # segment adds two contact heads of 70 ohm and the shorter body keeps
@@ -197,11 +198,11 @@ device out_stage_msw    sg13_lv_pmos [concat $mos {w 6 l 0.13 nf 4 topc 1 botc 0
 device out_stage_mswr   sg13_lv_pmos [concat $mos {w 1.5 l 0.13 nf 1 topc 1 botc 0}]
 device out_stage_mht    sg13_lv_nmos [concat $mos {w 0.5 l 0.13 nf 1 topc 1 botc 0}]
 device out_stage_mino   sg13_lv_nmos [concat $mos {w 0.5 l 0.13 nf 1 topc 0 botc 1}]
-device out_stage_mipo   sg13_lv_pmos [concat $mos {w 0.5 l 0.13 nf 1 topc 1 botc 0}]
+device out_stage_mipo   sg13_lv_pmos [concat $mos {w 0.3 l 0.13 nf 1 topc 1 botc 0}]
 device out_stage_minr   sg13_lv_nmos [concat $mos {w 1 l 0.13 nf 1 topc 0 botc 1}]
 device out_stage_mipr   sg13_lv_pmos [concat $mos {w 2 l 0.13 nf 1 topc 1 botc 0}]
 device out_stage_msf    sg13_lv_nmos [concat $mos {w 3 l 0.13 nf 8 topc 0 botc 1}]
-device out_stage_msrf   sg13_lv_nmos [concat $mos {w 4 l 0.13 nf 1 topc 0 botc 1}]
+device out_stage_msrf   sg13_lv_nmos [concat $mos {w 6 l 0.13 nf 2 topc 0 botc 1}]
 device out_stage_rf     rppd [list w 0.5 l $reslength nx 6 guard 0 bar 0 vias 0 doports 0]
 device out_stage_cf     cap_cmim {w 2.58 l 2.58 doports 0}
 
@@ -422,7 +423,7 @@ vline m3 $htgate $htjoint $pdrow 0.15
 # input between their pads and the output on Metal2
 rect nwell 1.2 [expr {$welltap - 0.5}] 5.8 -2.3
 tap nsd 1.5 5.5 $welltap
-foreach {nname pname nw pw} {out_stage_mino out_stage_mipo 0.5 0.5 out_stage_minr out_stage_mipr 1.0 2.0} \
+foreach {nname pname nw pw} {out_stage_mino out_stage_mipo 0.5 0.3 out_stage_minr out_stage_mipr 1.0 2.0} \
         first $invfirst {
     set drain   [expr {$first + [pitch 0.13]}]
     set gate    [expr {$first + [pitch 0.13] / 2}]
@@ -513,20 +514,36 @@ via $msfgate $pdbrow
 # Feedback switch
 # ----------------------------------------------------------------------
 
-# MSRF under the first RF head: rfb comes down on Metal3, fb leaves for
-# its pin at the right edge
-set msrffirst  [resx 0]
-set msrfbottom [expr {$striptop - 4.0}]
-set msrfsource [expr {$msrffirst + [pitch 0.13]}]
-set msrfgate   [expr {$msrffirst + [pitch 0.13] / 2}]
-mos out_stage_msrf $msrffirst $msrfbottom 4 0.13 1 bottom
-via2 $msrffirst $rfbrow
-vline m3 $msrffirst $rfbjoint $rfbrow 0.15
-via $msrffirst $rfbjoint
-via2 $msrffirst $rfbjoint
-via $msrfsource $fbrow
-hline m2 $fbrow [expr {$msrfsource - 0.15}] $width
-vline m1 $msrfgate [expr {$pdbrow - 0.15}] [expr {$msrfbottom - 0.14}] 0.15
+# MSRF is turned on its side so that fb, on the middle terminal that
+# both fingers share, has the least junction and a short run on Metal1
+# to its pin. The outer terminals (rfb) join on Metal2 beyond the left
+# end, clear of the fb strip. Turned, the origin lies 0.095 um left of
+# the diffusion centre, on the side of the gate pads.
+set msrfright [expr {$msrfleft + 6.0}]
+set rfbtop    [expr {$fbrow + [pitch 0.13]}]
+set rfbbottom [expr {$fbrow - [pitch 0.13]}]
+set msrfgate  [expr {$msrfleft - 0.22}]
+set rfbbar    [expr {$msrfleft - 0.2}]
+set rfbvia    [expr {$msrfleft + 0.25}]
+place out_stage_msrf [expr {$msrfleft + 3.0 - 0.095}] $fbrow 90
+
+# rfb down from the RF head on Metal3
+foreach y [list $rfbtop $rfbbottom] {
+    via $rfbvia $y
+    hline m2 $y [expr {$rfbbar - 0.15}] [expr {$rfbvia + 0.15}]
+}
+vline m2 $rfbbar [expr {$rfbbottom - 0.15}] [expr {$rfbtop + 0.15}] 0.15
+via2 $rfbbar $rfbtop
+via2 $rfbbar $rfbrow
+vline m3 $rfbbar $rfbtop $rfbrow 0.15
+
+# fb out to its pin
+hline m1 $fbrow [expr {$msrfright - 0.3}] [expr {$fbvia + 0.15}] 0.08
+via $fbvia $fbrow
+hline m2 $fbrow [expr {$fbvia - 0.15}] $width
+
+# gates down to the pdb bus
+vline m1 $msrfgate [expr {$pdbrow - 0.15}] [expr {$rfbtop - 0.1}] 0.08
 via $msrfgate $pdbrow
 
 # pdb bus
