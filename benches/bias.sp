@@ -16,9 +16,9 @@ op
 let iref_ua = 1e6*@n.xdut.xbias.xmn2.nsg13_lv_nmos[ids]
 echo "iref_ua = $&iref_ua"
 
-* replica diode (W = 0.9 um) against the squarer devices (W = 1.2 um)
+* replica diode (W = 1.1 um) against the squarer devices (W = 1.47 um)
 let squarer = (@n.xdut.xcore.xsq1.xm1.nsg13_lv_nmos[ids] + @n.xdut.xcore.xsq1.xm2.nsg13_lv_nmos[ids] + @n.xdut.xcore.xsq2.xm1.nsg13_lv_nmos[ids] + @n.xdut.xcore.xsq2.xm2.nsg13_lv_nmos[ids])/4
-let replica_density_ratio = (@n.xdut.xbias.xmnr.nsg13_lv_nmos[ids]/0.9)/(squarer/1.2)
+let replica_density_ratio = (@n.xdut.xbias.xmnr.nsg13_lv_nmos[ids]/1.1)/(squarer/1.47)
 let squarer_ua = 1e6*squarer
 echo "replica_density_ratio = $&replica_density_ratio"
 echo "squarer_ua = $&squarer_ua"

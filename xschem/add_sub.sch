@@ -51,25 +51,25 @@ C {lab_pin.sym} 780 -100 0 0 {name=l18 lab=vcg}
 C {lab_pin.sym} 820 -70 0 0 {name=l19 lab=bn}
 C {lab_pin.sym} 820 -100 0 0 {name=l20 lab=vss}
 T {sinks: V-I quiescent current plus Ib} 200 0 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 100 0 0 {name=MSAP l=10u w=80u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {800 um2: Vdsat about 0.14 V, 20 um fingers as MNS and MNB; sources on foot, the power-down switch of the core} 240 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 100 0 0 {name=MSAP l=15u w=120u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {1800 um2 for the quiescent sigma; W/L kept for Vdsat about 0.14 V; 20 um fingers as MNS, MNB and MNSB; sources on foot, the power-down switch of the core} 240 60 0 0 0.2 0.2 {}
 C {lab_pin.sym} 220 70 0 0 {name=l21 lab=ap}
 C {lab_pin.sym} 180 100 0 0 {name=l22 lab=nsink}
 C {lab_pin.sym} 220 130 0 0 {name=l23 lab=foot}
 C {lab_pin.sym} 220 100 0 0 {name=l24 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 100 0 0 {name=MSBP l=10u w=80u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 100 0 0 {name=MSBP l=15u w=120u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {as MSAP} 440 60 0 0 0.2 0.2 {}
 C {lab_pin.sym} 420 70 0 0 {name=l25 lab=bp}
 C {lab_pin.sym} 380 100 0 0 {name=l26 lab=nsink}
 C {lab_pin.sym} 420 130 0 0 {name=l27 lab=foot}
 C {lab_pin.sym} 420 100 0 0 {name=l28 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 100 0 0 {name=MSAN l=10u w=80u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 100 0 0 {name=MSAN l=15u w=120u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {as MSAP} 640 60 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 70 0 0 {name=l29 lab=an}
 C {lab_pin.sym} 580 100 0 0 {name=l30 lab=nsink}
 C {lab_pin.sym} 620 130 0 0 {name=l31 lab=foot}
 C {lab_pin.sym} 620 100 0 0 {name=l32 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 100 0 0 {name=MSBN l=10u w=80u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 100 0 0 {name=MSBN l=15u w=120u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {as MSAP} 840 60 0 0 0.2 0.2 {}
 C {lab_pin.sym} 820 70 0 0 {name=l33 lab=bn}
 C {lab_pin.sym} 780 100 0 0 {name=l34 lab=nsink}

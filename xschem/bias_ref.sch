@@ -76,13 +76,13 @@ C {lab_pin.sym} 300 -350 0 0 {name=l34 lab=r2}
 C {sg13g2_pr/rppd.sym} 400 -380 0 0 {name=RR3 w=1u l=69.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 -410 0 0 {name=l35 lab=r2}
 C {lab_pin.sym} 400 -350 0 0 {name=l36 lab=rep}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 -380 0 0 {name=MNR l=6u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {W 0.9 um: a squarer device at the same density carries 1.33 times its current, which lifts the summing nodes} 640 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -380 0 0 {name=MNR l=7.35u w=1.1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {W 1.1 um: a squarer device at the same density carries 1.34 times its current, which lifts the summing nodes; L as the squarers} 640 -420 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 -410 0 0 {name=l39 lab=rep}
 C {lab_pin.sym} 580 -380 0 0 {name=l40 lab=rep}
 C {lab_pin.sym} 620 -350 0 0 {name=l41 lab=vss}
 C {lab_pin.sym} 620 -380 0 0 {name=l42 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 -380 0 0 {name=MNRC l=6u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -380 0 0 {name=MNRC l=7.35u w=1.1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {as MNR} 840 -420 0 0 0.2 0.2 {}
 C {lab_pin.sym} 820 -410 0 0 {name=l43 lab=psq}
 C {lab_pin.sym} 780 -380 0 0 {name=l44 lab=rep}
@@ -95,26 +95,26 @@ C {lab_pin.sym} 980 -380 0 0 {name=l48 lab=psq}
 C {lab_pin.sym} 1020 -350 0 0 {name=l49 lab=psq}
 C {lab_pin.sym} 1020 -380 0 0 {name=l50 lab=vdd}
 T {sink gate: V-I quiescent plus Ib, half scale} 200 -280 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -200 0 0 {name=MPIS l=6u w=19u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {Ib/2 less 5 %, which offsets the DIBL excess of MNRC, MNS and the wide sinks} 240 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -200 0 0 {name=MPIS l=6u w=38u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {Ib less 5 %, which offsets the DIBL excess of MNRC, MNS and the wide sinks} 240 -260 0 0 0.2 0.2 {}
 C {lab_pin.sym} 220 -230 0 0 {name=l51 lab=vdd}
 C {lab_pin.sym} 180 -200 0 0 {name=l52 lab=psq}
 C {lab_pin.sym} 220 -170 0 0 {name=l53 lab=nsink}
 C {lab_pin.sym} 220 -200 0 0 {name=l54 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -200 0 0 {name=MPQS l=2u w=9.8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {half a V-I output copy; 4.9 um fingers offset its 2 % DIBL excess over the tails} 440 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -200 0 0 {name=MPQS l=2u w=19.6u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {a V-I output copy; 4.9 um fingers offset its 2 % DIBL excess over the tails} 440 -260 0 0 0.2 0.2 {}
 C {lab_pin.sym} 420 -230 0 0 {name=l55 lab=vdd}
 C {lab_pin.sym} 380 -200 0 0 {name=l56 lab=pbias}
 C {lab_pin.sym} 420 -170 0 0 {name=l57 lab=nsink}
 C {lab_pin.sym} 420 -200 0 0 {name=l58 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 -200 0 0 {name=MNCS l=0.5u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {common-gate copy in triode, sized as the common-gate devices; holds MNS drain near vb} 640 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -200 0 0 {name=MNCS l=0.5u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {common-gate copy in triode at half the density of the common-gate devices; holds MNS drain near vb} 640 -260 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 -230 0 0 {name=l59 lab=nsink}
 C {lab_pin.sym} 580 -200 0 0 {name=l60 lab=vcg}
 C {lab_pin.sym} 620 -170 0 0 {name=l61 lab=y}
 C {lab_pin.sym} 620 -200 0 0 {name=l62 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 -100 0 0 {name=MNS l=10u w=40u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {two sink fingers at half the sink current; drives about 45 pF of nsink} 640 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -100 0 0 {name=MNS l=15u w=120u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {a whole sink, at its current, so that the branch charges nsink of both channels within the start-up time} 640 -60 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 -130 0 0 {name=l63 lab=y}
 C {lab_pin.sym} 580 -100 0 0 {name=l64 lab=nsink}
 C {lab_pin.sym} 620 -70 0 0 {name=l65 lab=fs}
@@ -127,7 +127,7 @@ C {lab_pin.sym} 780 -200 0 0 {name=l68 lab=pbr2}
 C {lab_pin.sym} 820 -170 0 0 {name=l69 lab=vcg}
 C {lab_pin.sym} 820 -200 0 0 {name=l70 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -200 0 0 {name=MPIV l=6u w=19u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {as MPIS, so MNB sees the sink current mix} 1240 -260 0 0 0.2 0.2 {}
+T {MPIS at half size, so MNB sees the sink current mix} 1240 -260 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1220 -230 0 0 {name=l73 lab=vdd}
 C {lab_pin.sym} 1180 -200 0 0 {name=l74 lab=psq}
 C {lab_pin.sym} 1220 -170 0 0 {name=l75 lab=vcg}
@@ -160,8 +160,8 @@ C {sg13g2_pr/cap_cmim.sym} 1700 -200 0 0 {name=CCG model=cap_cmim w=20e-6 l=20e-
 T {0.6 pF against the common-gate coupling near 15 MHz; a larger one slows vcg at start-up} 1720 -160 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1700 -230 0 0 {name=l143 lab=vcg}
 C {lab_pin.sym} 1700 -170 0 0 {name=l144 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 0 0 0 {name=MNB l=10u w=40u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {two sink fingers at 95 % density, just inside triode, so x tracks their Vdsat} 1040 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 0 0 0 {name=MNB l=15u w=60u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {three sink fingers at 95 % density, just inside triode, so x tracks their Vdsat} 1040 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1020 -30 0 0 {name=l85 lab=x}
 C {lab_pin.sym} 980 0 0 0 {name=l86 lab=nsb}
 C {lab_pin.sym} 1020 30 0 0 {name=l87 lab=fb}
@@ -176,25 +176,25 @@ C {lab_pin.sym} 1700 30 0 0 {name=l163 lab=pbr2}
 C {lab_pin.sym} 1700 90 0 0 {name=l164 lab=vdd}
 T {sink gate copy of the vcg replica} 1900 -280 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -200 0 0 {name=MPISB l=6u w=19u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {as MPIS} 1940 -260 0 0 0.2 0.2 {}
+T {MPIS at half size} 1940 -260 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1920 -230 0 0 {name=l145 lab=vdd}
 C {lab_pin.sym} 1880 -200 0 0 {name=l146 lab=psq}
 C {lab_pin.sym} 1920 -170 0 0 {name=l147 lab=nsb}
 C {lab_pin.sym} 1920 -200 0 0 {name=l148 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -200 0 0 {name=MPQSB l=2u w=9.8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {as MPQS, but on the filtered pbias} 2140 -260 0 0 0.2 0.2 {}
+T {MPQS at half size, on the filtered pbias} 2140 -260 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2120 -230 0 0 {name=l149 lab=vdd}
 C {lab_pin.sym} 2080 -200 0 0 {name=l150 lab=pbr}
 C {lab_pin.sym} 2120 -170 0 0 {name=l151 lab=nsb}
 C {lab_pin.sym} 2120 -200 0 0 {name=l152 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1900 -100 0 0 {name=MNCSB l=0.5u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {as MNCS} 1940 -60 0 0 0.2 0.2 {}
+T {MNCS at half size} 1940 -60 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1920 -130 0 0 {name=l153 lab=nsb}
 C {lab_pin.sym} 1880 -100 0 0 {name=l154 lab=vcg}
 C {lab_pin.sym} 1920 -70 0 0 {name=l155 lab=yb}
 C {lab_pin.sym} 1920 -100 0 0 {name=l156 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 -100 0 0 {name=MNSB l=10u w=40u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {as MNS, with only MNB on nsb, so it settles well ahead of nsink and its pole sits near 2 MHz} 2140 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 -100 0 0 {name=MNSB l=15u w=60u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MNS at half size, with only MNB on nsb, so it settles well ahead of nsink and its pole sits near 2 MHz} 2140 -60 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2120 -130 0 0 {name=l157 lab=yb}
 C {lab_pin.sym} 2080 -100 0 0 {name=l158 lab=nsb}
 C {lab_pin.sym} 2120 -70 0 0 {name=l159 lab=fsb}
@@ -347,20 +347,20 @@ C {lab_pin.sym} 420 710 0 0 {name=l301 lab=n2s}
 C {lab_pin.sym} 380 740 0 0 {name=l302 lab=pdb}
 C {lab_pin.sym} 420 770 0 0 {name=l303 lab=rs}
 C {lab_pin.sym} 420 740 0 0 {name=l304 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 740 0 0 {name=MFS l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {MNS source switch at the current density of the foot switch of the core (MNS carries half a sink current), so nsink rises by the same drop as the sink sources} 640 680 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 740 0 0 {name=MFS l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MNS source switch at the current density of the foot switch of the core (MNS carries one sink current of eight), so nsink rises by the same drop as the sink sources} 640 680 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 710 0 0 {name=l305 lab=fs}
 C {lab_pin.sym} 580 740 0 0 {name=l306 lab=pdb}
 C {lab_pin.sym} 620 770 0 0 {name=l307 lab=vss}
 C {lab_pin.sym} 620 740 0 0 {name=l308 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 740 0 0 {name=MFB l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {as MFS for MNB, so vb follows the sink sources} 840 680 0 0 0.2 0.2 {}
+T {as MFS at half width for MNB, which carries half a sink current, so vb follows the sink sources} 840 680 0 0 0.2 0.2 {}
 C {lab_pin.sym} 820 710 0 0 {name=l309 lab=fb}
 C {lab_pin.sym} 780 740 0 0 {name=l310 lab=pdb}
 C {lab_pin.sym} 820 770 0 0 {name=l311 lab=vss}
 C {lab_pin.sym} 820 740 0 0 {name=l312 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 740 0 0 {name=MFSB l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {as MFS for MNSB} 1040 680 0 0 0.2 0.2 {}
+T {as MFB, for MNSB} 1040 680 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1020 710 0 0 {name=l313 lab=fsb}
 C {lab_pin.sym} 980 740 0 0 {name=l314 lab=pdb}
 C {lab_pin.sym} 1020 770 0 0 {name=l315 lab=vss}
