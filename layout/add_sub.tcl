@@ -20,17 +20,17 @@ proc nmos {name x low high} {
 # Floorplan
 # ----------------------------------------------------------------------
 
-set width  127.4
+set width  238.92
 
 # sink rows, pads on the outer side of each row
-set sinkx     56.55
-set sinkpitch 10.38
+set sinkx     112.31
+set sinkpitch 15.38
 set row2      {1.5 21.5}
 set row1      {23.0 43.0}
-proc sinkterm {i} {expr {$::sinkx + ($i - 5) * $::sinkpitch}}
-proc sinkgate {i} {expr {$::sinkx + ($i - 4.5) * $::sinkpitch}}
+proc sinkterm {i} {expr {$::sinkx + ($i - 7) * $::sinkpitch}}
+proc sinkgate {i} {expr {$::sinkx + ($i - 6.5) * $::sinkpitch}}
 set sinkleft  [expr {[sinkterm 0] - 0.15}]
-set sinkright [expr {[sinkterm 10] + 0.15}]
+set sinkright [expr {[sinkterm 14] + 0.15}]
 set pad2      [expr {[lindex $row2 0] - 0.22}]
 set pad1      [expr {[lindex $row1 1] + 0.22}]
 
@@ -47,17 +47,20 @@ set track1 [dict create ap 39.0 bp 39.8 an 40.6 bn 41.4]
 set track2 [dict create ap 11.0 bp 11.8 an 12.6 bn 13.4]
 set margin [dict create ap 0.8  bp 1.6  an 2.4  bn 3.2]
 
+# vss shields between the drain tracks and the foot bars, and their ends
+set shields {10.2 190.5 14.2 190.5 38.2 219.82}
+
 # Foot bars on Metal2 across the rows, clear of the drain tracks and the
 # vss rail, under one Metal3 plate. The plate joins the row 2 bars right
 # of the drain tracks and leaves through a neck at the top edge.
 set footleft  4.2
-set footright 108.3
+set footright 219.82
 set footbars  {1.8 9.5 14.9 21.5 23.3 37.15}
-set neck      {88.6 108.3}
+set neck      {200.12 219.82}
 
 # channel between the sinks and the loads
-set nsinkline 109.2
-set vcgline   109.9
+set nsinkline 220.72
+set vcgline   221.42
 
 # Each load is four segments in series. A segment is 34.55 um rather
 # than a quarter of 139 um because every segment adds two contact
@@ -65,7 +68,7 @@ set vcgline   109.9
 # back to the 36 kohm of one 139 um resistor.
 set reslength 34.55
 set respitch  1.48
-set resleft   111.6
+set resleft   223.12
 set rescentre 18.505
 proc resx {k} {expr {$::resleft + $k * $::respitch}}
 set headtop    [expr {$rescentre + $reslength / 2 + 0.28}]
@@ -73,22 +76,22 @@ set headbottom [expr {$rescentre - $reslength / 2 - 0.28}]
 
 # common-gate row above the loads
 set cgrow      {38.0 43.0}
-set groups     {113.87 116.88 119.89 122.90}
-set dummyleft  111.30
-set dummyright 125.48
+set groups     {225.39 228.40 231.41 234.42}
+set dummyleft  222.82
+set dummyright 237.00
 set cgpad      [expr {[lindex $cgrow 1] + 0.22}]
 set cgdummypad [expr {[lindex $cgrow 0] - 0.22}]
 set outptrack  36.75
 set outntrack  37.7
-set vddline    126.7
+set vddline    238.22
 
 # ----------------------------------------------------------------------
 # Devices
 # ----------------------------------------------------------------------
 
 set mos {conn_gates 0 viasrc 0 viadrn 0 viagate 0 doports 0}
-device add_sub_sink_top    sg13_lv_nmos [concat $mos {w 20 l 10 nf 10 topc 1 botc 0}]
-device add_sub_sink_bottom sg13_lv_nmos [concat $mos {w 20 l 10 nf 10 topc 0 botc 1}]
+device add_sub_sink_top    sg13_lv_nmos [concat $mos {w 20 l 15 nf 14 topc 1 botc 0}]
+device add_sub_sink_bottom sg13_lv_nmos [concat $mos {w 20 l 15 nf 14 topc 0 botc 1}]
 device add_sub_cg_top      sg13_lv_nmos [concat $mos {w 5 l 0.5 nf 2 topc 1 botc 0}]
 device add_sub_cg_bottom   sg13_lv_nmos [concat $mos {w 5 l 0.5 nf 1 topc 0 botc 1}]
 device add_sub_loads       rppd [list w 1 l $reslength nx 10 guard 0 bar 0 vias 0 doports 0]
@@ -100,17 +103,21 @@ snap internal
 # Sinks
 # ----------------------------------------------------------------------
 
-# Ten fingers a row, a dummy at each end. Row 1 holds AP BP AN BN and
-# row 2 BN AN BP AP, two fingers each about a shared drain, so the four
-# devices share one centroid.
+# Twelve fingers a row, a dummy at each end, in pairs about a shared
+# drain. Row 1 holds AP BP AN AP BN AN and row 2 BN AN BP BN AP BP.
+# With three pairs a device no order puts every centroid at the centre,
+# so AP and BP sit 5.1 um and 3.6 um off it in x and y on opposite
+# sides, and AN and BN likewise. The sinks of outp and those of outn
+# then share one centroid.
 nmos add_sub_sink_top    $sinkx {*}$row1
 nmos add_sub_sink_bottom $sinkx {*}$row2
-set drains1 [dict create ap 2 bp 4 an 6 bn 8]
-set drains2 [dict create bn 2 an 4 bp 6 ap 8]
+set drains1 [dict create ap {2 8} bp {4} an {6 12} bn {10}]
+set drains2 [dict create ap {10} bp {6 12} an {4} bn {2 8}]
+set sources {0 1 3 5 7 9 11 13 14}
 
 tap $sinkleft $sinkright $tapbottom
 tap $sinkleft $sinkright $tapmiddle
-tap $sinkleft 126.2      $taptop
+tap $sinkleft 237.72     $taptop
 
 # The sources are on foot, so a Metal1 line at the left edge ties the
 # outer taps to the middle one under the vss rail.
@@ -120,7 +127,7 @@ foreach y [list $tapbottom $tapmiddle $taptop] {
 }
 
 # end terminals to the dummy gate straps
-foreach i {0 10} {
+foreach i {0 14} {
     vline m1 [sinkterm $i] [expr {$pad2 - 0.08}] [expr {[lindex $row2 0] + 0.07}]
     vline m1 [sinkterm $i] [expr {[lindex $row1 1] - 0.07}] [expr {$pad1 + 0.08}]
 }
@@ -129,13 +136,13 @@ foreach i {0 10} {
 foreach pad [list $pad2 $pad1] {
     rect m1 [expr {[sinkterm 0] - 0.13}] [expr {$pad - 0.08}] \
         [expr {[sinkgate 0] + 4.0}] [expr {$pad + 0.08}]
-    rect m1 [expr {[sinkgate 9] - 4.0}] [expr {$pad - 0.08}] \
-        [expr {[sinkterm 10] + 0.13}] [expr {$pad + 0.08}]
+    rect m1 [expr {[sinkgate 13] - 4.0}] [expr {$pad - 0.08}] \
+        [expr {[sinkterm 14] + 0.13}] [expr {$pad + 0.08}]
 }
 
 # nsink: M2 straps over the pads, joined in the channel
 foreach pad [list $pad2 $pad1] {
-    for {set i 1} {$i <= 8} {incr i} {
+    for {set i 1} {$i <= 12} {incr i} {
         via [sinkgate $i] $pad
     }
     hline m2 $pad [expr {[sinkgate 1] - 0.15}] [expr {$nsinkline + 0.15}]
@@ -159,7 +166,7 @@ for {set x 5.0} {$x < $sinkright - 0.3} {set x [expr {$x + 1.0}]} {
 # and drain on foot.
 foreach {low high} $footbars {
     rect m2 $footleft $low $footright $high
-    foreach i {0 1 3 5 7 9 10} {
+    foreach i $sources {
         set x [sinkterm $i]
         viafield via1 [expr {$x - 0.1}] [expr {$low + 0.1}] [expr {$x + 0.1}] [expr {$high - 0.1}]
         viafield via2 [expr {max($x - 0.45, $footleft + 0.1)}] [expr {$low + 0.1}] \
@@ -177,18 +184,29 @@ rect m3 [lindex $neck 0] $high1 [lindex $neck 1] [expr {$vddrail + 0.4}]
 # ----------------------------------------------------------------------
 
 # The row 1 tracks run on to the common-gate row and end at the left
-# edge as pins. The row 2 tracks join them there.
+# edge as pins. The row 2 tracks join them there. All row 2 tracks run
+# to the last drain, so that the four see the same wiring.
 foreach net {ap bp an bn} {
     set y1 [dict get $track1 $net]
     set y2 [dict get $track2 $net]
     set xm [dict get $margin $net]
-    set x2 [sinkterm [dict get $drains2 $net]]
-    via [sinkterm [dict get $drains1 $net]] $y1
-    via $x2 $y2
+    foreach i [dict get $drains1 $net] {
+        via [sinkterm $i] $y1
+    }
+    foreach i [dict get $drains2 $net] {
+        via [sinkterm $i] $y2
+    }
     via $xm $y1
     via $xm $y2
-    hline m2 $y2 [expr {$xm - 0.15}] [expr {$x2 + 0.15}]
+    hline m2 $y2 [expr {$xm - 0.15}] [expr {[sinkterm 12] + 0.15}]
     vline m1 $xm $y2 $y1 0.15
+}
+
+# Shields on vss keep the outer tracks from coupling to foot more than
+# the inner ones. They join the tie line at the left edge.
+foreach {y right} $shields {
+    hline m2 $y [expr {$tiejoint - 0.15}] $right
+    via $tiejoint $y
 }
 
 # ----------------------------------------------------------------------

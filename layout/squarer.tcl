@@ -8,8 +8,10 @@ source [file join [file dirname [info script]] common.tcl]
 # Floorplan
 # ----------------------------------------------------------------------
 
-set width  39.6
-set length 6.0
+set width  47.7
+set finger 0.735
+set drawn  0.74
+set length 7.35
 set pitch  [expr {$length + 0.38}]
 set centre [expr {$width / 2}]
 set origin 2.25
@@ -19,8 +21,9 @@ proc gate {i} {expr {$::centre + ($i - 2.5) * $::pitch}}
 
 # The generator draws about the outline with the pads, so with pads on
 # top only the diffusion sits 0.095 um below the origin.
-set difflow  [expr {$origin - 0.395}]
-set diffhigh [expr {$origin + 0.205}]
+set drawnlow [expr {$origin - 0.095 - $drawn / 2}]
+set diffhigh [expr {$origin - 0.095 + $drawn / 2}]
+set difflow  [expr {$diffhigh - $finger}]
 set sdlow    [expr {$difflow + 0.07}]
 set padlow   [expr {$diffhigh + 0.14}]
 set padhigh  [expr {$diffhigh + 0.30}]
@@ -28,17 +31,17 @@ set padrow   [expr {($padlow + $padhigh) / 2}]
 
 set tap   0.25
 set out   1.25
-set inn   3.25
+set inn   3.35
 
 # ----------------------------------------------------------------------
 # Devices
 # ----------------------------------------------------------------------
 
-# Six fingers of W 0.6 um in one diffusion: dummy, M1, M2, M2, M1,
-# dummy. Terminals 2 and 4 are the drains and the others are vss.
+# Six fingers of half the device width in one diffusion: dummy, M1, M2,
+# M2, M1, dummy. Terminals 2 and 4 are the drains and the others are vss.
 load squarer_pair -force
 sg13g2::sg13_lv_nmos_draw [dict merge [sg13g2::sg13_lv_nmos_defaults] [list \
-    w 0.6 l $length nf 6 conn_gates 0 topc 1 botc 0 \
+    w $drawn l $length nf 6 conn_gates 0 topc 1 botc 0 \
     viasrc 0 viadrn 0 viagate 0 doports 0]]
 
 # The generator draws at the origin of the edit cell, so the pair is
@@ -47,6 +50,16 @@ load squarer -force
 snap internal
 box values ${centre}um ${origin}um ${centre}um ${origin}um
 flatten -doinplace [getcell squarer_pair child 0 0]
+
+# Magic rounds each half of a centred finger to its 5 nm grid, so the
+# fingers are drawn 0.74 um wide and trimmed to 0.735 um at their lower
+# edge, where the poly runs on as before.
+box values 0um ${drawnlow}um ${width}um ${difflow}um
+erase nmos
+erase ndiff
+for {set i 0} {$i < 6} {incr i} {
+    rect poly [expr {[gate $i] - $length / 2}] $drawnlow [expr {[gate $i] + $length / 2}] $difflow
+}
 
 # ----------------------------------------------------------------------
 # Substrate tie and vss rail
