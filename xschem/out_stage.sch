@@ -86,7 +86,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 200 200 0 0 {name=MTIA l=0.18u w=32u ng=8 m=1 mod
 T {L 0.18 um: its higher Vth lifts tin above the MCENT Vdsat, and the gate cap against Rf stays small; source on MST} 240 240 0 0 0.2 0.2 {}
 C {lab_pin.sym} 220 170 0 0 {name=l41 lab=out}
 C {lab_pin.sym} 180 200 0 0 {name=l42 lab=tin}
-C {lab_pin.sym} 220 230 0 0 {name=l43 lab=vss}
+C {lab_pin.sym} 220 230 0 0 {name=l43 lab=ts}
 C {lab_pin.sym} 220 200 0 0 {name=l44 lab=vss}
 C {sg13g2_pr/rppd.sym} 500 100 0 0 {name=RF w=0.5u l=222u model=rppd body=vss spiceprefix=X b=0 m=1}
 T {about 115 kohm for FS near 185 mV; 0.5 um width keeps its end caps small} 520 80 0 0 0.2 0.2 {}
@@ -103,8 +103,8 @@ C {lab_pin.sym} 1080 100 0 0 {name=l50 lab=ncent}
 C {lab_pin.sym} 1120 130 0 0 {name=l51 lab=vss}
 C {lab_pin.sym} 1120 100 0 0 {name=l52 lab=vss}
 T {power-down} 1400 -460 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -360 0 0 {name=MSW l=0.13u w=24u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {cuts the squarer path through MD2 and MC2; W 24 um keeps its drop under 3 mV at 21 uA at fast_cold} 1440 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -360 0 0 {name=MSW l=0.13u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {cuts the squarer path through MD2 and MC2; W 20 um keeps its drop under 3 mV, and it leaks 55 nA in power-down at fast} 1440 -420 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1420 -390 0 0 {name=l101 lab=vdd}
 C {lab_pin.sym} 1380 -360 0 0 {name=l102 lab=pdr}
 C {lab_pin.sym} 1420 -330 0 0 {name=l103 lab=vsw}
@@ -157,3 +157,9 @@ C {lab_pin.sym} 2020 -290 0 0 {name=l605 lab=rfb}
 C {lab_pin.sym} 1980 -260 0 0 {name=l606 lab=pdb}
 C {lab_pin.sym} 2020 -230 0 0 {name=l607 lab=fb}
 C {lab_pin.sym} 2020 -260 0 0 {name=l608 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -160 0 0 {name=MST l=0.13u w=36u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {source switch of MTIA, so that in power-down MTIA leaks through a stack instead of drawing 0.12 uA from the load at fast; 20 ohm degenerates its 1 mS by 2 %} 2040 -220 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2020 -190 0 0 {name=l701 lab=ts}
+C {lab_pin.sym} 1980 -160 0 0 {name=l702 lab=pdb}
+C {lab_pin.sym} 2020 -130 0 0 {name=l703 lab=vss}
+C {lab_pin.sym} 2020 -160 0 0 {name=l704 lab=vss}
