@@ -576,10 +576,13 @@ iq_balance   pair, DC points of each channel, the other      gain_balance_pct
              carrier at zero
 crosstalk    pair, x full scale, yq zero, yi off and on      crosstalk_pct
 iq_model     as model, for each channel of the pair          max_error_pct
+wake         pd high, low, high for 20 us, low, a 300 ns     pd_current_ua, wake_us
+             pulse, against the working point
+wake_iq      as wake, on the pair                            pd_current_ua, wake_us
 ===========  ==============================================  ==============================
 
-The startup bench takes its final values from the operating point at the
-full supply and the same corner. That point's reference current must lie
+The startup and wake benches take their final values from the operating
+point at the full supply and the same corner, with pd low. That point's reference current must lie
 within 0.5 to 2 times the 3 uA design current, and a line that never
 enters its 1 % band is reported as the whole 50 us record.
 
@@ -594,11 +597,13 @@ runs ngspice on the netlists that signoff gives it. Its fit is tested in
 tests/test_fit.py on synthetic grids of known K, offsets and c3, and on
 truncated and garbled records, which must fail.
 
-Two circuit faults are planted in copies of the project by signoff. A
+Three circuit faults are planted in copies of the project by signoff. A
 start-up detector wired to pbias must fail the startup row, and a V-I
 tail source drawn with seven fingers instead of eight must fail the
 x_offset row through the fitted model (9.4 to 16.2 mV at the three
-corners, against within 5 mV). Two layout faults are planted in
+corners, against within 5 mV). A start-up pull-up whose gate is wired to
+pdb instead of pdr is off whenever the channel runs, so the reference
+does not restart after a power-down and the wake row fails (@FAULT_WAKE@). Two layout faults are planted in
 signoff/spequad_core.toml. In the pair, the Q channel's y converter
 wired to the in-phase carrier pins must fail the gain_balance row, since
 with yi at zero that channel then gives no full-scale output (-100 % at
@@ -606,7 +611,7 @@ the three corners).
 
 The benches of the pair (signoff/spequad_iq.toml) probe labelled nets
 of spequad_iq and the reference current of bias_ref, which stays a
-schematic there. The pair's stability rows are those of its servo. Each
+schematic there, as it does for the wake bench of spequad. The pair's stability rows are those of its servo. Each
 channel's transimpedance loop sees the same load as spequad's and was
 not opened again in the pair.
 

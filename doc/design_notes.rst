@@ -721,9 +721,20 @@ the core, the sigma at fast_cold is 24.1, 20.4 and 18.8 mV for 11c (rms
 21.2 mV), 26.8, 23.5 and 20.7 mV for the present sizes (rms 23.8 mV),
 and 24.1, 20.6 and 20.7 mV for the design before power-down (rms
 21.9 mV). 11c lowers the sigma by about a tenth, which does not hold
-20 mV, and on the row's own seeds it gave 24.3 mV once the power-down
-devices had changed the order of the draws. The core therefore keeps its
-sizes, and the row stays open with 24.1 mV on the present schematic
+20 mV at fast_cold, and on the row's own seeds it gave 24.3 mV once the
+power-down devices had changed the order of the draws.
+
+The core first kept its sizes. Its sign-off run with the power-down
+devices drawn then missed the quiescent_sigma row of spequad.toml at
+typical (22.37 mV over the row's 30 samples, extracted core), where the
+run before had given 16.96 mV. Two hundred samples at typical on the
+extracted core (the quiescent bench with ``--samples 100 --seed 1`` and
+``--seed 2``) give 19.7 and 18.4 mV for that design and 20.6 and 19.1 mV
+for the design before power-down, so the row's limit lies at the true
+sigma of both, and its 30 samples had passed and then missed it by the
+luck of the draws. 11c is therefore adopted for the locked corners,
+where its tenth is a margin, while the item at fast_cold stays open
+with 21.5 mV over its row's 30 samples on the present schematic
 (``signoff sim signoff/crossings.toml quiescent --corner fast_cold``).
 
 4. Layout
@@ -1260,19 +1271,22 @@ and opened the source of MTIA still drew 0.37 uA from the load, through
 the well diode of MCG, whose well sits on sq1 near vss. MSRF, which
 opens RF and CF instead, leaves only the drain leakage of MTIA on out.
 
-The present design draws the currents in the next table with pd at 90 %
-of vdd (wake testbench, pd current row).
+The larger squarers of attempt 11 (section 3.4) tunnel more through
+their gates, which R_L holds at vdd in power-down, and took the pair to
+0.995 uA at fast. MST now opens the source of MTIA, whose drain leaked
+0.12 uA per channel from the load, and MSW was narrowed from 24 to
+20 um. The present design draws the currents in the next table with pd
+at 90 % of vdd (wake testbench, pd current row, schematic).
 
-==============  ==========  ===========  ============
-Corner          vdd (uA)    load (uA)    total (uA)
-==============  ==========  ===========  ============
-spequad fast    0.40        0.10         0.51
-spequad_iq fast 0.68        0.20         0.89
-==============  ==========  ===========  ============
+================  ==========  ===========  ============
+Top at fast       vdd (uA)    load (uA)    total (uA)
+================  ==========  ===========  ============
+spequad           0.43        0.02         0.45
+spequad_iq        0.74        0.04         0.78
+================  ==========  ===========  ============
 
-Per channel at fast, gate tunnelling of the four squarer devices (their
-gates sit at vdd through R_L) takes 0.12 uA, the drain of MTIA 0.12 uA
-from the load and MLOAD, MSW 0.07 uA, and each input inverter 0.04 uA.
+Per channel at fast, gate tunnelling of the four squarer devices takes
+0.18 uA, MSW 0.055 uA, and each input inverter about 0.02 uA.
 
 8.2 Cost in operation
 ---------------------
@@ -1284,17 +1298,20 @@ crossings are given in the next table.
 =================  ==========  ==========================================
 Switch             Drop (mV)   Effect
 =================  ==========  ==========================================
-MSW                1.2 to 2.2  sq2 lower, MSWR gives MRD 1.0 to 1.9 mV
-MSF                2.3 to 3.6  sinks, copied by MFS within 0.17 mV
+MSW                1.4 to 2.7  sq2 lower, MSWR gives MRD 1.0 to 1.9 mV
+MSF                2.3 to 3.6  sinks, copied by MFS within 0.13 mV
 MSR                0.9 to 1.3  replica chain, 0.3 % of its 90 kohm
 MSN2               0.1 to 0.3  reference, 0.3 % of the current
 =================  ==========  ==========================================
 
-The least margins over the ten corners stay at 67.8 mV (common gate),
-54.8 mV (sink, both at fast_low_wcs), 71.5 mV (output stage, slow_bcs),
-and the bandwidth at 29.8 MHz (fast_low_wcs). The supply current at
-typical is 277.6 uA on the schematic against 278.2 uA before, because
-MSN2 lowers the reference current by 0.3 %. The quiescent output moved
+With attempt 11 and every power-down device, the least margins over the
+ten corners are 69.9 mV (common gate) and 53.0 mV (sink, both at
+fast_low_wcs) and 70.2 mV (output stage, slow_bcs), the bandwidth is
+27.0 MHz (fast_low_wcs) and the transimpedance phase margin 55.7
+degrees (slow_bcs). Before attempt 11 was adopted, the power-down
+devices had lowered the supply current at typical from 278.2 to 277.6 uA
+on the schematic, because MSN2 lowers the reference current by 0.3 %,
+and the quiescent output had moved
 by -2.0 mV at typical and by -7.7 mV at fast (``signoff sim
 signoff/spequad.toml demod --schematic`` against the same run of the
 design before power-down), 6.7 mV of it because MCN no longer leaks
@@ -1328,8 +1345,8 @@ When pd falls the start-up branch starts the reference as after a
 supply ramp, and ncent is slewed up from vss by the servo. The wake
 testbench takes the time until the reference current and every bias
 line are within 1 % of their working values and out within 1 % of full
-scale of its own. Over the ten corners spequad wakes in 3.8 to 6.9 us
-(slow) and the pair in 6.1 to 9.6 us (slow_hot), and a 300 ns pulse
+scale of its own. Over the ten corners spequad wakes in 4.0 to 7.6 us
+(slow) and the pair in 6.3 to 10.1 us (slow_hot), and a 300 ns pulse
 wakes faster than a long power-down. In power-down out rests at the
 level of its load. It falls to near vss for about 3 us after pd falls,
 while ncent is still low, and it rises by up to 0.17 V for about 1 us

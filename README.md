@@ -123,7 +123,7 @@ xschem, a Python environment in build/venv from requirements.txt).
 |---|---|
 | `make demod` | Main job: the demod testbench at the typical corner, printing its figures |
 | `make layout` | Draws the leaves and the core with Magic into build/layout, and writes the netlist that LVS compares with |
-| `make crossings` | Each block's shortest bench, and the start-up, servo and demodulation benches of the pair, once at every crossing of signoff/crossings.toml, outside CI |
+| `make crossings` | Each block's shortest bench, the wake bench, and the start-up, servo, demodulation and wake benches of the pair, once at every crossing of signoff/crossings.toml, outside CI |
 | `make model` | Compiles model/spequad.va with OpenVAF into build/model/spequad.osdi |
 | `make records` | Fits the model at typical, then its phase sweep (64 phases), DC grid and x-path spectrum, and THD against amplitude on the transistors, into doc/records and doc/figures |
 | `make iq-sweep` | Fits the I/Q model of the demodulator pair at typical, then sweeps it over 64 phases into doc/records and doc/figures |
