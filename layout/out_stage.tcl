@@ -106,6 +106,7 @@ set rdrow    22.94
 set barlow    20.0
 set barhigh   20.9
 set mswleft   39.75
+set mswwidth  5.0
 set mswrfirst 47.1
 set pdjoint   46.5
 set pdrow     20.2
@@ -169,6 +170,14 @@ set fbrow       -3.0
 set msrfleft    90.8
 set fbvia       97.45
 
+# MST hangs from the vss rail under MTIA, centred on it. The rail tie
+# stops short of both, so that the ts plate can run straight down
+# between them on Metal1.
+set mstfirst   [expr {$mtiafirst + 4 * [pitch 0.18] - 3 * [pitch 0.13]}]
+set mstbottom  -6.38
+set tsplate    {78.37 -0.2 83.11 1.12}
+set railgap    {77.9 83.6}
+
 # Six segments of 36.77 um rather than six of 37 um, because each
 # segment adds two contact heads of 70 ohm and the shorter body keeps
 # the series total at the value of one 222 um resistor.
@@ -194,7 +203,7 @@ device out_stage_mrc    sg13_lv_pmos [concat $mos {w 3 l 0.5 nf 1 topc 1 botc 0}
 device out_stage_mrs    sg13_lv_nmos [concat $mos {w 2 l 2 nf 1 topc 1 botc 0}]
 device out_stage_mtia   sg13_lv_nmos [concat $mos {w 4 l 0.18 nf 8 topc 1 botc 0}]
 device out_stage_mcent  sg13_lv_nmos [concat $mos {w 6 l 12 nf 2 topc 1 botc 0}]
-device out_stage_msw    sg13_lv_pmos [concat $mos {w 6 l 0.13 nf 4 topc 1 botc 0}]
+device out_stage_msw    sg13_lv_pmos [concat $mos {w 5 l 0.13 nf 4 topc 1 botc 0}]
 device out_stage_mswr   sg13_lv_pmos [concat $mos {w 1.5 l 0.13 nf 1 topc 1 botc 0}]
 device out_stage_mht    sg13_lv_nmos [concat $mos {w 0.5 l 0.13 nf 1 topc 1 botc 0}]
 device out_stage_mino   sg13_lv_nmos [concat $mos {w 0.5 l 0.13 nf 1 topc 0 botc 1}]
@@ -202,6 +211,7 @@ device out_stage_mipo   sg13_lv_pmos [concat $mos {w 0.3 l 0.13 nf 1 topc 1 botc
 device out_stage_minr   sg13_lv_nmos [concat $mos {w 1 l 0.13 nf 1 topc 0 botc 1}]
 device out_stage_mipr   sg13_lv_pmos [concat $mos {w 2 l 0.13 nf 1 topc 1 botc 0}]
 device out_stage_msf    sg13_lv_nmos [concat $mos {w 3 l 0.13 nf 8 topc 0 botc 1}]
+device out_stage_mst    sg13_lv_nmos [concat $mos {w 6 l 0.13 nf 6 topc 0 botc 1}]
 device out_stage_msrf   sg13_lv_nmos [concat $mos {w 6 l 0.13 nf 2 topc 0 botc 1}]
 device out_stage_rf     rppd [list w 0.5 l $reslength nx 6 guard 0 bar 0 vias 0 doports 0]
 device out_stage_cf     cap_cmim {w 2.58 l 2.58 doports 0}
@@ -237,9 +247,14 @@ for {set x 58.4} {$x < $loadvdd + 1.1} {set x [expr {$x + 0.6}]} {
 }
 
 # vss rail over a substrate tie, the power-down strip below it
-tap psd 0.4 [expr {$width - 0.4}] 0.4
+lassign $railgap gapleft gapright
+tap psd 0.4 $gapleft 0.4
+tap psd $gapright [expr {$width - 0.4}] 0.4
 hline m2 0.4 0 $width 0.4
 for {set x 1.0} {$x < $width - 0.5} {set x [expr {$x + 1.0}]} {
+    if {$x > $gapleft - 0.3 && $x < $gapright + 0.3} {
+        continue
+    }
     rect via1 [expr {$x - 0.1}] 0.3 [expr {$x + 0.1}] 0.5
 }
 
@@ -338,7 +353,7 @@ via $rd $rdrow
 
 # vsw bar under the mirror row
 set barmiddle [expr {($barlow + $barhigh) / 2}]
-set mswright  [expr {$mswleft + 6.0}]
+set mswright  [expr {$mswleft + $mswwidth}]
 rect m1 $tapleft $barlow [expr {$mswright - 0.07}] $barhigh
 rect m2 $tapleft $barlow [expr {$mswleft + 2.45}] $barhigh
 for {set x 3.5} {$x < $mswleft} {set x [expr {$x + 1.0}]} {
@@ -347,7 +362,7 @@ for {set x 3.5} {$x < $mswleft} {set x [expr {$x + 1.0}]} {
 
 # MSW terminals, bottom up
 set mswcentre [expr {$bottom + 1.17}]
-place out_stage_msw [expr {$mswleft + 3.095}] $mswcentre 90
+place out_stage_msw [expr {$mswleft + $mswwidth / 2 + 0.095}] $mswcentre 90
 foreach name {vsw0 vdd1 vsw2 vdd3 vsw4} k {0 1 2 3 4} {
     set $name [expr {$bottom + 0.15 + 0.51 * $k}]
 }
@@ -368,11 +383,11 @@ rect m2 [expr {$mswleft + 0.05}] $barlow [expr {$mswleft + 2.45}] [expr {$vsw4 +
 # vdd up to the load1 tap, and along it to the spine
 set vddrow [expr {[dict get $rows load1] - 0.9}]
 foreach y [list $vdd1 $vdd3] {
-    for {set i 0} {$i < 5} {incr i} {
-        via [expr {$mswleft + 3.35 + 0.6 * $i}] $y
+    for {set x [expr {$mswleft + 3.35}]} {$x < $mswright - 0.3} {set x [expr {$x + 0.6}]} {
+        via $x $y
     }
 }
-rect m2 [expr {$mswleft + 3.2}] [expr {$bottom + 0.5}] [expr {$mswleft + 5.9}] $vddrow
+rect m2 [expr {$mswleft + 3.2}] [expr {$bottom + 0.5}] [expr {$mswright - 0.1}] $vddrow
 hline m2 $vddrow [expr {$mswleft + 3.2}] [expr {$vddspine + 0.15}] 0.5
 for {set x [expr {$mswleft + 3.35}]} {$x < $vddspine - 0.5} {set x [expr {$x + 1.0}]} {
     via $x $vddrow
@@ -384,7 +399,7 @@ set tapy     [expr {$bottom - 0.9}]
 set swrdrain [expr {$mswrfirst + [pitch 0.13]}]
 mos out_stage_mswr $mswrfirst $bottom 1.5 0.13 1
 via $mswrfirst [expr {$bottom + 0.65}]
-hline m2 [expr {$bottom + 0.65}] [expr {$mswleft + 5.85}] [expr {$mswrfirst + 0.15}]
+hline m2 [expr {$bottom + 0.65}] [expr {$mswright - 0.15}] [expr {$mswrfirst + 0.15}]
 down $swrdrain $bottom $tapy
 rect m1 [expr {$swrdrain - 0.13}] $barlow [expr {$mrdfirst + 2 * [pitch 1.0] + 0.13}] $barhigh
 
@@ -663,12 +678,13 @@ vline m1 $vssline 0.27 [expr {[lindex $mcentbottom 1] - 0.77}] 0.15
 # Transimpedance stage
 # ----------------------------------------------------------------------
 
-# MTIA, sources to the bottom tap, drains to out, gates to tin
+# MTIA, sources to the ts plate, drains to out, gates to tin
+lassign $tsplate tsleft tsbottom tsright tstop
 mos out_stage_mtia $mtiafirst $nmosbottom 4 0.18 8
 for {set i 0} {$i <= 8} {incr i} {
     set x [expr {$mtiafirst + $i * [pitch 0.18]}]
     if {$i % 2 == 0} {
-        down $x $nmosbottom 0.4
+        vline m1 $x $tsbottom [expr {$nmosbottom + 0.07}]
     } else {
         via $x $mtiarow
     }
@@ -676,6 +692,32 @@ for {set i 0} {$i <= 8} {incr i} {
 hline m2 $mtiarow [expr {$mtiafirst + [pitch 0.18] - 0.15}] [expr {$outline + 0.15}]
 strap $nmosbottom 4 [expr {$tinline - 0.15}] [expr {$mtiafirst + 8 * [pitch 0.18] - 0.15}]
 padvia $tinline $nmosbottom 4
+
+# MST below the rail. Its drains rise into the ts plate, which joins
+# them to the MTIA sources on Metal1 alone, because one via1 cut costs
+# about 10 ohm and the plate with its stubs about 0.15 ohm. Its sources
+# go up to the rail on Metal2 over the plate.
+set mstlast [expr {$mstfirst + 6 * [pitch 0.13]}]
+set msttop  [expr {$mstbottom + 6.0}]
+mos out_stage_mst $mstfirst $mstbottom 6 0.13 6 bottom
+rect m1 $tsleft $tsbottom $tsright $tstop
+for {set i 0} {$i <= 6} {incr i} {
+    set x [expr {$mstfirst + $i * [pitch 0.13]}]
+    if {$i % 2 == 0} {
+        vline m1 $x [expr {$msttop - 0.07}] $tsbottom
+    } else {
+        viafield via1 [expr {$x - 0.1}] [expr {$mstbottom + 0.6}] [expr {$x + 0.1}] [expr {$msttop - 0.15}]
+    }
+}
+rect m2 [expr {$mstfirst + [pitch 0.13] - 0.15}] [expr {$mstbottom + 0.55}] \
+    [expr {$mstlast - [pitch 0.13] + 0.15}] 0
+
+# MST gates to the pdb bus at both ends
+rect m1 [expr {$mstfirst - 0.75}] [expr {$mstbottom - 0.30}] \
+    [expr {$mstlast + 0.75}] [expr {$mstbottom - 0.14}]
+foreach x [list [expr {$mstfirst - 0.6}] [expr {$mstlast + 0.6}]] {
+    via $x $pdbrow
+}
 
 # tin wire and pin
 vline m2 $tinline [expr {$mcgrow - 0.15}] [expr {[lindex $mcentbottom 1] + 3.15}] 0.15
