@@ -44,13 +44,13 @@ loading figures are those that the model testbench measures at typical
 =====  =========  ===========================================================
 Pin    Direction  Function
 =====  =========  ===========================================================
-vdd    supply     1.08 to 1.32 V, 278 uA at typical
+vdd    supply     1.08 to 1.32 V, 284 uA at typical
 vss    supply     ground
 xp     input      electrode signal, positive, 0.2 V common mode, 3.9 pF
 xn     input      electrode signal, negative, as xp
 yp     input      carrier, positive, as xp
 yn     input      carrier, negative, as xp
-out    output     demodulated output around VDD/2, 734 ohm, for 2 pF and
+out    output     demodulated output around VDD/2, 757 ohm, for 2 pF and
                   100 kohm
 pd     input      power-down, active high, CMOS levels (section 11)
 =====  =========  ===========================================================
@@ -90,7 +90,7 @@ cycles at 0 degrees less the quiescent output, and it is signed.
 
 The figures in the next table come from one sign-off run of
 signoff/spequad.toml (signoff 1.6c, ``signoff run signoff/spequad.toml``,
-in the CI run of the present design).
+on the netlists of the present design).
 Corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 0 C, wcs
 resistors and capacitors) and fast (ff, 1.32 V, 85 C, bcs). signoff marks
 the extracted rows as met on the schematic because the bias and the V-I
@@ -99,23 +99,25 @@ converters have no layout.
 =======================================  ===================  =========  ========  ========  ========
 Figure                                   Limit                Source     typical   slow      fast
 =======================================  ===================  =========  ========  ========  ========
-In-phase output (mV)                     >= 55                extracted  93.0      113.8     62.2
+In-phase output (mV)                     >= 55                extracted  94.3      116.1     62.8
 In-phase output over FS                  0.47 to 0.53 (typ.)  extracted  0.510
-Full-scale output FS (mV)                                     extracted  182.4     221.5     123.1
-Quadrature rejection (dB)                >= 30                extracted  57.0      70.9      63.1
-THD, x 100 kHz full scale (%)            <= 2                 extracted  0.81      1.34      0.43
-x-path -3 dB bandwidth (MHz)             >= 20                extracted  35.6      32.1      38.4
-Supply current (uA)                      <= 300 (typ.)        extracted  277.9
-TIA loop phase margin (deg)              >= 45                extracted  58.1      57.6      59.8
-Centring servo phase margin (deg)        >= 45                extracted  64.6      67.3      64.8
-Start-up after a 10 us ramp (us)         <= 20                extracted  12.9      14.7      10.3
-Quiescent output less VDD/2 (mV)         within 50            extracted  0.2       10.0      -12.5
-Quiescent output sigma, 30 samples (mV)  <= 20                extracted  17.1      16.4      15.2
+Full-scale output FS (mV)                                     extracted  185.1     226.0     124.3
+Quadrature rejection (dB)                >= 30                extracted  54.5      90.9      59.1
+THD, x 100 kHz full scale (%)            <= 2                 extracted  0.81      1.34      0.44
+x-path -3 dB bandwidth (MHz)             >= 20                extracted  32.0      28.9      34.6
+Supply current (uA)                      <= 300 (typ.)        extracted  283.9
+TIA loop phase margin (deg)              >= 45                extracted  55.9      55.3      57.5
+Centring servo phase margin (deg)        >= 45                extracted  64.7      67.1      65.0
+Start-up after a 10 us ramp (us)         <= 20                extracted  11.7      15.2      10.6
+Quiescent output less VDD/2 (mV)         within 50            extracted  -0.3      10.8      -17.8
+Quiescent output sigma, 30 samples (mV)  <= 20                extracted  18.3      17.5      16.7
 x offset of the model fit (mV)           within 5             extracted  0.000     0.000     0.000
 y offset of the model fit (mV)           within 5             extracted  0.000     0.000     0.000
-Model against transistors, 8 phases (%)  <= 3 (typ.)          model      0.116     0.241     0.051
-x signal on vcg, worst (V/V)             <= 0.025             extracted  0.0034    0.0042    0.0023
-Harmonic rejection, 2nd and 3rd (dB)     >= 40                extracted  46.6      41.6      48.6
+Model against transistors, 8 phases (%)  <= 3 (typ.)          model      0.110     0.239     0.054
+x signal on vcg, worst (V/V)             <= 0.025             extracted  0.0048    0.0069    0.0031
+Harmonic rejection, 2nd and 3rd (dB)     >= 40                extracted  46.0      41.4      47.8
+Power-down current (uA)                  <= 1                 extracted  0.041     0.022     0.47
+Wake time from pd falling (us)           <= 20                extracted  4.9       7.7       4.1
 =======================================  ===================  =========  ========  ========  ========
 
 The model agreement row is judged at typical, and its figure at slow and
@@ -130,24 +132,24 @@ at full scale, against the carrier alone, as a share of the in-phase
 output. The worst case is the third harmonic at every corner (90
 degrees at slow, 0 degrees at typical and fast). At slow the x^2 term
 and a term that x and y form together (design notes, section 7.1)
-leave 1.6 dB of margin.
+leave 1.4 dB of margin.
 
 4.2 Mismatch
 ------------
 
 The mismatch rows use fixed-seed samples of the kit's mismatch models
 (extracted, same run). Over 100 samples at slow and at fast, every sample
-keeps the 90-degree output at least 30 dB below in-phase (least 38.6 dB
-at slow, 38.7 dB at fast), against at least 95 of 100. Feedthrough is
-judged at slow, 1.08 V, at 0 and 85 C over 100 samples: 97 and 98 of
-100 samples stay below 5 % of FS for x, and 100 of 100 for y at both
-temperatures, against at least 95 (the worst samples reach 6.00 % for x
-and 4.62 % for y). The sigma of the V-I converter a/b copy mismatch is
-0.25 % of a copy's full-scale current over 30 samples at slow, against
-the 0.5 % line of the feedthrough budget. Its mean is -0.55 %, the
-deliberate trim of the copies (section 8.1). The stretch goals give THD
-0.81 % at typical (at most 1 %, met) and a bandwidth of 32.1 to 38.4 MHz
-(at least 50 MHz, missed).
+keeps the 90-degree output at least 30 dB below in-phase (least 39.6 dB
+at slow and at fast), against at least 95 of 100. Feedthrough is judged
+at slow, 1.08 V, at 0 and 85 C over 100 samples: 100 of 100 samples stay
+below 5 % of FS for x and for y at both temperatures, against at least
+95 (the worst samples reach 4.19 % for x and 3.78 % for y). The sigma of
+the V-I converter a/b copy mismatch is 0.25 % of a copy's full-scale
+current over 30 samples at slow, against the 0.5 % line of the
+feedthrough budget. Its mean is -0.49 %, the deliberate trim of the
+copies (section 8.1). The stretch goals give THD 0.81 % at typical (at
+most 1 %, met) and a bandwidth of 28.9 to 34.6 MHz (at least 50 MHz,
+missed).
 
 4.3 Crossings
 -------------
@@ -162,33 +164,36 @@ crossings are ss at 1.08 V, 85 C (wcs), ff at 1.08 V, 85 C (bcs), ff at
 ==============================================  ============  ======================
 Figure (schematic)                              Limit         Least to greatest
 ==============================================  ============  ======================
-In-phase output (mV)                            >= 55         62.7 to 131.6
-Quadrature rejection (dB)                       >= 30         50.1 to 66.7
-Quiescent output less VDD/2 (mV)                within 50     -12.9 to 10.9
-x-path -3 dB bandwidth (MHz)                    >= 25         30.0 to 40.6
-TIA loop phase margin (deg)                     >= 45         58.4 to 64.5
-Centring servo phase margin (deg)               >= 45         60.8 to 69.6
-Start-up after a 10 us ramp (us)                <= 20         10.3 to 14.6
-Replica over squarer density                    0.9 to 1.1    0.925 to 1.091
-Common-gate Vds - Vdsat, least (mV)             >= 50         68.1
-Sink Vds - Vdsat, least (mV)                    >= 50         55.9
-Squarer Vds - Vdsat, least (mV)                 >= 50         136.5
-Output stage Vds - Vdsat, least (mV)            >= 50         72.1
-V-I converter Vds - Vdsat, least (mV)           >= 50         92.1
-Centring servo Vds - Vdsat, least (mV)          >= 50         74.1
-Pair phase error, fast_cold only (deg)          within 1      -0.82
-Quiescent output sigma, fast_cold only (mV)     <= 20         22.6
+In-phase output (mV)                            >= 55         63.1 to 132.9
+Quadrature rejection (dB)                       >= 30         48.8 to 64.6
+Quiescent output less VDD/2 (mV)                within 50     -18.6 to 11.8
+x-path -3 dB bandwidth (MHz)                    >= 25         27.0 to 36.3
+TIA loop phase margin (deg)                     >= 45         55.7 to 61.5
+Centring servo phase margin (deg)               >= 45         61.2 to 69.3
+Start-up after a 10 us ramp (us)                <= 20         10.6 to 15.2
+Wake time from pd falling, spequad (us)         <= 20         4.0 to 7.6
+Wake time from pd falling, spequad_iq (us)      <= 20         6.3 to 10.1
+Replica over squarer density                    0.9 to 1.1    0.914 to 1.073
+Common-gate Vds - Vdsat, least (mV)             >= 50         69.9
+Sink Vds - Vdsat, least (mV)                    >= 50         53.0
+Squarer Vds - Vdsat, least (mV)                 >= 50         130.6
+Output stage Vds - Vdsat, least (mV)            >= 50         70.2
+V-I converter Vds - Vdsat, least (mV)           >= 50         92.7
+Centring servo Vds - Vdsat, least (mV)          >= 50         74.8
+Pair phase error, fast_cold only (deg)          within 1      -0.86
+Quiescent output sigma, fast_cold only (mV)     <= 20         21.5
 ==============================================  ============  ======================
 
 At ff, 1.32 V, 0 C with bcs passives (fast_cold) the quiescent output
-sigma over 30 samples is 22.6 mV on the schematic, above the 20 mV held
-at the locked corners, and it is kept as an own row of crossings.toml.
-The replica sets 10.7 uA in each squarer device there against 7.9 uA at
-typical, and the squarer, sink and mirror errors grow with that current.
-Larger sinks, squarers and DC sources reached 19.7 mV on the schematic
-in an earlier run but leave the bandwidth 0.8 MHz above its crossing
-row, and they need a redrawn core, so the row is listed as open in
-signoff/pending. Single samples reach -47.5 and +38.0 mV there.
+sigma over 30 samples is 21.5 mV on the schematic, above the 20 mV
+held at the locked corners, and it is kept as an own row of
+crossings.toml. The replica sets 10.7 uA in each squarer device there
+against 7.9 uA at typical, and the squarer, sink and mirror errors grow
+with that current. The sinks (1800 um2) and squarers (10.8 um2) were
+enlarged for it, which lowers the sigma by about a tenth (21.2 mV rms
+over three seeds of 100 samples). The rest comes mostly from the
+squarers, the mirror and the loads, whose area costs x bandwidth, so the
+row is listed as open in signoff/pending.
 
 4.4 Noise
 ---------
@@ -203,17 +208,18 @@ no periodic noise analysis to add it.
 ================================================  =========
 Figure (extracted, typical)                       Value
 ================================================  =========
-Input noise density at 250 kHz (nV/rtHz)          856
-Input noise, 1 kHz to 10 MHz (uV rms)             2480
-Output noise, 1 kHz to 10 MHz (uV rms)            2390
-Share of output noise power from rppd (%)         5.3
+Input noise density at 250 kHz (nV/rtHz)          849
+Input noise, 1 kHz to 10 MHz (uV rms)             2519
+Output noise, 1 kHz to 10 MHz (uV rms)            2457
+Share of output noise power from rppd (%)         5.1
 ================================================  =========
 
 The own row rppd_noise requires at least 1 % of the output noise power
 from the rppd resistors, so that their noise is known to be modelled.
-Of the device noise power in that run, the core gives 75 %, the x and y
-V-I converters 11 % and 12 %, and the bias 2.5 %. The pair devices of
-the V-I converters are the largest single generators (2 to 4.7 % each).
+Of the device noise power in the run of the design before power-down,
+the core gave 75 %, the x and y V-I converters 11 % and 12 %, and the
+bias 2.5 %. The pair devices of the V-I converters were the largest
+single generators (2 to 4.7 % each).
 The y converter adds noise although x is zero, because each pair side is
 split into two copies (a and b) whose noise is not correlated, so the
 noise of one copy reaches one squarer only and the quarter-square
@@ -243,9 +249,9 @@ Each caption names the run that made it.
    x-path response with y at full-scale DC, normalised to 10 kHz. Solid:
    extracted core, sign-off run of signoff/spequad.toml. Dashed:
    schematic, ``signoff sim signoff/spequad.toml bandwidth --schematic``
-   (``make plots``). The -3 dB frequency is 37.8, 34.5 and 40.6 MHz on
-   the schematic against 35.6, 32.1 and 38.4 MHz extracted at typical,
-   slow and fast. The response rises about 1.7 dB near 17 MHz, because
+   (``make plots``). The -3 dB frequency is 33.7, 30.9 and 36.2 MHz on
+   the schematic against 32.0, 28.9 and 34.6 MHz extracted at typical,
+   slow and fast. The response rises about 1.6 dB near 18 MHz, because
    the gate capacitance of the V-I pair bypasses the pair's own source
    resistance.
 
@@ -272,7 +278,7 @@ Each caption names the run that made it.
 
 .. figure:: figures/core_layout.png
 
-   The drawn core spequad_core, 271.8 um by 96.6 um (``make plots``).
+   The drawn core spequad_core, 391.4 um by 96.6 um (``make plots``).
 
 6. Behavioural model
 ====================
@@ -311,24 +317,24 @@ signoff/spequad.toml).
 =====================================  ==========  ==========  ==========
 Parameter                              typical     slow        fast
 =====================================  ==========  ==========  ==========
-K (1/V)                                4.872       6.153       3.197
-Vq (mV)                                600.5       550.6       647.5
+K (1/V)                                4.944       6.279       3.229
+Vq (mV)                                600.1       551.5       642.2
 ox (mV)                                0.000       0.000       0.000
 oy (mV)                                0.000       0.000       0.000
-c3 (1/V^2)                             -0.708      -1.149      -0.389
-fp (MHz)                               38.8        34.5        42.6
+c3 (1/V^2)                             -0.710      -1.149      -0.392
+fp (MHz)                               34.7        31.0        38.3
 cin (pF)                               3.90        3.78        4.02
-rout (ohm)                             733         822         632
-idd (uA)                               278.3       205.9       381.5
-Fit residual, worst (% of FS)          0.59        0.57        0.35
-x-path delay at 250 kHz (ns)           51.9        56.0        48.6
-Model against transistors (% of FS)    0.116       0.241       0.051
+rout (ohm)                             757         855         656
+idd (uA)                               284.3       211.0       388.1
+Fit residual, worst (% of FS)          0.62        0.54        0.38
+x-path delay at 250 kHz (ns)           54.4        58.6        51.1
+Model against transistors (% of FS)    0.110       0.239       0.054
 =====================================  ==========  ==========  ==========
 
 
 rin is left at 1 Tohm, since the inputs are gates. The model does not
 carry the delay of the x path. From the pins, the transistors lag about
-52 ns at 250 kHz, far more than the 4.1 ns of a pole at 38.8 MHz. The
+54 ns at 250 kHz, far more than the 4.6 ns of a pole at 34.7 MHz. The
 lag is already present at the inputs of the adder-subtractors, 14.5
 degrees at 1 MHz while the magnitude there is flat within 1 %
 (schematic, typical, development testbench benches/dev/x_lag.sp). x and
@@ -356,14 +362,14 @@ Spectrum, THD at 200 / 250 / 300 mV of x (%)              make spectrum      0.7
 
 
 On the transistors (extracted core, ``make thd-amplitude``) THD at
-typical is 0.084, 0.23, 0.46, 0.81, 1.29 and 1.95 % at 50 to 300 mV of
+typical is 0.085, 0.23, 0.46, 0.81, 1.29 and 1.96 % at 50 to 300 mV of
 x, so the model falls short by 0.04 points at 50 mV, where the even term
-that it leaves out dominates, and by 0.05 to 0.22 points above. At slow
+that it leaves out dominates, and by 0.05 to 0.23 points above. At slow
 the transistors exceed the 2 % of the THD row above full scale (2.21 %
-at 250 mV and 3.47 % at 300 mV), and they stay within it at full scale
+at 250 mV and 3.48 % at 300 mV), and they stay within it at full scale
 at every corner. At 90 degrees the model's output is 0.002 % of FS from
 its quiescent output, which gives quadrature rejection on the model of
-88 dB against 57.0 dB on the transistors. The model holds no mismatch
+88 dB against 54.5 dB on the transistors. The model holds no mismatch
 and no difference between the x and y paths, so it cannot stand in for
 the transistors in a quadrature figure.
 
@@ -385,13 +391,13 @@ level-shift the electrode signal and the carrier to 0.2 V.
 Saturation headroom in the adder-subtractor is the tightest constraint.
 The summing nodes sit at one squarer Vgs and swing about +-0.18 V at full
 scale, while vb must stay above the sink Vdsat. At ff, 1.08 V, 85 C with
-wcs passives the common-gate devices keep 68 mV and the sinks 56 mV of
+wcs passives the common-gate devices keep 70 mV and the sinks 53 mV of
 Vds - Vdsat (schematic, signoff/crossings.toml). In the output stage, sq2
 sits one PMOS Vsg below the supply and tin one TIA Vgs above ground, and
-the output-stage devices between them keep 71 mV or more (schematic, same
+the output-stage devices between them keep 70 mV or more (schematic, same
 run). The full-scale output follows the squarer beta, RF and the
 transimpedance loop gain, of which only the resistor ratios track, so FS
-spreads from 0.67 of typical at fast to 1.21 of typical at slow
+spreads from 0.67 of typical at fast to 1.22 of typical at slow
 (extracted, section 4.1).
 
 7.3 Fourth-order term
@@ -401,7 +407,7 @@ The squarers follow the square law only approximately at the overdrive
 that this headroom allows. Each squarer pair cancels its odd terms, so
 its next term is of fourth order in its drive, and the quarter-square
 difference turns it into (x + y)^4 - (x - y)^4 = 8 x y (x^2 + y^2). The
-model carries that term as c3, with c3 = -0.708 /V^2 at typical. It
+model carries that term as c3, with c3 = -0.710 /V^2 at typical. It
 sets most of the THD (0.75 % on the model against 0.81 % on the
 transistors at full scale, typical).
 
@@ -415,10 +421,10 @@ the next table.
 ================================================  =======================
 Term left out of the model                        At full scale (% of FS)
 ================================================  =======================
-x^2 y^2 (fourth order)                            0.40
+x^2 y^2 (fourth order)                            0.41
 x^4 and y^4 (fourth order)                        0.02
 x^3 y against x y^3, unequal part (fourth order)  0.00
-x^2 and y^2 (second order)                        0.20
+x^2 and y^2 (second order)                        0.22
 ================================================  =======================
 
 The x^2 y^2 term is the neglected fourth-order term. It has the form
@@ -426,10 +432,10 @@ The x^2 y^2 term is the neglected fourth-order term. It has the form
 squarers, while x^2 and y^2 remain where the two squarer paths differ in
 gain. All three are even in x, so they add a second harmonic in the x
 path that the model does not show: at 50 mV of x the transistors give
-0.084 % THD against 0.046 % on the model (section 6.3). Along one y line
-the transistors depart up to 1.40 % of FS from a straight line in x,
+0.085 % THD against 0.046 % on the model (section 6.3). Along one y line
+the transistors depart up to 1.42 % of FS from a straight line in x,
 against 1.13 % on the model (``make linearity``). The demodulated
-outputs still agree within 0.116 % of FS at eight phases, which bounds
+outputs still agree within 0.110 % of FS at eight phases, which bounds
 what these terms add to the main figure.
 
 8. Circuit
@@ -451,9 +457,12 @@ fall with it. The adder-subtractor for the sum (add_sub) takes x and y
 straight and the one for the difference takes y crossed. Its inputs are
 the sources of four common-gate NMOS devices held at vb by vcg, above
 four NMOS sinks that remove the V-I quiescent current plus Ib. The two
-common-gate drains of each side sum into one 36 kohm rppd load.
+common-gate drains of each side sum into one 36 kohm rppd load. The
+sinks (W = 120 um, L = 15 um) are large for the offset of the quiescent
+output, and their sources meet on foot, the power-down switch of the
+core.
 
-Each squarer is an NMOS pair (W = 1.2 um, L = 6 um) driven with opposite
+Each squarer is an NMOS pair (W = 1.47 um, L = 7.35 um) driven with opposite
 signals, so the linear terms cancel in its joined drains. Each device
 carries about 7.9 uA at typical. In the output stage, PMOS DC sources on
 the replica line psq (MQ1 and MQ2) supply about half of each squarer's
@@ -522,7 +531,9 @@ Metal3 from pins at the bottom edge. The leaves use Metal1 and Metal2,
 the routing between them Metal2 to Metal4. The squarer pairs are common
 centroid, the add_sub sinks, common-gate devices and loads interdigitated
 in common-centroid groups with dummies, and MQ1 with MQ2 and MD2 with MC2
-interdigitated. The drawn core measures 271.8 um by 96.6 um. Its
+interdigitated. The power-down devices sit in a strip under out_stage,
+and the sink sources of both cells meet on a Metal5 trunk to MSF. The
+drawn core measures 391.4 um by 96.6 um. Its
 figures from the sign-off run of signoff/spequad_core.toml are given in
 the next table.
 
@@ -533,7 +544,7 @@ DRC, kit KLayout deck                          no error       0
 LVS against leaves and core netlist            match          match
 LU.b, farthest N+ from a tie (um), own script  <= 20          10.63
 Space beside wide metal less required (um)     >= 0           0.06
-x-path bandwidth, extracted core (MHz)         >= 20          31.4 to 37.8
+x-path bandwidth, extracted core (MHz)         >= 20          28.9 to 34.6
 =============================================  =============  ==========
 
 9. Verification
@@ -603,7 +614,8 @@ tail source drawn with seven fingers instead of eight must fail the
 x_offset row through the fitted model (9.4 to 16.2 mV at the three
 corners, against within 5 mV). A start-up pull-up whose gate is wired to
 pdb instead of pdr is off whenever the channel runs, so the reference
-does not restart after a power-down and the wake row fails (@FAULT_WAKE@). Two layout faults are planted in
+does not restart after a power-down and the wake row fails (29.9 us at
+typical and slow, where only leakage lifts the injector gate). Two layout faults are planted in
 signoff/spequad_core.toml. In the pair, the Q channel's y converter
 wired to the in-phase carrier pins must fail the gain_balance row, since
 with yi at zero that channel then gives no full-scale output (-100 % at
@@ -640,7 +652,7 @@ model testbench measures at typical (extracted cores).
 =====  =========  ===========================================================
 Pin    Direction  Function
 =====  =========  ===========================================================
-vdd    supply     1.08 to 1.32 V, 492 uA at typical
+vdd    supply     1.08 to 1.32 V, 498 uA at typical
 vss    supply     ground
 xp     input      electrode signal, positive, 0.2 V common mode, 7.8 pF
 xn     input      electrode signal, negative, as xp
@@ -649,7 +661,7 @@ yip    input      in-phase (sine) carrier, positive, 0.2 V common mode,
 yin    input      in-phase carrier, negative, as yip
 yqp    input      quadrature (cosine) carrier, positive, as yip
 yqn    input      quadrature carrier, negative, as yip
-outi   output     in-phase output around VDD/2, 734 ohm, for 2 pF and
+outi   output     in-phase output around VDD/2, 757 ohm, for 2 pF and
                   100 kohm
 outq   output     quadrature output, as outi
 pd     input      power-down of both channels, as pd of spequad
@@ -666,7 +678,7 @@ atan2(Q, I) and leaves the magnitude. A source impedance other than
 
 The figures in the next table come from one sign-off run of
 signoff/spequad_iq.toml (signoff 1.6c, ``signoff run
-signoff/spequad_iq.toml``, in the CI run of the present design), with
+signoff/spequad_iq.toml``, on the netlists of the present design), with
 both cores extracted and the bias and the V-I converters as schematics.
 The rows are the project's own. In-phase outputs are taken against each
 channel's own carrier, the phase error as atan2(Q, I) less the applied
@@ -676,24 +688,26 @@ that of I, less one, from DC points.
 =========================================  =============  ========  ========  ========
 Figure (extracted)                         Limit          typical   slow      fast
 =========================================  =============  ========  ========  ========
-In-phase output, I (mV)                    >= 55          93.1      114.1     62.2
-In-phase output, Q (mV)                    >= 55          93.0      113.9     62.2
-Quadrature rejection, I (dB)               >= 30          40.8      41.5      42.3
-Quadrature rejection, Q (dB)               >= 30          49.1      46.9      46.1
-Phase error at 45 deg (deg)                within 1       -0.37     -0.39     -0.36
-Phase error at 135 deg (deg)               within 1       -0.66     -0.55     -0.54
+In-phase output, I (mV)                    >= 55          94.4      116.4     62.8
+In-phase output, Q (mV)                    >= 55          94.4      116.2     62.8
+Quadrature rejection, I (dB)               >= 30          40.5      41.3      41.9
+Quadrature rejection, Q (dB)               >= 30          49.9      47.3      46.5
+Phase error at 45 deg (deg)                within 1       -0.37     -0.39     -0.37
+Phase error at 135 deg (deg)               within 1       -0.69     -0.55     -0.57
 Gain balance (%)                           within 0.2     0.000     0.000     0.000
-Crosstalk into Q (% of in-phase)           <= 1           0.0001    0.0005    0.0005
-Supply current (uA)                        <= 540 (typ.)  491.6
-Start-up after a 10 us ramp (us)           <= 20          14.5      16.1      11.4
-x signal on vcg, worst (V/V)               <= 0.025       0.0054    0.0079    0.0033
-Centring servo phase margin (deg)          >= 45          68.6      70.8      68.8
+Crosstalk into Q (% of in-phase)           <= 1           0.0000    0.0002    0.0002
+Supply current (uA)                        <= 540 (typ.)  497.8
+Start-up after a 10 us ramp (us)           <= 20          14.1      17.4      12.6
+x signal on vcg, worst (V/V)               <= 0.025       0.0068    0.0103    0.0041
+Centring servo phase margin (deg)          >= 45          68.6      70.6      68.9
+Power-down current (uA)                    <= 1           0.081     0.043     0.83
+Wake time from pd falling (us)             <= 20          7.6       10.2      6.9
 =========================================  =============  ========  ========  ========
 
 The two channels differ in quadrature rejection with no mismatch,
 because x lags both carriers alike. The I output at 90 degrees and the
 Q output at 0 degrees hold that lag with opposite signs, on top of the
-same even-term DC (about 0.33 mV at typical), so one residual adds and
+same even-term DC (about 0.37 mV at typical), so one residual adds and
 the other cancels. The same even term turns the angle at 135 degrees by
 about 0.3 degrees beyond the lag of 0.37 degrees, and at 45 degrees not
 at all. The iq_demod bench prints the two parts (phase_lag_135_deg and
@@ -709,11 +723,11 @@ mismatch that coupling is below 1 uV.
 -------------------------------
 
 Over 30 fixed-seed mismatch samples (same run, extracted cores), the
-gain balance has a sigma of 0.66 % at slow and 0.55 % at fast, against
+gain balance has a sigma of 0.58 % at slow and 0.56 % at fast, against
 at most 1 %. The full-scale output of one channel spreads more (sigma
 2.1 % at slow and 1.2 % at fast), because the reference current sets
 both gains, and its share cancels in the ratio. The quiescent outputs
-of the two channels spread independently (sigma 16.4 and 16.8 mV at
+of the two channels spread independently (sigma 17.5 and 12.9 mV at
 slow).
 
 10.4 Model
@@ -723,10 +737,10 @@ The I/Q model is two instances of the Verilog-A model of section 6 on
 shared x pins, each with the parameters fitted to its own channel on the
 pair's transistors at the run's corner (``python3 -m spequad.model
 iq-bench``, bench iq_model). At typical (same run, extracted cores) the
-model lies within 0.076 % of FS of the transistors at eight phases on
-outi and 0.057 % on outq, against at most 3 %. The fits of the two
-channels agree to four digits: K 4.871 /V, c3 -0.709 /V2, pole
-40.0 MHz, 3.92 pF on each pin of each channel and 733 ohm at each
+model lies within 0.081 % of FS of the transistors at eight phases on
+outi and 0.060 % on outq, against at most 3 %. The fits of the two
+channels agree to four digits: K 4.943 /V, c3 -0.710 /V2, pole
+35.7 MHz, 3.92 pF on each pin of each channel and 757 ohm at each
 output.
 
 .. figure:: figures/iq_sweep.png
@@ -749,24 +763,92 @@ The pair's start-up, servo and demodulation benches were run once on the
 schematic at the seven crossings of signoff/crossings.toml (``signoff
 sim signoff/crossings.toml startup_iq servo_iq iq_demod --corner ...
 --samples 0``, as ``make crossings`` runs them). Start-up lies within
-12.1 to 15.9 us, the servo keeps 65.2 to 72.7 degrees, the in-phase
-output is 62.7 mV or more and the quadrature rejection 39.3 dB or more.
-The worse phase error of 45 and 135 degrees lies between -0.36 and
--0.82 degrees, the most at ff,
-1.32 V, 0 C with bcs passives. Before the V-I copies were trimmed it
-reached -1.04 degrees there, so that case is kept as the own row
-phase_error_fast_cold of crossings.toml.
+12.0 to 16.9 us, the servo keeps 65.5 to 72.5 degrees, the in-phase
+output is 63.1 mV or more and the quadrature rejection 38.9 dB or more.
+The worse phase error of 45 and 135 degrees lies between -0.38 and
+-0.86 degrees, the most at ff, 1.32 V, 0 C with bcs passives. Before
+the V-I copies were trimmed it reached -1.04 degrees there, so that case
+is kept as the own row phase_error_fast_cold of crossings.toml.
 
-@POWERDOWN@
+11. Power-down
+==============
+
+11.1 Operation
+--------------
+
+pd stops the whole IP (spequad and spequad_iq alike). It is active high
+and needs CMOS levels only, because bias_ref and each core restore it
+with two inverters of their own, whose threshold lies near 0.4 V. Every
+testbench drives pd through 1 kohm at 10 % of vdd for low and 90 % of
+vdd for high, with 10 ns edges.
+
+In power-down bias_ref holds its lines off and opens the replica chain
+and the servo divider at their tops, and each core opens the common
+source of its mirror, the sources of its eight sinks, and RF. out then
+rests at the level of its load (VDD/2 for the specified 100 kohm and
+2 pF), and draws no current from it beyond the leakage given below.
+When pd falls, the start-up branch starts the reference as after a
+supply ramp, and the centring servo brings ncent up from vss. out dips
+to near vss for about 2 us during the wake and rises by up to 0.17 V for
+less than 1 us when pd rises (figure below).
+
+.. figure:: figures/wake.png
+
+   Reference current and out through the pd cycles of the wake
+   testbench at the three corners, extracted core (sign-off run of
+   signoff/spequad.toml, ``make plots``).
+
+11.2 Characteristics
+--------------------
+
+The figures in the next table come from the sign-off runs of
+signoff/spequad.toml and signoff/spequad_iq.toml (cores extracted, the
+bias and the V-I converters as schematics). The power-down current is
+the mean current from vdd, plus any current that the outputs draw from
+their load, over the last 5 us of a 20 us power-down entered from
+operation. The wake time runs from pd falling until the reference
+current and every bias line are within 1 % of their working values and
+each output within 1 % of its full-scale output of its working value,
+the worst of two long power-downs and a 300 ns pulse.
+
+=========================================  ===========  ========  ========  ========
+Figure (extracted)                         Limit        typical   slow      fast
+=========================================  ===========  ========  ========  ========
+spequad, power-down current (uA)           <= 1         0.041  0.022  0.47
+spequad, wake time (us)                    <= 20        4.9  7.7  4.1
+spequad_iq, power-down current (uA)        <= 1         0.081  0.043  0.83
+spequad_iq, wake time (us)                 <= 20        7.6  10.2  6.9
+=========================================  ===========  ========  ========  ========
+
+At fast most of the power-down current of a channel is gate tunnelling
+of the four squarer devices, whose gates R_L holds at vdd (about
+0.12 uA), the drain leakage of MTIA from the load (about 0.12 uA), MSW
+(0.07 uA) and the input inverter. On the schematic at the seven
+crossings of signoff/crossings.toml the wake time is 4.0 to 7.6 us for spequad
+and 6.3 to 10.1 us for the pair (sign-off run of crossings.toml). The switches
+cost no row its margin, and their drops in operation are 3.6 mV or less
+(design notes, section 8.2).
+
+11.3 Duty cycle
+---------------
+
+A channel that measures for 10 ms in every second draws on average
+0.01 times its supply current plus 0.99 times its power-down current:
+2.88 uA for spequad and 5.06 uA for spequad_iq at typical, from the
+figures above and the supply current of sections 4.1 and 10.2. The
+current during a wake is part of the 10 ms. The output is valid once
+the wake time has passed, so a measurement should start 11 us
+after pd falls.
+
 12. Open items
 ==============
 
 signoff/pending lists every open item, and CI prints it after each run.
 One measured miss stands. The quiescent output sigma at ff, 1.32 V, 0 C
-with bcs passives is 22.6 mV over 30 samples on the schematic, against
-the 20 mV held at the locked corners (section 4.3). Ten attempts are
-recorded in the design notes, and the change that came closest needs a
-redrawn core. The kit's KLayout deck checks the space beside wide metal
+with bcs passives is 21.5 mV over 30 samples on the schematic, against
+the 20 mV held at the locked corners (section 4.3). Eleven attempts are
+recorded in the design notes, and the last, larger sinks and squarers,
+is built. The kit's KLayout deck checks the space beside wide metal
 only between a wide line and a narrower one, so that item stands as a
 'tool:' row, and the project's own measurement of LU.b and of that
 space (section 8.3) stands in for it. The layout of the V-I converters,

@@ -861,6 +861,18 @@ The failures below were met in the testbenches themselves.
        .param into its point file.
      - A .param is not visible to let in a control block.
      - The design current (3 uA) is written as a literal.
+   * - One of 30 mismatch samples of the pair at slow gave a gain
+       balance of 31 %, which took the row's sigma to 5.7 %.
+     - The operating point with x and yi at +FS failed to converge
+       (gmin and source stepping both failed), and the deck read a
+       value from the failed point. A ramp in a transient reached the
+       expected output, 0.775 V.
+     - rshunt of 1 Tohm from every node to ground in every
+       configuration, which converges to the same 0.775 V.
+   * - The first wake windows and power-down averages ended at the
+       middle of the next pd edge and took in part of it.
+     - The circuit reacts before pd reaches the middle of its swing.
+     - Both end 50 ns before the next edge.
 
 6. Model
 ========
@@ -1348,9 +1360,9 @@ line are within 1 % of their working values and out within 1 % of full
 scale of its own. Over the ten corners spequad wakes in 4.0 to 7.6 us
 (slow) and the pair in 6.3 to 10.1 us (slow_hot), and a 300 ns pulse
 wakes faster than a long power-down. In power-down out rests at the
-level of its load. It falls to near vss for about 3 us after pd falls,
-while ncent is still low, and it rises by up to 0.17 V for about 1 us
-when pd rises.
+level of its load. It falls to near vss for about 2 us after pd falls,
+while ncent is still low, and it rises by up to 0.17 V for less than
+1 us when pd rises.
 
 8.4 Layout
 ----------

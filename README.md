@@ -40,7 +40,7 @@ channels, so both gains follow one current.
 ## 2. Results
 
 The figures below come from one sign-off run of each configuration
-(signoff 1.6c, `signoff run signoff/NAME.toml`, in the CI run of the
+(signoff 1.6c, `signoff run signoff/NAME.toml`, on the netlists of the
 present design). spequad.toml, spequad_iq.toml and spequad_core.toml end
 in SIGNOFF PASS, and crossings.toml in SIGNOFF OPEN with one measured
 miss on the open list. In spequad.toml and spequad_iq.toml the
@@ -54,65 +54,77 @@ The figures of spequad are given in the next table.
 
 | Figure | Limit | typical | slow | fast |
 |---|---|---|---|---|
-| In-phase output (mV) | at least 55 | 93.0 | 113.8 | 62.2 |
+| In-phase output (mV) | at least 55 | 94.3 | 116.1 | 62.8 |
 | In-phase output over FS | 0.47 to 0.53 at typical | 0.510 | | |
-| Full-scale output FS (mV) | none, design target 210 at typical | 182.4 | 221.5 | 123.1 |
-| Quadrature rejection (dB) | at least 30 | 57.0 | 70.9 | 63.1 |
-| THD, x 100 kHz full scale (%) | at most 2 (stretch 1 at typical) | 0.81 | 1.34 | 0.43 |
-| x-path bandwidth (MHz) | at least 20 (stretch 50) | 35.6 | 32.1 | 38.4 |
-| Harmonic rejection, x at 2 and 3 times the carrier (dB) | at least 40 | 46.6 | 41.6 | 48.6 |
-| Supply current (uA) | at most 300 at typical | 277.9 | | |
-| TIA phase margin (deg) | at least 45 | 58.1 | 57.6 | 59.8 |
-| Centring servo phase margin (deg) | at least 45 | 64.6 | 67.3 | 64.8 |
-| Start-up time after a 10 us ramp (us) | at most 20 | 12.9 | 14.7 | 10.3 |
-| Quiescent output less VDD/2 (mV) | within 50 | 0.2 | 10.0 | -12.5 |
-| Quiescent output sigma, 30 samples (mV) | at most 20 | 17.1 | 16.4 | 15.2 |
-| x signal on vcg (V/V) | at most 0.025 | 0.0034 | 0.0042 | 0.0023 |
-| Model against transistors, 8 phases (% of FS) | at most 3 at typical | 0.116 | 0.241 | 0.051 |
+| Full-scale output FS (mV) | none, design target 210 at typical | 185.1 | 226.0 | 124.3 |
+| Quadrature rejection (dB) | at least 30 | 54.5 | 90.9 | 59.1 |
+| THD, x 100 kHz full scale (%) | at most 2 (stretch 1 at typical) | 0.81 | 1.34 | 0.44 |
+| x-path bandwidth (MHz) | at least 20 (stretch 50) | 32.0 | 28.9 | 34.6 |
+| Harmonic rejection, x at 2 and 3 times the carrier (dB) | at least 40 | 46.0 | 41.4 | 47.8 |
+| Supply current (uA) | at most 300 at typical | 283.9 | | |
+| TIA phase margin (deg) | at least 45 | 55.9 | 55.3 | 57.5 |
+| Centring servo phase margin (deg) | at least 45 | 64.7 | 67.1 | 65.0 |
+| Start-up time after a 10 us ramp (us) | at most 20 | 11.7 | 15.2 | 10.6 |
+| Quiescent output less VDD/2 (mV) | within 50 | -0.3 | 10.8 | -17.8 |
+| Quiescent output sigma, 30 samples (mV) | at most 20 | 18.3 | 17.5 | 16.7 |
+| x signal on vcg (V/V) | at most 0.025 | 0.0048 | 0.0069 | 0.0031 |
+| Model against transistors, 8 phases (% of FS) | at most 3 at typical | 0.110 | 0.239 | 0.054 |
 | Model x and y offsets (mV) | within 5 | 0.000 | 0.000 | 0.000 |
-| rppd share of x-path noise power (%) | at least 1 at typical | 5.3 | | |
+| rppd share of x-path noise power (%) | at least 1 at typical | 5.1 | | |
+| Power-down current, pd at 90 % of vdd (uA) | at most 1 | 0.041 | 0.022 | 0.47 |
+| Wake time from pd falling (us) | at most 20 | 4.9 | 7.7 | 4.1 |
 
 Over 100 fixed-seed mismatch samples at slow and at fast every sample
-keeps quadrature rejection above 30 dB (38.6 dB least). Feedthrough at
-slow, 1.08 V, over 100 samples: 97 and 98 of 100 (x) at 0 and 85 C and
-100 of 100 (y) stay below 5 % of FS, against at least 95. Both circuit
-faults are caught: the start-up detector on pbias by the startup row, and
-a V-I tail source one finger short by the x offset of the fitted model.
-The 50 MHz bandwidth stretch goal is missed.
+keeps quadrature rejection above 30 dB (39.6 dB least). Feedthrough at
+slow, 1.08 V, over 100 samples: 100 of 100 stay below 5 % of FS for x
+and for y at 0 and 85 C, against at least 95. The three circuit faults
+are caught: the start-up detector on pbias by the startup row, a V-I
+tail source one finger short by the x offset of the fitted model, and
+the start-up pull-up gated by pdb instead of pdr by the wake row. The
+50 MHz bandwidth stretch goal is missed.
+
+The power-down pin pd (active high, CMOS levels) stops either top. In
+power-down out rests at the level of its load, and the IP draws the
+current in the table from vdd and from that load. A channel that
+measures for 10 ms in every second draws 2.9 uA on average at typical.
 
 The figures of the demodulator pair spequad_iq are given in the next
 table. Its rows are the project's own.
 
 | Figure | Limit | typical | slow | fast |
 |---|---|---|---|---|
-| In-phase output, weaker channel (mV) | at least 55 | 93.0 | 113.9 | 62.2 |
-| Quadrature rejection, worse channel (dB) | at least 30 | 40.8 | 41.5 | 42.3 |
-| Phase error, atan2(Q, I) less the phase of x (deg) | within 1 | -0.66 | -0.55 | -0.54 |
+| In-phase output, weaker channel (mV) | at least 55 | 94.4 | 116.2 | 62.8 |
+| Quadrature rejection, worse channel (dB) | at least 30 | 40.5 | 41.3 | 41.9 |
+| Phase error, atan2(Q, I) less the phase of x (deg) | within 1 | -0.69 | -0.55 | -0.57 |
 | Gain balance FS_Q / FS_I - 1 (%) | within 0.2 | 0.000 | 0.000 | 0.000 |
-| Gain balance sigma, 30 samples (%) | at most 1 at slow and fast | | 0.66 | 0.55 |
-| Crosstalk from yi into outq (% of in-phase) | at most 1 | 0.0001 | 0.0005 | 0.0005 |
-| Supply current, zero input (uA) | at most 540 at typical | 491.6 | | |
-| Start-up time after a 10 us ramp (us) | at most 20 | 14.5 | 16.1 | 11.4 |
-| x signal on vcg (V/V) | at most 0.025 | 0.0054 | 0.0079 | 0.0033 |
-| Centring servo phase margin (deg) | at least 45 | 68.6 | 70.8 | 68.8 |
-| I/Q model against transistors, 8 phases (% of FS) | at most 3 at typical | 0.076 | | |
+| Gain balance sigma, 30 samples (%) | at most 1 at slow and fast | | 0.58 | 0.56 |
+| Crosstalk from yi into outq (% of in-phase) | at most 1 | 0.0000 | 0.0002 | 0.0002 |
+| Supply current, zero input (uA) | at most 540 at typical | 497.8 | | |
+| Start-up time after a 10 us ramp (us) | at most 20 | 14.1 | 17.4 | 12.6 |
+| x signal on vcg (V/V) | at most 0.025 | 0.0068 | 0.0103 | 0.0041 |
+| Centring servo phase margin (deg) | at least 45 | 68.6 | 70.6 | 68.9 |
+| Power-down current, pd at 90 % of vdd (uA) | at most 1 | 0.081 | 0.043 | 0.83 |
+| Wake time from pd falling (us) | at most 20 | 7.6 | 10.2 | 6.9 |
+| I/Q model against transistors, 8 phases (% of FS) | at most 3 at typical | 0.081 | | |
 
 The planted fault of the pair, its Q channel's y converter on the
 in-phase carrier pins, is caught by the gain balance row (-100 %).
 
-The drawn core (signoff/spequad_core.toml) has no DRC error in the kit's
-KLayout deck, matches its netlist in LVS, keeps every N+ area within
-10.63 um of a substrate tie and every space beside wide metal 0.06 um
-above its rule, by the project's own measurement. Both layout faults
-are caught. The schematic rows at the locked corners and seven crossings
-of process, supply, temperature and passives (signoff/crossings.toml)
-are met, with a bandwidth of 30.0 MHz or more and saturation margins of
-55.9 mV or more, except the quiescent sigma at ff, 1.32 V, 0 C, bcs
-(22.6 mV against 20 mV). The pair's phase error there is -0.82 deg. The
-datasheet gives the whole set, the model's records and the noise
-estimate. signoff/pending lists what is open: that quiescent sigma, a
-gap in the kit's deck, and the parts not built yet (power-down and the
-layout of the other blocks and of both tops).
+The drawn core (signoff/spequad_core.toml), 391.4 um by 96.6 um with
+every power-down device, has no DRC error in the kit's KLayout deck,
+matches its netlist in LVS, keeps every N+ area within 10.63 um of a
+substrate tie and every space beside wide metal 0.06 um above its rule,
+by the project's own measurement. Both layout faults are caught. The
+schematic rows at the locked corners and seven crossings of process,
+supply, temperature and passives (signoff/crossings.toml) are met, with
+a bandwidth of 27.0 MHz or more, saturation margins of 53.0 mV or more
+and wake times of 7.6 us (spequad) and 10.1 us (pair) or less, except
+the quiescent sigma at ff, 1.32 V, 0 C, bcs (21.5 mV against 20 mV).
+The pair's phase error there is -0.86 deg. The datasheet gives the
+whole set, the model's records and the noise estimate. signoff/pending
+lists what is open: that quiescent sigma, a gap in the kit's deck, and
+the parts not built yet (the layout of the other blocks and of both
+tops).
 
 ## 3. Use
 
