@@ -1369,14 +1369,23 @@ while ncent is still low, and it rises by up to 0.17 V for less than
 
 MSW and MSWR sit beside the mirror and MRD, MHT beside MCG, and a strip
 under the vss rail of out_stage holds the restoring inverters (in a well
-of their own), MSF and MSRF. In each add_sub cell the sink sources rise
-to Metal2 bars under one Metal3 plate, which leaves the cell at its top
-edge as the pin foot. In the core an 8.7 um Metal5 trunk runs from MSF to
-the axis between the two cells, so that about 1.8 ohm (a hand estimate
-from the kit's sheet and via resistances) is shared by both cells and
-their two branches are mirror images. The core keeps its outline of
-271.8 um by 96.6 um. The failures met while it was drawn are listed in
-the next table.
+of their own), MSF, MSRF and MST. MST takes the sources of MTIA on a
+Metal1 plate of about 0.1 ohm (a hand estimate). In each add_sub cell the
+sink sources rise to Metal2 bars under one Metal3 plate, which leaves the
+cell at its top edge as the pin foot. In the core an 8.7 um Metal5 trunk
+runs from MSF to the axis between the two cells, so that about 1.8 ohm (a
+hand estimate from the kit's sheet and via resistances) is shared by
+both cells and their two branches are mirror images.
+
+The sinks of attempt 11 are two rows of twelve 15 um fingers with a
+dummy at each end, in the order AP BP AN AP BN AN over BN AN BP BN AP BP.
+Each device is three drain-sharing pairs, so no grid puts every device
+on the common centroid. AP and BP, and AN and BN, sit on opposite sides
+of it, so the outp sinks and the outn sinks share one centroid, which is
+the sum that sets the differential offset. The core measures 391.4 um by
+96.6 um, against 271.8 um before attempt 11, and its extracted wiring
+capacitance is 3.7 pF, against 1.6 pF. The failures met while it was
+drawn are listed in the next table.
 
 .. list-table::
    :header-rows: 1
@@ -1411,6 +1420,21 @@ the next table.
    * - The planted tie fault of add_sub no longer applied.
      - Its context held the old wiring of the sink sources.
      - The patch was made again on the new script, with the same slip.
+   * - The squarer fingers of 0.735 um came out 0.74 um wide.
+     - Magic's generator centres each finger, so both halves were
+       rounded up to the 5 nm grid. LVS would have passed at 0.7 % high.
+     - 0.74 um fingers with 5 nm of diffusion trimmed off their lower
+       edge. The extracted device is 0.735 um wide.
+   * - The wider squarer broke M2.b (0.205 um against 0.21 um).
+     - Its inp strap moved 0.07 um closer to the inn line.
+     - The inn line moved up by 0.1 um.
+   * - With the larger sinks, foot coupled unevenly to the four drains.
+     - The drain tracks had unequal lengths beside the foot bars.
+     - Equal tracks and Metal2 vss shields between the outer tracks and
+       the bars: 6.4 to 7.3 fF, alike in both cells.
+   * - MST's gate heads pushed the outline of out_stage 0.07 um down.
+     - The heads reach 0.37 um below the active area.
+     - MST moved up by 0.07 um and the ts plate's lower edge to -0.2 um.
 
 MHT's two Metal2 pads sit 0.21 um apart, exactly the least space, since
 a 0.5 um device has no room for more with a via on each terminal.
