@@ -4,7 +4,7 @@
 
 PDK      ?= ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-CELLS    := bias_ref vi_conv add_sub squarer out_stage
+CELLS    := bias_ref vi_conv vi_carrier add_sub squarer out_stage
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS  := squarer add_sub out_stage
@@ -23,7 +23,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 
-all: netlist
+all: netlist layout model $(VENV)/ready
 
 netlist: $(NETLISTS)
 
@@ -73,12 +73,22 @@ test: $(VENV)/ready
 demod: netlist layout model $(VENV)/ready
 	signoff sim signoff/spequad.toml demod --corner typical
 
-# every configuration whole; SIGNOFF FAIL exits 1
-signoff: netlist model $(VENV)/ready
+# every configuration whole, all four at once so that the serial parts
+# of one (DRC, LVS, fault rebuilds) overlap the simulations of another;
+# SIGNOFF FAIL exits 1
+signoff: netlist layout model $(VENV)/ready
+	@mkdir -p build/signoff_logs
+	@for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    { signoff run $$config > build/signoff_logs/$$name.log 2>&1; \
+	      echo $$? > build/signoff_logs/$$name.status; } & \
+	done; wait
 	@status=0; \
 	for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
 	    echo "signoff run $$config"; \
-	    signoff run $$config || status=1; \
+	    cat build/signoff_logs/$$name.log; \
+	    test "$$(cat build/signoff_logs/$$name.status)" = 0 || status=1; \
 	done; \
 	echo "signoff/pending:"; \
 	sed 's/^/  /' signoff/pending; \

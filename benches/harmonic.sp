@@ -1,4 +1,4 @@
-* harmonic testbench: x at two and three times the carrier, 0 and 90 degrees
+* harmonic testbench: x at two and three times the carrier at every quarter phase
 
 * ======================================================================
 * harmonic.sp  DC output from carrier harmonics on x
@@ -74,5 +74,21 @@ let out = v(out)
 wrdata harmonic_h3_90.txt out
 let points = length(out)
 echo "h3_90_points = $&points"
+
+alterparam phx = 180
+reset
+tran 5n 12u 0 20n
+let out = v(out)
+wrdata harmonic_h3_180.txt out
+let points = length(out)
+echo "h3_180_points = $&points"
+
+alterparam phx = 270
+reset
+tran 5n 12u 0 20n
+let out = v(out)
+wrdata harmonic_h3_270.txt out
+let points = length(out)
+echo "h3_270_points = $&points"
 .endc
 .end

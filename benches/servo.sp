@@ -15,8 +15,8 @@ vdd vdd 0 {vdd}
 * channel with the servo open, ncs to loopin and nc to loopret
 xbias vdd 0 pbias nbias vcg nsink ncent psq loopret loopin pd bias_ref
 xvix  vdd 0 xp xn pbias xpa xna xpb xnb vi_conv
-xviy  vdd 0 yp yn pbias ypa yna ypb ynb vi_conv
-xcore vdd 0 pbias nbias vcg nsink ncent psq xpa xna xpb xnb ypa yna ypb ynb
+xviy  vdd 0 yp yn pbias ypa yna ypb ynb vi_carrier
+xcore vdd 0 nbias vcg nsink ncent psq xpa xna xpb xnb ypa yna ypb ynb
 + out tin tin pd spequad_core
 xnets 0 pbias nsink psq xpa xna xpb xnb ypa yna ypb ynb spequad_nets
 

@@ -15,8 +15,8 @@ vdd vdd 0 {vdd}
 * channel with the loop open, tin to loopin and fb to loopret
 xbias vdd 0 pbias nbias vcg nsink ncent psq nc nc pd bias_ref
 xvix  vdd 0 xp xn pbias xpa xna xpb xnb vi_conv
-xviy  vdd 0 yp yn pbias ypa yna ypb ynb vi_conv
-xcore vdd 0 pbias nbias vcg nsink ncent psq xpa xna xpb xnb ypa yna ypb ynb
+xviy  vdd 0 yp yn pbias ypa yna ypb ynb vi_carrier
+xcore vdd 0 nbias vcg nsink ncent psq xpa xna xpb xnb ypa yna ypb ynb
 + out loopret loopin pd spequad_core
 xnets 0 pbias nsink psq xpa xna xpb xnb ypa yna ypb ynb spequad_nets
 

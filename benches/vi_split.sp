@@ -15,12 +15,12 @@ vdd vdd 0 {vdd}
 * channel with 0 V probes between the x converter and the core inputs
 xbias vdd 0 pbias nbias vcg nsink ncent psq nc nc pd bias_ref
 xvix  vdd 0 xp xn pbias vxpa vxna vxpb vxnb vi_conv
-xviy  vdd 0 yp yn pbias ypa yna ypb ynb vi_conv
+xviy  vdd 0 yp yn pbias ypa yna ypb ynb vi_carrier
 vopa  vxpa xpa 0
 vona  vxna xna 0
 vopb  vxpb xpb 0
 vonb  vxnb xnb 0
-xcore vdd 0 pbias nbias vcg nsink ncent psq xpa xna xpb xnb ypa yna ypb ynb
+xcore vdd 0 nbias vcg nsink ncent psq xpa xna xpb xnb ypa yna ypb ynb
 + out tin tin pd spequad_core
 xnets 0 pbias nsink psq xpa xna xpb xnb ypa yna ypb ynb spequad_nets
 

@@ -1438,3 +1438,336 @@ drawn are listed in the next table.
 
 MHT's two Metal2 pads sit 0.21 um apart, exactly the least space, since
 a 0.5 um device has no room for more with a via on each terminal.
+
+9. Harmonic rejection at every phase
+====================================
+
+With x at three times the carrier at phase phi and y full scale, the DC
+output is E + A cos(phi) + B sin(phi), and with x at twice the carrier
+it is E2 + A2 sin(phi). The harmonic testbench now runs x at 0, 90, 180
+and 270 degrees at three times the carrier and at 0 and 90 degrees at
+twice, and the row takes the worst phase of the fitted parts,
+|E| + sqrt(A^2 + B^2). E is the even part (x squared through the path
+difference of the two squarer paths, and x squared y squared), A the odd
+part (x times y cubed) and B its quadrature part. The design before
+this section gave E = -1.08 mV and A = +1.44 mV against 116.1 mV in
+phase at slow on the extracted core, so 33.2 dB at 183.8 degrees (40.0
+dB at typical, 47.7 dB at fast).
+
+The figures of this section come from ``signoff sim`` on development
+copies of crossings.toml with the development benches added, on the
+schematic, at the corners named. The runs at slow are in the next table.
+
+9.1 Even part
+-------------
+
+``benches/dev/even_terms.sp`` separates the terms. At slow, x alone and
+y alone each gave +0.33 mV and x at twice the carrier beside y -0.35 mV,
+so x squared y squared was -1.00 mV (-0.27 mV at typical, -0.02 mV at
+fast). Three development runs found its cause.
+
+* An ideal transimpedance stage (a VCVS holding tin) made it larger,
+  -1.58 mV, so it does not come from the amplifier, whose own
+  compression had cancelled part of it.
+* An ideal mirror as well (sq2 held by a source and its current copied
+  into sq1) left -1.63 mV, so it does not come from the motion of sq2
+  or the mirror.
+* The mean square of each squarer input, with x at twice the carrier
+  beside y, was 1.2 % below the sum of x alone and y alone in the sum
+  cell and 1.2 % above it in the difference cell. Such a cross term
+  needs an x y product in the differential input of both cells with the
+  same sign, which a gain of the x converter that follows the output
+  gives. The output's signal reached pbias through the Cgd of MLOAD
+  (320 um wide), and pbias sets the tails of both V-I converters. With
+  MLOAD fed from a copy of pbias through an ideal buffer, x squared y
+  squared fell to +0.13 mV at slow, +0.21 mV at typical and +0.11 mV at
+  fast.
+
+MLOAD now has a diode of its own in each out_stage (MPL, 5 um by 2 um,
+64 units of MLOAD) fed from nbias through MNL. MNL sits at a higher Vds
+than the reference diode MN1, which adds about a quarter to its current
+at L = 2 um, so it has a third of MN1's width. The ratio moves by about
+5 % over the corners, and the quiescent output lies at -6.6, +1.4 and
+-20.8 mV at typical, slow and fast on the extracted core, against -0.3,
++10.8 and -17.8 mV before. A low-pass filter between pbias and the
+MLOAD gate was rejected, because a filter slow enough to isolate 250 to
+750 kHz adds several microseconds to the wake time.
+
+With x squared y squared small, E is the x squared term of the static
+path difference. Without the V-I a/b trim the sq2 path loses 1.1 to
+1.7 % at the locked corners (``benches/dev/path_split.sp``), and MC2 at
+1.6 % above MD2 (48.78 um against 48 um) brings it to -0.24 % at slow,
++0.09 % at typical and +0.59 % at fast, and between -0.24 % and
++0.95 % (fast_low) over the ten corners. The ratio is set for the slow
+corners, where the row is tightest, so fast_low is 0.35 % outside the
+path budget of the plan while its harmonic rejection is 46.9 dB. A
+cascode on the squarer drains was not tried, since it does not fit the
+squarer margin at slow (design review, section 8, finding 19). The V-I
+a/b trim is removed, and both copies are 40 um wide.
+
+9.2 Odd part
+------------
+
+A is split by driving y alone and reading the third harmonic of the
+summing-node difference sp - sn in phase with its fundamental. That
+ratio times the in-phase output is the share of the y converter. At
+slow it was 1.00 % (1.20 mV of A = 1.47 mV on the schematic), 0.61 % at
+typical and 0.32 % at fast, so the squarers and the output stage gave
+only about 0.27 mV at slow and the y converter was lowered.
+
+A larger tail at the same transconductance lowers the third harmonic of
+a degenerated pair, since the pair swings a smaller share of its current
+and its own gm is larger against RD. The tails of both converters at
+1.25 times their current gave 0.51 % at slow but 299.4 uA of supply at
+typical against 300 uA, and a wider pair (80 or 160 um halves) lagged
+the carrier by up to 5 degrees more for less gain. Only the carrier
+needs the linearity, since x y cubed is the only term of A, so the
+carrier input has a V-I converter of its own, vi_carrier: tails of 55
+um (1.375 times vi_conv), pair halves of 55 um by 10 um at the density
+of vi_conv, and RD of 88 um, which keeps the full-scale current. Its
+third harmonic is 0.38 % at slow, 0.23 % at typical and 0.13 % at fast.
+The carrier sinks of add_sub have seven 20 um fingers (140 um) against
+six, so the load current of the carrier inputs stays that of the x
+inputs (7.28 uA against 7.10 uA at typical). A 144 um sink of 24 um
+fingers drew 7.5 % more than its width in weak inversion and took 31 mV
+off the common-gate margin.
+
+9.3 Attempts
+------------
+
+Each attempt is a copy of the leaf netlists with the named change. The
+figures are harmonic rejection at the worst phase, E and A at slow, and
+the supply current at typical, on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 10 8 8 10 24
+
+   * - Change
+     - Slow (dB)
+     - E (mV)
+     - A (mV)
+     - Supply (uA)
+     - Result
+   * - 0: design before this section
+     - 33.7
+     - -0.96
+     - +1.47
+     - 284.4
+     - misses
+   * - 1: MLOAD on its own diode
+     - 36.2
+     - +0.39
+     - +1.46
+     - 309.5
+     - misses; MNL at 6 um gave 25 % too much current
+   * - 2: V-I tails 1.25 times, sinks scaled, trim removed
+     - 39.9
+     - -0.29
+     - +0.90
+     - 295.9
+     - misses
+   * - 3: 1 and 2, MNL at 2 um, MC2 1.25 % wider
+     - 40.7
+     - +0.21
+     - +0.88
+     - 299.4
+     - meets with 0.6 uA of supply left, not kept
+   * - 4: as 3, tails 1.2 times
+     - 40.0
+     - +0.21
+     - +0.97
+     - 296.8
+     - misses at slow
+   * - 5: vi_carrier with 60 um tails, sinks of 144 um, MC2 1.6 %
+     - 44.2
+     - +0.10
+     - +0.64
+     - 297.7
+     - common-gate margin 31 mV lower
+   * - 6: vi_carrier with 55 um tails and 40 um halves, sinks of seven
+       fingers
+     - 42.7
+     - +0.12
+     - +0.75
+     - 295.8 (RD of 85 um)
+     - V-I margin 51.2 mV at slow_hot
+   * - 7 (kept): as 6, pair halves of 55 um, RD of 88 um
+     - 43.2
+     - +0.12
+     - +0.71
+     - 295.9
+     - meets
+
+The next table gives each attempt at the locked corners on the schematic
+(harmonic, bandwidth, margins and supply testbenches; a dash marks a
+testbench that was not run for that attempt). The margin is the least
+Vds - Vdsat of the margins testbench at that corner.
+
+=======  ========  =========  =======  =======  =======  =======  =========  ========  ========
+Attempt  Corner    In phase   E        A        B        Worst    Bandwidth  Margin    Supply
+                   (mV)       (mV)     (mV)     (mV)     (dB)     (MHz)      (mV)      (uA)
+=======  ========  =========  =======  =======  =======  =======  =========  ========  ========
+1        typical   96.3       +0.355   +0.709   +0.077   39.1     -          81.1      309.5
+1        slow      118.9      +0.390   +1.457   +0.108   36.2     -          81.5      224.8
+2        typical   94.1       +0.192   +0.423   +0.058   43.6     -          36.7      295.9
+2        slow      118.6      -0.294   +0.897   +0.092   39.9     -          33.4      219.9
+3        typical   94.9       +0.217   +0.421   +0.062   43.4     30.4       80.6      299.4
+3        slow      119.4      +0.208   +0.884   +0.102   40.7     28.0       80.8      218.3
+3        fast      62.2       +0.040   +0.154   +0.027   50.0     32.5       75.1      413.2
+4        typical   95.0       +0.218   +0.467   +0.066   42.8     30.8       80.8      296.8
+4        slow      119.2      +0.209   +0.975   +0.105   40.0     28.3       81.1      216.4
+4        fast      62.4       +0.041   +0.171   +0.029   49.3     32.9       75.6      409.2
+5        typical   97.0       +0.124   +0.309   +0.051   46.9     31.9       73.5      297.7
+5        slow      121.4      +0.100   +0.638   +0.087   44.2     29.1       73.6      216.8
+5        fast      62.8       -0.020   +0.112   +0.023   53.4     34.1       70.6      411.5
+6        typical   96.0       +0.146   +0.359   +0.060   45.5     32.3       80.4      -
+6        slow      120.0      +0.119   +0.750   +0.104   42.7     29.5       80.6      -
+6        fast      62.8       -0.006   +0.133   +0.027   52.9     34.6       76.8      -
+7        typical   95.6       +0.145   +0.338   +0.056   45.9     32.3       80.5      295.9
+7        slow      119.5      +0.119   +0.706   +0.089   43.2     29.4       80.7      215.7
+7        fast      62.6       -0.006   +0.126   +0.026   53.4     34.6       76.8      407.9
+=======  ========  =========  =======  =======  =======  =======  =========  ========  ========
+
+Attempt 2 scaled the nsb branch, which sets vcg, with the sinks, and
+the sink margin fell to 33 mV. From attempt 3 on only the sinks and MPQS
+were scaled.
+
+The kept attempt gives the figures of the next table on the schematic
+at the ten corners of crossings.toml (harmonic, even_terms and
+path_split testbenches). x squared y squared is 0.21 mV at fast_cold
+and 0.31 mV at fast_low_cold_wcs, above the 0.2 mV budget of the plan,
+and at most 0.19 mV elsewhere. Both are cold corners with the largest
+in-phase output, and both keep more than 42 dB.
+
+==================  =========  =======  =======  =======  ===========  =========  ==========
+Corner              In phase   E        A        B        Worst        x^2 y^2    Path
+                    (mV)       (mV)     (mV)     (mV)     phase (dB)   (mV)       (%)
+==================  =========  =======  =======  =======  ===========  =========  ==========
+typical             95.6       +0.145   +0.338   +0.056   45.9         +0.179     +0.09
+slow                119.5      +0.119   +0.706   +0.089   43.2         +0.086     -0.24
+fast                62.6       -0.006   +0.126   +0.026   53.4         +0.094     +0.59
+slow_hot            73.1       -0.081   +0.275   +0.035   46.2         +0.046     +0.65
+slow_bcs            91.0       +0.052   +0.470   +0.065   44.7         +0.022     -0.22
+fast_cold           101.6      +0.225   +0.336   +0.069   45.1         +0.205     -0.12
+fast_low            61.8       -0.096   +0.182   +0.029   46.9         +0.059     +0.95
+fast_wcs            83.7       +0.069   +0.194   +0.037   49.9         +0.188     +0.50
+fast_low_wcs        81.8       -0.010   +0.256   +0.039   49.7         +0.157     +0.73
+fast_low_cold_wcs   133.8      +0.300   +0.710   +0.096   42.4         +0.305     -0.12
+==================  =========  =======  =======  =======  ===========  =========  ==========
+
+B is 13 to 20 % of A, about the third harmonic of the lag that x and y
+share on their way to the squarers (5 degrees at the carrier, from
+``benches/dev/carrier_alone.sp``). Supply current at typical is 295.9
+uA and THD 1.26 % at slow on the schematic.
+
+9.4 Harmonic error over mismatch
+--------------------------------
+
+The row harmonic_error_sigma takes the largest harmonic DC change of
+each sample (x at three times the carrier at 0 and 180 degrees and at
+twice at 0 degrees) over its in-phase output, and judges mean plus three
+sigma over 30 samples. On the schematic of the kept attempt it gives
+0.778 % mean and 0.141 % sigma at slow, so 1.20 %, and 0.74 % at fast.
+The samples move E, while A stays near its nominal value, so the figure
+is about A plus 2.6 times the sigma of E. For 1 % at slow with A at
+0.59 % of the in-phase output, the sigma of E must stay below about
+0.16 %.
+
+The kit's mismatch switch (mm_ok = 0 on every device outside one cell)
+split the sigma of the second-harmonic change at slow over 30 samples as
+follows: out_stage 0.15 %, add_sub 0.12 %, squarers 0.085 %, vi_conv
+0.011 % and vi_carrier 0.005 % of the in-phase output. Each is a gain
+difference of the two squarer paths over four: the mirror MD2 and MC2,
+the loads R_L of the two cells and the squarer gains. The a/b split of
+the V-I copies is not a visible share. Every device of the first three
+groups sits on a node of the x path, so area bought for matching costs
+bandwidth, as the attempts in the next table show (schematic, 30
+samples at slow, bandwidth from the bandwidth testbench).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 24
+
+   * - Change
+     - Mean (%)
+     - Sigma (%)
+     - Mean + 3 sigma (%)
+     - Other figures
+   * - 1: kept attempt
+     - 0.778
+     - 0.141
+     - 1.20
+     - bandwidth 26.7 MHz at fast_low_wcs
+   * - 2: MD2 and MC2 at 72 and 73.14 um by 1.5 um
+     - 0.721
+     - 0.103
+     - 1.03
+     - bandwidth 21.3 MHz at fast_low_wcs, against 25 MHz
+   * - 3: as 2, R_L at 2 um by 278 um (four times the area)
+     - 0.716
+     - 0.091
+     - 0.99
+     - bandwidth 19.8 MHz at fast_low_wcs
+   * - 4: MQ1 and MQ2 at 16 um, so the mirror carries 40 % more
+     - 0.775
+     - 0.135
+     - 1.18
+     - output stage margin unchanged at 73 mV
+
+Attempt 3 meets the row but fails the bandwidth row by 5 MHz, and the
+mirror and the loads cannot grow at all without taking the least
+bandwidth (26.7 MHz) below 25 MHz. The other way, a lower A, needs a
+carrier converter of more current than the supply row leaves (4 uA at
+typical). The row stands open at slow with the figure of the extracted
+core, and is met at fast.
+
+9.5 Layout
+----------
+
+The core was drawn again for the carrier sinks, the wider MC2 and the
+load diode, and measures 406.42 um by 96.6 um (391.4 um before). Each
+sink row holds 13 fingers (AP BN BP AN BN AP and one BP finger at the
+end, the second row its mirror), and the outp and outn sinks sit on one
+vertical axis 1.7 um apart, since seven-finger devices in two rows
+cannot share one centroid. The failures met on the way are given in the
+next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The device generator drew 4.065 um fingers for MC2 as 4.07 um.
+     - It centres each finger and rounds both halves to the grid, and
+       MC2 and MD2 share one generated row.
+     - The row is drawn at 4 um and each MC2 pair gets 65 nm more
+       diffusion and gate at its lower edge, 0.07 um short of the next
+       gate (Gat.d). LVS reads 4.065 um.
+   * - A dummy finger at the free end of a seven-finger sink would be a
+       transistor from bp to foot, or 2 pF of gate on bp.
+     - The odd finger leaves a drain at one end of each row.
+     - Poly dummies over field at both ends, tied to the outer taps,
+       which adds 15 um of width.
+   * - MNL could not sit beside the pload line.
+     - The left column of out_stage is one n-well with no substrate.
+     - MNL sits under the upper load rows with a tie of its own, and
+       nbias runs 45 um on Metal3 instead of pload.
+   * - MHPL had no pdb nearby.
+     - pdb exists only in the strip under the vss rail, and the pdr line
+       blocks Metal3 across the left column.
+     - pdb reaches MHPL on Metal4 (about 42 um).
+
+pload couples 25.2 fF to out (pbias coupled 24.95 fF before), and foot
+couples 6.5 to 7.8 fF to each of the four drains, alike in both cells.
+
+9.6 Commands in a fresh shell
+-----------------------------
+
+Every post script and command of the configurations now runs
+build/venv/bin/python, so a ``signoff sim`` typed in a fresh shell finds
+numpy and scipy without build/venv on PATH. ``make`` alone builds the
+netlists, the layout, the model and the environment, and .ci/run runs
+one ``signoff sim`` in its own shell after it.

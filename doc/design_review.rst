@@ -533,3 +533,103 @@ worst crossings, the servo with MCN to vss, pulses of 20 ns to 3 us and
 repeated cycles at slow and fast, DC sweeps of pd up and down (no
 latched state), and the wake post script.
 
+
+8. Review of the demodulator pair
+=================================
+
+The landed pair was cloned and run with an empty HOME (.ci/run green,
+crossings OPEN with its one listed miss, the other configurations PASS),
+and review runs on the extracted core through ``signoff sim`` with fixed
+seeds gave the cases R12 to R16. A fresh reviewer then read the plan of
+the harmonic rework against the specification and the netlists and
+found 16 to 20. Both sets are listed in the next table with their fixes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R12
+     - x at three times the carrier at 180 degrees, where the even and
+       odd parts add: 33.3 dB at slow and 39.8 dB at typical on the
+       extracted core. The row judged 0 and 90 degrees only and read
+       41.6 dB at slow.
+     - high
+     - The harmonic testbench runs 0, 90, 180 and 270 degrees at three
+       times the carrier and 0 and 90 at twice, prints E, A and B, and
+       the row takes the worst phase of the fitted parts.
+     - harmonic_rejection (harmonic bench); tests/test_post.py
+   * - R13
+     - The harmonic bench over 16 samples at slow: 38.5 to 43.4 dB, one
+       sample below 40 dB. No row held it over mismatch.
+     - medium
+     - Row harmonic_error_sigma (finding 20).
+     - harmonic_error_sigma, open at slow (design notes, section 9.4)
+   * - R14
+     - The V-I b copies 0.4 % wider than the a copies made up a fixed
+       part of a path difference that moves from -0.38 to -1.60 % over
+       the corners.
+     - medium
+     - The cause of the level-dependent even term was found (the output
+       coupled into the V-I tails through pbias) and removed, MC2 is
+       1.6 % wider than MD2, and the a and b copies are equal again.
+     - harmonic_rejection at every corner; design notes, section 9.1
+   * - R15
+     - gain_balance reads 0.000 % at every corner, because both channels
+       are one extracted cell on identical nets.
+     - low
+     - Judged again on the drawn pair, whose channels are wired apart.
+     - spequad_iq_layout on the open list
+   * - R16
+     - The datasheet's ``signoff sim`` commands stopped in every post
+       script on a missing scipy in a fresh shell, since only the
+       Makefile put build/venv on PATH.
+     - low
+     - Every post script and command of the configurations runs
+       build/venv/bin/python, and ``make`` alone builds the netlists,
+       the layout, the model and the environment.
+     - tests/test_configs.py; .ci/run runs a ``signoff sim`` in its own
+       shell after ``make``
+   * - 16
+     - The odd part alone failed 40 dB at slow (A of +1.1 to +1.4 mV);
+       the plan's 44.7 dB was the trimmed total in which E cancels A at
+       0 degrees.
+     - high
+     - A was split between the carrier converter (1.20 mV of 1.47 mV at
+       slow) and the rest, and the carrier converter got a cell of its
+       own at 1.375 times the current (vi_carrier).
+     - harmonic_rejection; benches/dev/carrier_alone.sp
+   * - 17
+     - The worst phase was not in the row.
+     - high
+     - As R12. B is printed and stays at 13 to 20 % of A.
+     - harmonic_rejection
+   * - 18
+     - The even-term budget bounded the x^2 term, while x^2 y^2 was the
+       larger at slow (-0.96 mV).
+     - high
+     - benches/dev/even_terms.sp at every corner found x^2 y^2 in the
+       output's coupling into pbias. MLOAD has its own diode, and x^2
+       y^2 is now +0.02 to +0.21 mV at eight of ten corners and 0.31 mV
+       at fast_low_cold_wcs.
+     - design notes, sections 9.1 and 9.3
+   * - 19
+     - A cascode on the squarer drains does not fit at 1.08 V, and the
+       power-down switch lowers sq2 but not the replica of sq1.
+     - high
+     - No cascode. The fixed MC2 ratio was chosen, and MSW and MSWR stay
+       matched (section 8.2 of the design notes). The path difference
+       lies within -0.24 to +0.95 % over the ten corners, 0.35 % over
+       the plan's budget at fast_low, where the row keeps 46.9 dB.
+     - path_split in the design notes, section 9.1
+   * - 20
+     - A yield of 95 % over 30 samples is a weak statistic.
+     - medium
+     - Row harmonic_error_sigma: mean plus three sigma of the worst-phase
+       error at most 1 % over 30 samples at slow and fast, on a short
+       bench of five transients.
+     - harmonic_error_sigma (harmonic_error bench), open at slow

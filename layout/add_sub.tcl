@@ -20,19 +20,21 @@ proc nmos {name x low high} {
 # Floorplan
 # ----------------------------------------------------------------------
 
-set width  238.92
+set width  253.92
 
-# sink rows, pads on the outer side of each row
-set sinkx     112.31
-set sinkpitch 15.38
-set row2      {1.5 21.5}
-set row1      {23.0 43.0}
-proc sinkterm {i} {expr {$::sinkx + ($i - 7) * $::sinkpitch}}
-proc sinkgate {i} {expr {$::sinkx + ($i - 6.5) * $::sinkpitch}}
-set sinkleft  [expr {[sinkterm 0] - 0.15}]
-set sinkright [expr {[sinkterm 14] + 0.15}]
-set pad2      [expr {[lindex $row2 0] - 0.22}]
-set pad1      [expr {[lindex $row1 1] + 0.22}]
+# Sink rows, pads on the outer side of each row. The poly dummies at the
+# row ends lie 0.08 um off the diffusion (Gat.d asks 0.07 um).
+set sinkx      119.81
+set sinkpitch  15.38
+set sinklength 15.0
+set row2       {1.5 21.5}
+set row1       {23.0 43.0}
+proc sinkterm {i} {expr {$::sinkx + ($i - 6.5) * $::sinkpitch}}
+proc sinkgate {i} {expr {$::sinkx + ($i - 6) * $::sinkpitch}}
+set sinkleft   [expr {[sinkterm 0] - 0.23 - $sinklength}]
+set sinkright  [expr {[sinkterm 13] + 0.23 + $sinklength}]
+set pad2       [expr {[lindex $row2 0] - 0.22}]
+set pad1       [expr {[lindex $row1 1] + 0.22}]
 
 # taps, their joint at the left edge, and rails
 set tiejoint  3.9
@@ -48,7 +50,7 @@ set track2 [dict create ap 11.0 bp 11.8 an 12.6 bn 13.4]
 set margin [dict create ap 0.8  bp 1.6  an 2.4  bn 3.2]
 
 # vss shields between the drain tracks and the foot bars, and their ends
-set shields {10.2 190.5 14.2 190.5 38.2 219.82}
+set shields {10.2 221.1 14.2 221.1 38.2 219.82}
 
 # Foot bars on Metal2 across the rows, clear of the drain tracks and the
 # vss rail, under one Metal3 plate. The plate joins the row 2 bars right
@@ -59,8 +61,8 @@ set footbars  {1.8 9.5 14.9 21.5 23.3 37.15}
 set neck      {200.12 219.82}
 
 # channel between the sinks and the loads
-set nsinkline 220.72
-set vcgline   221.42
+set nsinkline 235.72
+set vcgline   236.42
 
 # Each load is four segments in series. A segment is 34.55 um rather
 # than a quarter of 139 um because every segment adds two contact
@@ -68,7 +70,7 @@ set vcgline   221.42
 # back to the 36 kohm of one 139 um resistor.
 set reslength 34.55
 set respitch  1.48
-set resleft   223.12
+set resleft   238.12
 set rescentre 18.505
 proc resx {k} {expr {$::resleft + $k * $::respitch}}
 set headtop    [expr {$rescentre + $reslength / 2 + 0.28}]
@@ -76,22 +78,22 @@ set headbottom [expr {$rescentre - $reslength / 2 - 0.28}]
 
 # common-gate row above the loads
 set cgrow      {38.0 43.0}
-set groups     {225.39 228.40 231.41 234.42}
-set dummyleft  222.82
-set dummyright 237.00
+set groups     {240.39 243.40 246.41 249.42}
+set dummyleft  237.82
+set dummyright 252.00
 set cgpad      [expr {[lindex $cgrow 1] + 0.22}]
 set cgdummypad [expr {[lindex $cgrow 0] - 0.22}]
 set outptrack  36.75
 set outntrack  37.7
-set vddline    238.22
+set vddline    253.22
 
 # ----------------------------------------------------------------------
 # Devices
 # ----------------------------------------------------------------------
 
 set mos {conn_gates 0 viasrc 0 viadrn 0 viagate 0 doports 0}
-device add_sub_sink_top    sg13_lv_nmos [concat $mos {w 20 l 15 nf 14 topc 1 botc 0}]
-device add_sub_sink_bottom sg13_lv_nmos [concat $mos {w 20 l 15 nf 14 topc 0 botc 1}]
+device add_sub_sink_top    sg13_lv_nmos [concat $mos {w 20 l 15 nf 13 topc 1 botc 0}]
+device add_sub_sink_bottom sg13_lv_nmos [concat $mos {w 20 l 15 nf 13 topc 0 botc 1}]
 device add_sub_cg_top      sg13_lv_nmos [concat $mos {w 5 l 0.5 nf 2 topc 1 botc 0}]
 device add_sub_cg_bottom   sg13_lv_nmos [concat $mos {w 5 l 0.5 nf 1 topc 0 botc 1}]
 device add_sub_loads       rppd [list w 1 l $reslength nx 10 guard 0 bar 0 vias 0 doports 0]
@@ -103,21 +105,22 @@ snap internal
 # Sinks
 # ----------------------------------------------------------------------
 
-# Twelve fingers a row, a dummy at each end, in pairs about a shared
-# drain. Row 1 holds AP BP AN AP BN AN and row 2 BN AN BP BN AP BP.
-# With three pairs a device no order puts every centroid at the centre,
-# so AP and BP sit 5.1 um and 3.6 um off it in x and y on opposite
-# sides, and AN and BN likewise. The sinks of outp and those of outn
-# then share one centroid.
+# Thirteen fingers a row in pairs about a shared drain, and one finger
+# of MSBP or MSBN alone at the right end. Row 1 holds AP BN BP AN BN AP
+# BP, and row 2 the mirror image with P and N exchanged, AN BP BN AP BP
+# AN BN. The sinks of outp and those of outn then lie on one vertical
+# axis, 1.7 um apart across the rows. With odd finger counts no order
+# puts every centroid at the centre, so AP and BP sit 2.6 um and 2.2 um
+# off the axis on opposite sides, and AN and BN likewise.
 nmos add_sub_sink_top    $sinkx {*}$row1
 nmos add_sub_sink_bottom $sinkx {*}$row2
-set drains1 [dict create ap {2 8} bp {4} an {6 12} bn {10}]
-set drains2 [dict create ap {10} bp {6 12} an {4} bn {2 8}]
-set sources {0 1 3 5 7 9 11 13 14}
+set drains1 [dict create ap {1 11} bp {5 13} an {7} bn {3 9}]
+set drains2 [dict create ap {7} bp {3 9} an {1 11} bn {5 13}]
+set sources {0 2 4 6 8 10 12}
 
 tap $sinkleft $sinkright $tapbottom
 tap $sinkleft $sinkright $tapmiddle
-tap $sinkleft 237.72     $taptop
+tap $sinkleft 252.72     $taptop
 
 # The sources are on foot, so a Metal1 line at the left edge ties the
 # outer taps to the middle one under the vss rail.
@@ -126,26 +129,24 @@ foreach y [list $tapbottom $tapmiddle $taptop] {
     hline m1 $y $tiejoint [expr {$sinkleft + 0.1}] 0.13
 }
 
-# end terminals to the dummy gate straps
-foreach i {0 14} {
-    vline m1 [sinkterm $i] [expr {$pad2 - 0.08}] [expr {[lindex $row2 0] + 0.07}]
-    vline m1 [sinkterm $i] [expr {[lindex $row1 1] - 0.07}] [expr {$pad1 + 0.08}]
-}
-
-# dummy gates to the end terminals
-foreach pad [list $pad2 $pad1] {
-    rect m1 [expr {[sinkterm 0] - 0.13}] [expr {$pad - 0.08}] \
-        [expr {[sinkgate 0] + 4.0}] [expr {$pad + 0.08}]
-    rect m1 [expr {[sinkgate 13] - 4.0}] [expr {$pad - 0.08}] \
-        [expr {[sinkterm 14] + 0.13}] [expr {$pad + 0.08}]
+# Each row ends on a drain at its right, where a dummy finger would be a
+# real device, so the dummies at both ends are poly over field. Their
+# contacts lie in the pad row and tie to the outer taps.
+foreach x [list [expr {$sinkleft + $sinklength / 2}] [expr {$sinkright - $sinklength / 2}]] {
+    foreach {low high pad tapy} [list {*}$row2 $pad2 $tapbottom {*}$row1 $pad1 $taptop] {
+        rect poly [expr {$x - $sinklength / 2}] [expr {min($low - 0.18, $pad - 0.15)}] \
+            [expr {$x + $sinklength / 2}] [expr {max($high + 0.18, $pad + 0.15)}]
+        rect pc [expr {$x - 0.08}] [expr {$pad - 0.08}] [expr {$x + 0.08}] [expr {$pad + 0.08}]
+        vline m1 $x [expr {min($pad, $tapy) - 0.13}] [expr {max($pad, $tapy) + 0.13}]
+    }
 }
 
 # nsink: M2 straps over the pads, joined in the channel
 foreach pad [list $pad2 $pad1] {
-    for {set i 1} {$i <= 12} {incr i} {
+    for {set i 0} {$i <= 12} {incr i} {
         via [sinkgate $i] $pad
     }
-    hline m2 $pad [expr {[sinkgate 1] - 0.15}] [expr {$nsinkline + 0.15}]
+    hline m2 $pad [expr {[sinkgate 0] - 0.15}] [expr {$nsinkline + 0.15}]
     via $nsinkline $pad
 }
 vline m1 $nsinkline [expr {$pad2 - 0.15}] [expr {$pad1 + 0.15}] 0.15
@@ -161,9 +162,8 @@ for {set x 5.0} {$x < $sinkright - 0.3} {set x [expr {$x + 1.0}]} {
 # Foot
 # ----------------------------------------------------------------------
 
-# Sources and end terminals of both rows to the bars, and the bars to
-# the plate beside each of them. The end dummies then have gate, source
-# and drain on foot.
+# sources of both rows to the bars, and the bars to the plate beside
+# each of them
 foreach {low high} $footbars {
     rect m2 $footleft $low $footright $high
     foreach i $sources {
@@ -198,7 +198,7 @@ foreach net {ap bp an bn} {
     }
     via $xm $y1
     via $xm $y2
-    hline m2 $y2 [expr {$xm - 0.15}] [expr {[sinkterm 12] + 0.15}]
+    hline m2 $y2 [expr {$xm - 0.15}] [expr {[sinkterm 13] + 0.15}]
     vline m1 $xm $y2 $y1 0.15
 }
 

@@ -20,6 +20,14 @@ proc via2 {x y} {
     rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
+# via3 on 0.4 um pads, from Metal3 up to Metal4
+proc via3 {x y} {
+    foreach metal {m3 m4} {
+        rect $metal [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    }
+    rect via3 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
 # substrate tie (psd) or well tie (nsd)
 proc tap {type x1 x2 y} {
     set contact [expr {$type == "psd" ? "psc" : "nsc"}]
@@ -99,6 +107,7 @@ set sourcenets [dict create \
 set mirrorfirst 3.3
 proc mirrorterm {i} {expr {$::mirrorfirst + $i * [pitch 1.0]}}
 set mirrordrains {sq1 sq2 sq2 sq1 sq1 sq2 sq2 sq1 sq1 sq2 sq2 sq1}
+set mc2extra     0.065
 set mrdfirst 48.4
 set rdrow    22.94
 
@@ -137,8 +146,18 @@ foreach row {load1 load2 load3} {
 foreach bottom $upperloads {
     lappend loads $bottom 64.5 10 $loadgate
 }
-set pbiasrow [padrow [dict get $rows load2] 4]
+set ploadrow [padrow [dict get $rows load2] 4]
 set outrow   41.8
+
+# MLOAD bias: MPL turned on its side and MHPL right of the load2 row, MNL
+# under the upper load rows with a tie of its own
+set mplcentre  {54.5 34.6}
+set mhplfirst  58.1
+set mhplbottom 35.6
+set mnlfirst   81.81
+set mnlbottom  24.2
+set mnltap     23.3
+set mnlrow     25.2
 
 # right part, bottom up
 set mrsfirst    65.0
@@ -213,6 +232,9 @@ device out_stage_mipr   sg13_lv_pmos [concat $mos {w 2 l 0.13 nf 1 topc 1 botc 0
 device out_stage_msf    sg13_lv_nmos [concat $mos {w 3 l 0.13 nf 8 topc 0 botc 1}]
 device out_stage_mst    sg13_lv_nmos [concat $mos {w 6 l 0.13 nf 6 topc 0 botc 1}]
 device out_stage_msrf   sg13_lv_nmos [concat $mos {w 6 l 0.13 nf 2 topc 0 botc 1}]
+device out_stage_mpl    sg13_lv_pmos [concat $mos {w 5 l 2 nf 1 topc 1 botc 0}]
+device out_stage_mhpl   sg13_lv_pmos [concat $mos {w 1 l 0.13 nf 1 topc 0 botc 1}]
+device out_stage_mnl    sg13_lv_nmos [concat $mos {w 2 l 2 nf 1 topc 1 botc 0}]
 device out_stage_rf     rppd [list w 0.5 l $reslength nx 6 guard 0 bar 0 vias 0 doports 0]
 device out_stage_cf     cap_cmim {w 2.58 l 2.58 doports 0}
 
@@ -321,6 +343,23 @@ for {set i 0} {$i <= 26} {incr i} {
 foreach net $mirrordrains k {0 1 2 3 4 5 6 7 8 9 10 11} {
     set offset [expr {$net == "sq1" ? 1.1 : 2.9}]
     via [mirrorterm [expr {2 + 2 * $k}]] [expr {$bottom + $offset}]
+}
+
+# MC2 fingers are 65 nm wider than those of MD2, so the row is drawn at
+# 4 um and each MC2 pair grows 65 nm at its lower edge, gate poly too.
+# The added diffusion stops 0.07 um short of an MD2 or dummy gate beside
+# it (Gat.d), which keeps every MD2 gate at 4 um.
+foreach net $mirrordrains k {0 1 2 3 4 5 6 7 8 9 10 11} {
+    if {$net ne "sq1"} {
+        continue
+    }
+    set drain [expr {2 + 2 * $k}]
+    foreach i [list [expr {$drain - 1}] $drain] {
+        rect poly [expr {[mirrorterm $i] + 0.19}] [expr {$bottom - 0.18 - $mc2extra}] \
+            [expr {[mirrorterm [expr {$i + 1}]] - 0.19}] [expr {$bottom - 0.18}]
+    }
+    rect pdiff [expr {[mirrorterm [expr {$drain - 1}]] - 0.12}] [expr {$bottom - $mc2extra}] \
+        [expr {[mirrorterm [expr {$drain + 1}]] + 0.12}] $bottom
 }
 foreach offset {1.1 2.9} joint [list $sq1line $sq2line] {
     set y [expr {$bottom + $offset}]
@@ -594,14 +633,65 @@ vline m1 $outjoint [expr {[dict get $rows load1] + 1.85}] [expr {$outrow + 0.15}
 via $outjoint $outrow
 hline m2 $outrow [expr {$outjoint - 0.15}] $width
 
-# pbias joints and pin
+# pload joints, the right one down to MNL
 vline m1 $gateline [expr {[padrow [dict get $rows load1] 4] - 0.15}] \
     [expr {[padrow [dict get $rows load3] 4] + 0.15}] 0.15
-vline m1 $loadgate [expr {[padrow [lindex $upperloads 0] 4] - 0.15}] \
-    [expr {[padrow [lindex $upperloads 1] 4] + 0.15}] 0.15
-via $gateline $pbiasrow
-via $loadgate $pbiasrow
-hline m2 $pbiasrow 0 $loadgate
+vline m1 $loadgate [expr {$mnlrow - 0.15}] [expr {[padrow [lindex $upperloads 1] 4] + 0.15}] 0.15
+via $gateline $ploadrow
+via $loadgate $ploadrow
+hline m2 $ploadrow [expr {$gateline - 0.15}] $loadgate
+
+# ----------------------------------------------------------------------
+# Load bias
+# ----------------------------------------------------------------------
+
+# MPL, diode connected: source down to the load2 tap, drain up to the
+# pload line, gate pads on the right joined to the drain
+lassign $mplcentre x y
+place out_stage_mpl $x $y 90
+set mplsource [expr {$y - 1.19}]
+set mpldrain  [expr {$y + 1.19}]
+vline m1 $x [expr {[dict get $rows load2] - 1.03}] $mplsource
+vline m1 [expr {$x - 1.0}] $mpldrain $ploadrow
+via [expr {$x - 1.0}] $ploadrow
+rect m1 [expr {$x + 2.2}] [expr {$y + 0.8}] [expr {$x + 2.705}] [expr {$mpldrain + 0.13}]
+
+# MHPL, pads below: source up to the load3 tap, drain to the pload line
+set mhpldrain [expr {$mhplfirst + [pitch 0.13]}]
+set mhplgate  [expr {$mhplfirst + [pitch 0.13] / 2}]
+set mhplpad   [expr {$mhplbottom - 0.30}]
+mos out_stage_mhpl $mhplfirst $mhplbottom 1 0.13 1 bottom
+vline m1 $mhplfirst [expr {$mhplbottom + 0.93}] [expr {[dict get $rows load3] - 0.77}]
+vline m1 $mhpldrain [expr {$mhplbottom + 0.93}] $ploadrow
+via $mhpldrain $ploadrow
+
+# pdb from its bus below the vss rail to the MHPL gate, on Metal4
+foreach y [list $pdbrow $mhplpad] {
+    via2 $mhplgate $y
+    via3 $mhplgate $y
+}
+via $mhplgate $mhplpad
+vline m4 $mhplgate $pdbrow $mhplpad 0.15
+
+# MNL, source to its tie and the tie to the vss line, drain across to
+# the right pload joint
+set mnldrain [expr {$mnlfirst + [pitch 2.0]}]
+set mnlgate  [expr {$mnlfirst + [pitch 2.0] / 2}]
+mos out_stage_mnl $mnlfirst $mnlbottom 2 2.0 1
+tap psd [expr {$mnlfirst - 0.6}] [expr {$mnldrain + 0.6}] $mnltap
+hline m1 $mnltap [expr {$mnldrain + 0.5}] [expr {$vssline + 0.15}] 0.13
+down $mnlfirst $mnlbottom $mnltap
+hline m1 $mnlrow [expr {$mnldrain - 0.13}] [expr {$loadgate + 0.15}]
+
+# nbias from the end of its line, on Metal3 across the centring sink
+padvia $mnlgate $mnlbottom 2
+set mnlpad [expr {$mnlbottom + 2.30}]
+set nbiasriser 63.0
+foreach {x y} [list $nbiasriser $nbiasrow $mnlgate $mnlpad] {
+    via2 $x $y
+}
+hline m3 $nbiasrow $nbiasriser $mnlgate
+vline m3 $mnlgate $nbiasrow $mnlpad 0.15
 
 # ----------------------------------------------------------------------
 # Common gate and its bias
@@ -672,7 +762,7 @@ foreach bottom $mcentbottom {
 }
 via $ncentjoint $ncentrow
 vline m1 $ncentjoint $ncentrow [expr {[padrow [lindex $mcentbottom 1] 6] + 0.15}] 0.15
-vline m1 $vssline 0.27 [expr {[lindex $mcentbottom 1] - 0.77}] 0.15
+vline m1 $vssline 0.27 [expr {$mnltap + 0.13}] 0.15
 
 # ----------------------------------------------------------------------
 # Transimpedance stage
@@ -752,7 +842,7 @@ via $outline $outrow
 # in the order of the schematic's ports
 pin vdd 0 [expr {$height - 0.8}] $width $height
 pin vss 0 0 $width 0.8
-foreach net {pbias nbias psq ncent sq1 sq2} y [list $pbiasrow $nbiasrow $psqrow $ncentrow $sq1row $sq2row] {
+foreach net {nbias psq ncent sq1 sq2} y [list $nbiasrow $psqrow $ncentrow $sq1row $sq2row] {
     pin $net 0 [expr {$y - 0.15}] 0.5 [expr {$y + 0.15}]
 }
 foreach net {tin fb out} y [list $tinrow $fbrow $outrow] {

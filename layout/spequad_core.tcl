@@ -69,7 +69,7 @@ proc at {cell name x y {flip 0}} {
 foreach {cell names} {
     add_sub   {vdd vss vcg nsink ap an bp bn outp outn foot}
     squarer   {vss inp inn out}
-    out_stage {vdd vss pbias nbias psq ncent sq1 sq2 tin fb out pd foot}
+    out_stage {vdd vss nbias psq ncent sq1 sq2 tin fb out pd foot}
 } {
     foreach name $names {
         set port($cell,$name) [portcentre $cell $name]
@@ -212,8 +212,8 @@ hline m2 $sq2y [expr {$jog - 0.15}] $pinend
 
 # Bias lines and pd rise on Metal3 in the gap from pins at the bottom
 # edge and turn into the output stage on Metal2.
-foreach name {psq pbias ncent nbias pd} x [list [expr {$jog + 0.8}] [expr {$jog + 1.6}] \
-        [expr {$jog + 2.4}] [expr {$jog + 3.2}] [expr {$jog + 4.0}]] {
+foreach name {psq ncent nbias pd} x [list [expr {$jog + 0.8}] [expr {$jog + 1.6}] \
+        [expr {$jog + 2.4}] [expr {$jog + 3.2}]] {
     lassign [outpin $name] px py
     vline m3 $x -2.0 [expr {$py + 0.15}] 0.15
     via2 $x $py

@@ -34,7 +34,9 @@ PD_AVERAGE_S    = 5e-6
 PD_GUARD_S      = 50e-9
 
 CORNERS         = ("pp", "pn", "np", "nn")
-HARMONIC_CASES  = ("h2_0", "h2_90", "h3_0", "h3_90")
+HARMONIC_CASES  = ("h2_0", "h2_90", "h3_0", "h3_90", "h3_180", "h3_270")
+ERROR_CASES     = ("h2_0", "h3_0", "h3_180")
+ERROR_CYCLES    = 1
 IQ_PHASES       = (0, 45, 90, 135)
 
 
@@ -104,7 +106,7 @@ def demod(folder):
     return result
 
 
-def carrier_change(path, zero):
+def carrier_change(path, zero, average_cycles=AVERAGE_CYCLES):
     """Mean output less zero over the averaged carrier cycles."""
     wave = read_waveform(path)
 
@@ -112,7 +114,7 @@ def carrier_change(path, zero):
     # at exactly zero, which a mean taken first would round away from.
     values = wave.column("out") - zero
     span = wave.scale[-1] - wave.scale[0]
-    needed = (SETTLE_CYCLES + AVERAGE_CYCLES) / CARRIER_HZ
+    needed = (SETTLE_CYCLES + average_cycles) / CARRIER_HZ
 
     # wrdata rounds the last time point, so allow a hair at the end
     if span < needed * (1 - 1e-6):
@@ -123,30 +125,74 @@ def carrier_change(path, zero):
         return cycle_mean(wave.scale, values, 1 / CARRIER_HZ, SETTLE_CYCLES)
 
 
-def harmonic(folder):
-    result = Result()
+def harmonic_changes(folder, cases, average_cycles=AVERAGE_CYCLES):
+    """In-phase output and each case's DC change against the carrier alone, in V."""
     points = read_points(folder / "harmonic_points.txt", ("zero",))
     zero = points["zero"]
 
     inphase_path = folder / "harmonic_inphase.txt"
-    inphase = carrier_change(inphase_path, zero)
+    inphase = carrier_change(inphase_path, zero, average_cycles)
     if inphase == 0:
         raise MeasurementError(f"{inphase_path}: in-phase output is exactly zero")
+
+    carrier = carrier_change(folder / "harmonic_carrier.txt", zero, average_cycles)
+    changes = {case: carrier_change(folder / f"harmonic_{case}.txt", zero, average_cycles) - carrier
+               for case in cases}
+    return inphase, carrier, changes
+
+
+def harmonic(folder):
+    """Even and odd parts of x at two and three times the carrier, and the worst phase.
+
+    At three times the carrier the change is E + A cos(phase) + B sin(phase),
+    at twice it is E2 + A2 sin(phase).
+    """
+    result = Result()
+    inphase, carrier, changes = harmonic_changes(folder, HARMONIC_CASES)
     result.add("inphase_mv", inphase * 1e3)
-
-    # each harmonic against the carrier alone
-    carrier = carrier_change(folder / "harmonic_carrier.txt", zero)
     result.add("carrier_mv", carrier * 1e3)
-    changes = {}
-    for case in HARMONIC_CASES:
-        changes[case] = carrier_change(folder / f"harmonic_{case}.txt", zero) - carrier
-        result.add(f"{case}_mv", changes[case] * 1e3)
+    for case, change in changes.items():
+        result.add(f"{case}_mv", change * 1e3)
 
-    worst = max(changes, key=lambda case: abs(changes[case]))
-    if changes[worst] == 0:
+    # third harmonic
+    even = (changes["h3_0"] + changes["h3_90"] + changes["h3_180"] + changes["h3_270"]) / 4
+    odd = (changes["h3_0"] - changes["h3_180"]) / 2
+    odd_quadrature = (changes["h3_90"] - changes["h3_270"]) / 2
+    worst_h3 = abs(even) + math.hypot(odd, odd_quadrature)
+    phase = math.degrees(math.atan2(odd_quadrature, odd)) + (180 if even < 0 else 0)
+    result.add("h3_even_mv", even * 1e3)
+    result.add("h3_odd_mv", odd * 1e3)
+    result.add("h3_quadrature_mv", odd_quadrature * 1e3)
+    result.add("h3_worst_mv", worst_h3 * 1e3)
+    result.add("h3_worst_phase_deg", phase % 360)
+
+    # second harmonic
+    even_h2 = changes["h2_0"]
+    odd_h2 = changes["h2_90"] - changes["h2_0"]
+    worst_h2 = abs(even_h2) + abs(odd_h2)
+    result.add("h2_even_mv", even_h2 * 1e3)
+    result.add("h2_odd_mv", odd_h2 * 1e3)
+    result.add("h2_worst_mv", worst_h2 * 1e3)
+
+    # The fitted worst phase bounds each measured case, except for the
+    # small spread of E between its two estimates, so both are counted.
+    worst = max([worst_h3, worst_h2] + [abs(change) for change in changes.values()])
+    if worst == 0:
         raise MeasurementError(
             f"{folder}: DC output change is exactly zero in every case, so rejection has no value")
-    result.add("harmonic_rejection_db", 20 * math.log10(abs(inphase) / abs(changes[worst])))
+    result.add("harmonic_rejection_db", 20 * math.log10(abs(inphase) / worst))
+    return result
+
+
+def harmonic_error(folder):
+    """Largest harmonic DC over the in-phase output, in %, from the short mismatch runs."""
+    result = Result()
+    inphase, _, changes = harmonic_changes(folder, ERROR_CASES, ERROR_CYCLES)
+    result.add("inphase_mv", inphase * 1e3)
+    for case, change in changes.items():
+        result.add(f"{case}_mv", change * 1e3)
+    worst = max(abs(change) for change in changes.values())
+    result.add("harmonic_error_pct", 100 * worst / abs(inphase))
     return result
 
 
@@ -510,20 +556,21 @@ def crosstalk(folder):
 
 
 BENCHES = {
-    "demod":       demod,
-    "harmonic":    harmonic,
-    "supply":      supply,
-    "thd":         thd_bench,
-    "bandwidth":   bandwidth_bench,
-    "vcg_signal":  vcg_signal,
-    "stability":   stability,
-    "feedthrough": feedthrough,
-    "startup":     startup,
-    "wake":        wake,
-    "noise":       noise,
-    "iq_demod":    iq_demod,
-    "iq_balance":  iq_balance,
-    "crosstalk":   crosstalk,
+    "demod":          demod,
+    "harmonic":       harmonic,
+    "harmonic_error": harmonic_error,
+    "supply":         supply,
+    "thd":            thd_bench,
+    "bandwidth":      bandwidth_bench,
+    "vcg_signal":     vcg_signal,
+    "stability":      stability,
+    "feedthrough":    feedthrough,
+    "startup":        startup,
+    "wake":           wake,
+    "noise":          noise,
+    "iq_demod":       iq_demod,
+    "iq_balance":     iq_balance,
+    "crosstalk":      crosstalk,
 }
 
 

@@ -35,10 +35,10 @@ xbias vdd vss pbias nbias vcg nsink ncent psq nc nc pd bias_ref
 
 * V-I converters, two copies of each output
 xvix vdd vss xp xn pbias xpa xna xpb xnb vi_conv
-xviy vdd vss yp yn pbias ypa yna ypb ynb vi_conv
+xviy vdd vss yp yn pbias ypa yna ypb ynb vi_carrier
 
 * core, transimpedance loop closed
-xcore vdd vss pbias nbias vcg nsink ncent psq xpa xna xpb xnb ypa yna ypb ynb
+xcore vdd vss nbias vcg nsink ncent psq xpa xna xpb xnb ypa yna ypb ynb
 + out tin tin pd spequad_core
 xnets vss pbias nsink psq xpa xna xpb xnb ypa yna ypb ynb spequad_nets
 .ends spequad

@@ -4,7 +4,7 @@
 
 * fb and tin are separate ports so that the stability testbench can open
 * the transimpedance loop; the level above joins them.
-.subckt spequad_core vdd vss pbias nbias vcg nsink ncent psq
+.subckt spequad_core vdd vss nbias vcg nsink ncent psq
 + xpa xna xpb xnb ypa yna ypb ynb out fb tin pd
 
 * sum and difference cells; the difference cell takes y crossed
@@ -16,7 +16,7 @@ xsq1 vss sp sn sq1 squarer
 xsq2 vss dp dn sq2 squarer
 
 * output stage
-xout vdd vss pbias nbias psq ncent sq1 sq2 tin fb out pd foot out_stage
+xout vdd vss nbias psq ncent sq1 sq2 tin fb out pd foot out_stage
 
 * Estimated wire loads, about 100 um of Metal2 per net. They are dropped
 * from the netlist that layout is compared with, and the extracted core

@@ -38,15 +38,15 @@ xnets vss xp xn pbias nbias vcg nsink ncent psq spequad_iq_nets
 
 * in-phase channel, carrier yi
 xvixi vdd vss xp xn pbias ixpa ixna ixpb ixnb vi_conv
-xviyi vdd vss yip yin pbias iypa iyna iypb iynb vi_conv
-xcorei vdd vss pbias nbias vcg nsink ncent psq ixpa ixna ixpb ixnb iypa iyna iypb iynb
+xviyi vdd vss yip yin pbias iypa iyna iypb iynb vi_carrier
+xcorei vdd vss nbias vcg nsink ncent psq ixpa ixna ixpb ixnb iypa iyna iypb iynb
 + outi tini tini pd spequad_core
 xnetsi vss pbias nsink psq ixpa ixna ixpb ixnb iypa iyna iypb iynb spequad_nets
 
 * quadrature channel, carrier yq
 xvixq vdd vss xp xn pbias qxpa qxna qxpb qxnb vi_conv
-xviyq vdd vss yqp yqn pbias qypa qyna qypb qynb vi_conv
-xcoreq vdd vss pbias nbias vcg nsink ncent psq qxpa qxna qxpb qxnb qypa qyna qypb qynb
+xviyq vdd vss yqp yqn pbias qypa qyna qypb qynb vi_carrier
+xcoreq vdd vss nbias vcg nsink ncent psq qxpa qxna qxpb qxnb qypa qyna qypb qynb
 + outq tinq tinq pd spequad_core
 xnetsq vss pbias nsink psq qxpa qxna qxpb qxnb qypa qyna qypb qynb spequad_nets
 .ends spequad_iq_channels

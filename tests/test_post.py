@@ -136,8 +136,20 @@ def test_demod_missing_point(capsys, tmp_path):
 # harmonic
 # ----------------------------------------------------------------------
 
-HARMONIC_DC = {"h2_0": 0.0006, "h2_90": -0.0003, "h3_0": 0.0009, "h3_90": -0.0012}
+def harmonic_changes(even, odd, quadrature, even_h2, odd_h2):
+    """DC changes of the six cases from the even and odd parts, in V."""
+    changes = {"h2_0": even_h2, "h2_90": even_h2 + odd_h2}
+    for phase in (0, 90, 180, 270):
+        angle = math.radians(phase)
+        changes[f"h3_{phase}"] = even + odd * math.cos(angle) + quadrature * math.sin(angle)
+    return changes
+
+
+# third harmonic E, A, B and second harmonic E2, A2 (V)
+PARTS = (-0.0004, 0.0006, 0.00005, -0.0003, 0.00002)
+HARMONIC_DC = harmonic_changes(*PARTS)
 CARRIER_DC = 0.0004
+WORST_MV = 0.4 + math.hypot(0.6, 0.05)
 
 
 def harmonic_wave(path, dc, multiple, stop=3 * CARRIER):
@@ -167,32 +179,55 @@ def test_harmonic(capsys, tmp_path):
     code, figures, err = run(capsys, "harmonic", harmonic_folder(tmp_path))
     assert code == 0 and err == ""
     assert list(figures) == ["inphase_mv", "carrier_mv", "h2_0_mv", "h2_90_mv", "h3_0_mv",
-                             "h3_90_mv", "harmonic_rejection_db"]
+                             "h3_90_mv", "h3_180_mv", "h3_270_mv", "h3_even_mv", "h3_odd_mv",
+                             "h3_quadrature_mv", "h3_worst_mv", "h3_worst_phase_deg",
+                             "h2_even_mv", "h2_odd_mv", "h2_worst_mv", "harmonic_rejection_db"]
     assert figures["inphase_mv"] == pytest.approx(102.5, abs=0.01)
     assert figures["carrier_mv"] == pytest.approx(0.4, abs=0.01)
     for case, change in HARMONIC_DC.items():
         assert figures[f"{case}_mv"] == pytest.approx(change * 1e3, abs=0.01)
-    assert figures["harmonic_rejection_db"] == pytest.approx(20 * math.log10(102.5 / 1.2), abs=0.05)
+    assert figures["h3_even_mv"] == pytest.approx(-0.4, abs=0.01)
+    assert figures["h3_odd_mv"] == pytest.approx(0.6, abs=0.01)
+    assert figures["h3_quadrature_mv"] == pytest.approx(0.05, abs=0.01)
+    assert figures["h3_worst_mv"] == pytest.approx(WORST_MV, abs=0.01)
+    assert figures["h2_even_mv"] == pytest.approx(-0.3, abs=0.01)
+    assert figures["h2_odd_mv"] == pytest.approx(0.02, abs=0.01)
+    assert figures["h2_worst_mv"] == pytest.approx(0.32, abs=0.01)
+    assert figures["harmonic_rejection_db"] == pytest.approx(20 * math.log10(102.5 / WORST_MV), abs=0.05)
+
+
+def test_harmonic_worst_phase(capsys, tmp_path):
+    # E and A add at 180 deg, so the worst phase leans from 180 deg toward B
+    _, figures, _ = run(capsys, "harmonic", harmonic_folder(tmp_path))
+    expected = 180 + math.degrees(math.atan2(0.05, 0.6))
+    assert figures["h3_worst_phase_deg"] == pytest.approx(expected, abs=0.5)
+
+
+def test_harmonic_worst_between_cases(capsys, tmp_path):
+    # with A equal to B the worst phase is 45 deg off every measured case
+    changes = harmonic_changes(0.0002, 0.0008, 0.0008, 0.0001, 0.0)
+    _, figures, _ = run(capsys, "harmonic", harmonic_folder(tmp_path, changes))
+    worst = 0.2 + math.hypot(0.8, 0.8)
+    assert max(abs(figures[f"h3_{phase}_mv"]) for phase in (0, 90, 180, 270)) < worst - 0.2
+    assert figures["h3_worst_mv"] == pytest.approx(worst, abs=0.01)
+    assert figures["h3_worst_phase_deg"] == pytest.approx(45, abs=0.5)
+    assert figures["harmonic_rejection_db"] == pytest.approx(20 * math.log10(102.5 / worst), abs=0.05)
 
 
 def test_harmonic_swapped_output(capsys, tmp_path):
     changes = {case: -change for case, change in HARMONIC_DC.items()}
     _, figures, _ = run(capsys, "harmonic", harmonic_folder(tmp_path, changes, inphase=-0.1025))
     assert figures["inphase_mv"] == pytest.approx(-102.5, abs=0.01)
-    assert figures["h3_90_mv"] == pytest.approx(1.2, abs=0.01)
-    assert figures["harmonic_rejection_db"] == pytest.approx(20 * math.log10(102.5 / 1.2), abs=0.05)
+    assert figures["h3_even_mv"] == pytest.approx(0.4, abs=0.01)
+    assert figures["harmonic_rejection_db"] == pytest.approx(20 * math.log10(102.5 / WORST_MV), abs=0.05)
 
 
-@pytest.mark.parametrize("others", [(0.2, -0.5, 1.1), (1.1, -0.5, 0.2)])
-@pytest.mark.parametrize("largest", [-1.6, 1.6])
-@pytest.mark.parametrize("worst", ["h2_0", "h2_90", "h3_0", "h3_90"])
-def test_harmonic_worst_of_four(capsys, tmp_path, others, largest, worst):
-    changes = dict(zip([case for case in HARMONIC_DC if case != worst],
-                       [value * 1e-3 for value in others]))
-    changes[worst] = largest * 1e-3
+@pytest.mark.parametrize("sign", [-1, 1])
+def test_harmonic_second_worst(capsys, tmp_path, sign):
+    changes = harmonic_changes(0.0001, 0.0002, 0.0, sign * 0.0009, sign * -0.0004)
     _, figures, _ = run(capsys, "harmonic", harmonic_folder(tmp_path, changes))
-    assert figures[f"{worst}_mv"] == pytest.approx(largest, abs=0.01)
-    assert figures["harmonic_rejection_db"] == pytest.approx(20 * math.log10(102.5 / 1.6), abs=0.05)
+    assert figures["h2_worst_mv"] == pytest.approx(1.3, abs=0.01)
+    assert figures["harmonic_rejection_db"] == pytest.approx(20 * math.log10(102.5 / 1.3), abs=0.05)
 
 
 @pytest.mark.parametrize("name", ["harmonic_points.txt", "harmonic_inphase.txt", "harmonic_carrier.txt",
@@ -248,8 +283,36 @@ def test_harmonic_carrier_taken_off(capsys, tmp_path):
     for carrier in (0.0015, -0.0015):
         _, figures, _ = run(capsys, "harmonic", harmonic_folder(tmp_path, carrier=carrier))
         assert figures["carrier_mv"] == pytest.approx(carrier * 1e3, abs=0.01)
-        assert figures["h3_90_mv"] == pytest.approx(-1.2, abs=0.01)
-        assert figures["harmonic_rejection_db"] == pytest.approx(20 * math.log10(102.5 / 1.2), abs=0.05)
+        assert figures["h3_odd_mv"] == pytest.approx(0.6, abs=0.01)
+        assert figures["harmonic_rejection_db"] == pytest.approx(20 * math.log10(102.5 / WORST_MV), abs=0.05)
+
+
+def test_harmonic_error(capsys, tmp_path):
+    folder = harmonic_folder(tmp_path, {case: HARMONIC_DC[case] for case in ("h2_0", "h3_0", "h3_180")})
+    code, figures, err = run(capsys, "harmonic_error", folder)
+    assert code == 0 and err == ""
+    assert list(figures) == ["inphase_mv", "h2_0_mv", "h3_0_mv", "h3_180_mv", "harmonic_error_pct"]
+    assert figures["h3_180_mv"] == pytest.approx(-1.0, abs=0.01)
+    assert figures["harmonic_error_pct"] == pytest.approx(100 * 1.0 / 102.5, abs=0.01)
+
+
+def test_harmonic_error_short_runs(capsys, tmp_path):
+    # the mismatch bench settles one cycle and averages one
+    folder = harmonic_folder(tmp_path, {case: HARMONIC_DC[case] for case in ("h2_0", "h3_0", "h3_180")})
+    for name, dc, multiple in (("inphase", 0.1025, 2), ("carrier", CARRIER_DC, 2),
+                               ("h3_180", CARRIER_DC + HARMONIC_DC["h3_180"], 3)):
+        harmonic_wave(folder / f"harmonic_{name}.txt", dc, multiple, stop=2 * CARRIER)
+    _, figures, _ = run(capsys, "harmonic_error", folder)
+    assert figures["harmonic_error_pct"] == pytest.approx(100 * 1.0 / 102.5, abs=0.01)
+    harmonic_wave(folder / "harmonic_h2_0.txt", 0.001, 2, stop=1.5 * CARRIER)
+    fails(capsys, "harmonic_error", tmp_path, "harmonic_h2_0.txt", "short of the 8 us")
+
+
+@pytest.mark.parametrize("name", ["harmonic_inphase.txt", "harmonic_carrier.txt", "harmonic_h3_180.txt"])
+def test_harmonic_error_missing_file(capsys, tmp_path, name):
+    folder = harmonic_folder(tmp_path, {case: HARMONIC_DC[case] for case in ("h2_0", "h3_0", "h3_180")})
+    (folder / name).unlink()
+    fails(capsys, "harmonic_error", tmp_path, f"{name}: file not found")
 
 
 # ----------------------------------------------------------------------

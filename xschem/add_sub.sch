@@ -57,8 +57,8 @@ C {lab_pin.sym} 220 70 0 0 {name=l21 lab=ap}
 C {lab_pin.sym} 180 100 0 0 {name=l22 lab=nsink}
 C {lab_pin.sym} 220 130 0 0 {name=l23 lab=foot}
 C {lab_pin.sym} 220 100 0 0 {name=l24 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 100 0 0 {name=MSBP l=15u w=120u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {as MSAP} 440 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 100 0 0 {name=MSBP l=15u w=140u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {the carrier input: 7 fingers of MSAP for the larger V-I current of vi_carrier, so its load current stays} 440 60 0 0 0.2 0.2 {}
 C {lab_pin.sym} 420 70 0 0 {name=l25 lab=bp}
 C {lab_pin.sym} 380 100 0 0 {name=l26 lab=nsink}
 C {lab_pin.sym} 420 130 0 0 {name=l27 lab=foot}
@@ -69,8 +69,8 @@ C {lab_pin.sym} 620 70 0 0 {name=l29 lab=an}
 C {lab_pin.sym} 580 100 0 0 {name=l30 lab=nsink}
 C {lab_pin.sym} 620 130 0 0 {name=l31 lab=foot}
 C {lab_pin.sym} 620 100 0 0 {name=l32 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 100 0 0 {name=MSBN l=15u w=120u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {as MSAP} 840 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 100 0 0 {name=MSBN l=15u w=140u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {as MSBP} 840 60 0 0 0.2 0.2 {}
 C {lab_pin.sym} 820 70 0 0 {name=l33 lab=bn}
 C {lab_pin.sym} 780 100 0 0 {name=l34 lab=nsink}
 C {lab_pin.sym} 820 130 0 0 {name=l35 lab=foot}

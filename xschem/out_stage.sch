@@ -7,7 +7,6 @@ E {}
 T {out_stage: squarer difference and transimpedance stage} 0 -460 0 0 0.4 0.4 {}
 C {iopin.sym} 0 -400 0 0 {name=p1 lab=vdd}
 C {iopin.sym} 0 -370 0 0 {name=p2 lab=vss}
-C {ipin.sym} 0 -340 0 0 {name=p3 lab=pbias}
 C {ipin.sym} 0 -310 0 0 {name=p4 lab=nbias}
 C {ipin.sym} 0 -280 0 0 {name=p5 lab=psq}
 C {ipin.sym} 0 -250 0 0 {name=p6 lab=ncent}
@@ -44,8 +43,8 @@ C {lab_pin.sym} 220 -190 0 0 {name=l13 lab=vsw}
 C {lab_pin.sym} 180 -160 0 0 {name=l14 lab=sq2}
 C {lab_pin.sym} 220 -130 0 0 {name=l15 lab=sq2}
 C {lab_pin.sym} 220 -160 0 0 {name=l16 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 -160 0 0 {name=MC2 l=1u w=48u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {1:1 copy of MD2 into sq1, where squarer 1 takes it away again} 540 -220 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -160 0 0 {name=MC2 l=1u w=48.78u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {copy of MD2 into sq1, where squarer 1 takes it away again; 1.6 % wider than MD2 for the gain that the sq2 path loses to the squarer and MD2 output conductance, which sets the x squared DC} 540 -220 0 0 0.2 0.2 {}
 C {lab_pin.sym} 520 -190 0 0 {name=l17 lab=vsw}
 C {lab_pin.sym} 480 -160 0 0 {name=l18 lab=sq2}
 C {lab_pin.sym} 520 -130 0 0 {name=l19 lab=sq1}
@@ -77,9 +76,9 @@ C {lab_pin.sym} 1120 -130 0 0 {name=l35 lab=vss}
 C {lab_pin.sym} 1120 -160 0 0 {name=l36 lab=vss}
 T {transimpedance stage} 200 -40 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 60 0 0 {name=MLOAD l=2u w=320u ng=80 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {80 pbias units, 80 uA for a loop crossing near 30 MHz into 2 pF} 240 20 0 0 0.2 0.2 {}
+T {64 units of MPL, 80 uA for a loop crossing near 30 MHz into 2 pF; on its own bias line, since out coupled into pbias through its Cgd modulates the V-I tails and gave an x squared y squared DC of 1 mV at slow} 240 20 0 0 0.2 0.2 {}
 C {lab_pin.sym} 220 30 0 0 {name=l37 lab=vdd}
-C {lab_pin.sym} 180 60 0 0 {name=l38 lab=pbias}
+C {lab_pin.sym} 180 60 0 0 {name=l38 lab=pload}
 C {lab_pin.sym} 220 90 0 0 {name=l39 lab=out}
 C {lab_pin.sym} 220 60 0 0 {name=l40 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 200 0 0 {name=MTIA l=0.18u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -163,3 +162,21 @@ C {lab_pin.sym} 2020 -190 0 0 {name=l701 lab=ts}
 C {lab_pin.sym} 1980 -160 0 0 {name=l702 lab=pdb}
 C {lab_pin.sym} 2020 -130 0 0 {name=l703 lab=vss}
 C {lab_pin.sym} 2020 -160 0 0 {name=l704 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 60 0 0 {name=MPL l=2u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {diode of MLOAD, local to the channel} 540 20 0 0 0.2 0.2 {}
+C {lab_pin.sym} 520 30 0 0 {name=l801 lab=vdd}
+C {lab_pin.sym} 480 60 0 0 {name=l802 lab=pload}
+C {lab_pin.sym} 520 90 0 0 {name=l803 lab=pload}
+C {lab_pin.sym} 520 60 0 0 {name=l804 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 200 0 0 {name=MNL l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {1.25 uA from nbias at typical; 2 um, a third of the reference diode, since its higher Vds adds about a quarter} 540 240 0 0 0.2 0.2 {}
+C {lab_pin.sym} 520 170 0 0 {name=l805 lab=pload}
+C {lab_pin.sym} 480 200 0 0 {name=l806 lab=nbias}
+C {lab_pin.sym} 520 230 0 0 {name=l807 lab=vss}
+C {lab_pin.sym} 520 200 0 0 {name=l808 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -360 0 0 {name=MHPL l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {holds pload at vdd in power-down, so MLOAD is off} 2240 -420 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2220 -390 0 0 {name=l809 lab=vdd}
+C {lab_pin.sym} 2180 -360 0 0 {name=l810 lab=pdb}
+C {lab_pin.sym} 2220 -330 0 0 {name=l811 lab=pload}
+C {lab_pin.sym} 2220 -360 0 0 {name=l812 lab=vdd}

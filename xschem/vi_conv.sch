@@ -33,25 +33,25 @@ T {17 kohm: with 2/gm, 40 kohm for 2.5 uA per copy at full scale} 420 -280 0 0 0
 C {lab_pin.sym} 400 -250 0 0 {name=l9 lab=sp}
 C {lab_pin.sym} 400 -190 0 0 {name=l10 lab=sn}
 T {pair, each side split into copies a and b} 200 -160 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -60 0 0 {name=MPA l=10u w=39.92u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {400 um2 at W/L 4 for a 0.4 % a/b split; 90 mV of tail headroom remains at slow and 85 C. The a copies are 0.4 % narrower than the b copies, so that the difference path (b) makes up about 0.6 % of the 1.3 to 1.6 % of gain that the sq2 path loses in the output stage} 240 -120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -60 0 0 {name=MPA l=10u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {400 um2 at W/L 4 for a 0.4 % a/b split; 90 mV of tail headroom remains at slow and 85 C} 240 -120 0 0 0.2 0.2 {}
 C {lab_pin.sym} 220 -90 0 0 {name=l11 lab=sp}
 C {lab_pin.sym} 180 -60 0 0 {name=l12 lab=inp}
 C {lab_pin.sym} 220 -30 0 0 {name=l13 lab=ona}
 C {lab_pin.sym} 220 -60 0 0 {name=l14 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -60 0 0 {name=MPB l=10u w=40.08u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {as MPA, 0.2 % wider than 40 um} 440 -120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -60 0 0 {name=MPB l=10u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {as MPA} 440 -120 0 0 0.2 0.2 {}
 C {lab_pin.sym} 420 -90 0 0 {name=l15 lab=sp}
 C {lab_pin.sym} 380 -60 0 0 {name=l16 lab=inp}
 C {lab_pin.sym} 420 -30 0 0 {name=l17 lab=onb}
 C {lab_pin.sym} 420 -60 0 0 {name=l18 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -60 0 0 {name=MNA l=10u w=39.92u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -60 0 0 {name=MNA l=10u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {as MPA} 640 -120 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 -90 0 0 {name=l19 lab=sn}
 C {lab_pin.sym} 580 -60 0 0 {name=l20 lab=inn}
 C {lab_pin.sym} 620 -30 0 0 {name=l21 lab=opa}
 C {lab_pin.sym} 620 -60 0 0 {name=l22 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -60 0 0 {name=MNB l=10u w=40.08u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -60 0 0 {name=MNB l=10u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {as MPB} 840 -120 0 0 0.2 0.2 {}
 C {lab_pin.sym} 820 -90 0 0 {name=l23 lab=sn}
 C {lab_pin.sym} 780 -60 0 0 {name=l24 lab=inn}
