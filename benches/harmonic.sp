@@ -57,38 +57,16 @@ wrdata harmonic_h2_90.txt out
 let points = length(out)
 echo "h2_90_points = $&points"
 
-* third harmonic
+* third harmonic at every quarter phase
 alterparam fx = 750k
-alterparam phx = 0
-reset
-tran 5n 12u 0 20n
-let out = v(out)
-wrdata harmonic_h3_0.txt out
-let points = length(out)
-echo "h3_0_points = $&points"
-
-alterparam phx = 90
-reset
-tran 5n 12u 0 20n
-let out = v(out)
-wrdata harmonic_h3_90.txt out
-let points = length(out)
-echo "h3_90_points = $&points"
-
-alterparam phx = 180
-reset
-tran 5n 12u 0 20n
-let out = v(out)
-wrdata harmonic_h3_180.txt out
-let points = length(out)
-echo "h3_180_points = $&points"
-
-alterparam phx = 270
-reset
-tran 5n 12u 0 20n
-let out = v(out)
-wrdata harmonic_h3_270.txt out
-let points = length(out)
-echo "h3_270_points = $&points"
+foreach phase 0 90 180 270
+  alterparam phx = $phase
+  reset
+  tran 5n 12u 0 20n
+  let out = v(out)
+  wrdata harmonic_h3_{$phase}.txt out
+  let points = length(out)
+  echo "h3_{$phase}_points = $&points"
+end
 .endc
 .end

@@ -43,15 +43,12 @@ wrdata harmonic_h2_0.txt out
 * three times the carrier at 0 and 180 deg, where the even and odd
 * parts add at one or the other
 alterparam fx = 750k
-reset
-tran 5n 8u 0 20n
-let out = v(out)
-wrdata harmonic_h3_0.txt out
-
-alterparam phx = 180
-reset
-tran 5n 8u 0 20n
-let out = v(out)
-wrdata harmonic_h3_180.txt out
+foreach phase 0 180
+  alterparam phx = $phase
+  reset
+  tran 5n 8u 0 20n
+  let out = v(out)
+  wrdata harmonic_h3_{$phase}.txt out
+end
 .endc
 .end

@@ -384,7 +384,8 @@ for both inputs and one capacitance on every pin. The carrier converter
 is more linear than the x converter and has the larger pair, so the x^3
 y and x y^3 terms of the transistors differ by 0.79 % of FS in the DC
 grid, and the model departs from the transistors by about 0.5 % of FS at
-90 degrees, where it was 0.11 % with two equal converters. The model
+90 degrees (extracted, same run), where it was 0.11 % with two equal
+converters. The model
 does not carry the delay of the x path. From the pins, the transistors
 lag about 60 ns at 250 kHz, far more than the 4.4 ns of a pole at 35.8
 MHz. The
@@ -506,7 +507,8 @@ complementary output currents, +-2.5 uA per copy at full scale. The x
 converter (vi_conv) has 10 uA tails and about 5 uA quiescent per copy.
 The carrier converter (vi_carrier) has tails of 1.375 times that current
 and a longer RD at the same full-scale current, so the third harmonic of
-the carrier current falls from 1.0 to 0.38 % at slow. That harmonic sets
+the carrier current falls from 1.0 to 0.38 % at slow (schematic,
+benches/dev/carrier_alone.sp). That harmonic sets
 most of the odd part of the harmonic rejection (section 4.5), while the
 linearity of x sets only its THD. The adder-subtractor for the sum
 (add_sub) takes x and y straight and the one for the difference takes y
@@ -744,7 +746,8 @@ pd     input      power-down of both channels, as pd of spequad
 The x pins carry two vi_conv pairs and each carrier pin one vi_carrier
 pair, whose input capacitance and delay differ, so x and the carriers
 reach the squarers with a small difference of phase (+0.16 degrees in
-the angle at typical through 1 kohm sources). It is the same in both
+the angle at typical through 1 kohm sources, extracted core, sign-off
+run of signoff/spequad_iq.toml). It is the same in both
 channels, so it turns the measured angle atan2(Q, I) and leaves the
 magnitude. A source impedance other than 1 kohm scales it.
 
@@ -785,7 +788,8 @@ Q output at 0 degrees hold that lag with opposite signs, on top of the
 same even-term DC (about 0.11 mV at typical), so one residual adds and
 the other cancels. At typical the angle at 135 degrees holds +0.16
 degrees from that difference of phase (phase_lag_135_deg) and -0.09
-degrees from the even term (phase_even_135_deg).
+degrees from the even term (phase_even_135_deg), extracted, in the same
+sign-off run.
 
 Crosstalk is the change of the Q output's DC when yi goes from zero to
 full scale, with x at full scale at 250 kHz and yq at zero. It is the
@@ -926,10 +930,12 @@ at slow is 1.21 % (mean plus three sigma over 30 samples) against 1 %
 quiescent output sigma at ff, 1.32 V, 0 C with bcs passives is 20.8 mV
 over 30 samples on the schematic, against the 20 mV held at the locked
 corners (section 4.3). Eleven attempts are recorded in the design notes,
-and the last, larger sinks and squarers, is built. The kit's KLayout
-deck checks the space beside wide metal only between a wide line and a
-narrower one, so that item stands as a 'tool:' row, and the project's
-own measurement of LU.b and of that space (section 8.3) stands in for
-it. The layout of the V-I converters (vi_conv and vi_carrier), the bias
-reference and both tops is not built yet and stands on the list as
-such.
+and the last, larger sinks and squarers, is built. The layout of the V-I
+converters (vi_conv and vi_carrier), the bias reference and both tops is
+not built yet and stands on the list as such.
+
+The kit's KLayout deck checks the space beside wide metal only between a
+wide line and a narrower one. The project's own rows wide_space and
+wide_edges of signoff/spequad_core.toml measure both kinds (section
+8.3), and the deck itself reports no error on the drawn core, so no open
+item stands for it.

@@ -1451,8 +1451,9 @@ twice, and the row takes the worst phase of the fitted parts,
 difference of the two squarer paths, and x squared y squared), A the odd
 part (x times y cubed) and B its quadrature part. The design before
 this section gave E = -1.08 mV and A = +1.44 mV against 116.1 mV in
-phase at slow on the extracted core, so 33.2 dB at 183.8 degrees (40.0
-dB at typical, 47.7 dB at fast).
+phase at slow on the extracted core (``signoff sim signoff/spequad.toml
+harmonic --corner typical,slow,fast`` with the four-phase bench), so
+33.2 dB at 183.8 degrees (40.0 dB at typical, 47.7 dB at fast).
 
 The figures of this section come from ``signoff sim`` on development
 copies of crossings.toml with the development benches added, on the
@@ -1659,7 +1660,11 @@ fast_low_cold_wcs   133.8      +0.300   +0.710   +0.096   42.4         +0.305   
 B is 13 to 20 % of A, about the third harmonic of the lag that x and y
 share on their way to the squarers (5 degrees at the carrier, from
 ``benches/dev/carrier_alone.sp``). Supply current at typical is 295.9
-uA and THD 1.26 % at slow on the schematic.
+uA and THD 1.26 % at slow on the schematic. The model's agreement with the
+transistors fell from 0.11 to 0.49 % of FS at typical (extracted,
+sign-off run), because its one c3 and one pin capacitance cannot follow
+two unequal converters. It stays within the 3 % of its row, so the
+model was not changed.
 
 9.4 Harmonic error over mismatch
 --------------------------------
@@ -1760,7 +1765,8 @@ next table.
        blocks Metal3 across the left column.
      - pdb reaches MHPL on Metal4 (about 42 um).
 
-pload couples 25.2 fF to out (pbias coupled 24.95 fF before), and foot
+In the extraction pload couples 25.2 fF to out (pbias coupled 24.95 fF
+before), and foot
 couples 6.5 to 7.8 fF to each of the four drains, alike in both cells.
 
 9.6 Commands in a fresh shell
@@ -1771,3 +1777,11 @@ build/venv/bin/python, so a ``signoff sim`` typed in a fresh shell finds
 numpy and scipy without build/venv on PATH. ``make`` alone builds the
 netlists, the layout, the model and the environment, and .ci/run runs
 one ``signoff sim`` in its own shell after it.
+
+The mismatch row adds 60 samples of five transients to
+signoff/spequad.toml, which would have taken CI past 30 minutes on 8
+cores. Its transients settle one carrier cycle and average one (8 us
+instead of 12 us), which gives the same DC to four digits at slow and
+fast, and ``make check`` runs the four configurations at once, so that
+the DRC, LVS and fault rebuilds of one overlap the simulations of
+another. CI then takes about 27 minutes on a fresh clone.

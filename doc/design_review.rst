@@ -615,7 +615,8 @@ found 16 to 20. Both sets are listed in the next table with their fixes.
      - benches/dev/even_terms.sp at every corner found x^2 y^2 in the
        output's coupling into pbias. MLOAD has its own diode, and x^2
        y^2 is now +0.02 to +0.21 mV at eight of ten corners and 0.31 mV
-       at fast_low_cold_wcs.
+       at fast_low_cold_wcs (schematic, development runs of design notes
+       section 9.3).
      - design notes, sections 9.1 and 9.3
    * - 19
      - A cascode on the squarer drains does not fit at 1.08 V, and the
@@ -623,8 +624,9 @@ found 16 to 20. Both sets are listed in the next table with their fixes.
      - high
      - No cascode. The fixed MC2 ratio was chosen, and MSW and MSWR stay
        matched (section 8.2 of the design notes). The path difference
-       lies within -0.24 to +0.95 % over the ten corners, 0.35 % over
-       the plan's budget at fast_low, where the row keeps 46.9 dB.
+       lies within -0.24 to +0.95 % over the ten corners on the
+       schematic, 0.35 % over the plan's budget at fast_low, where the
+       row keeps 46.9 dB.
      - path_split in the design notes, section 9.1
    * - 20
      - A yield of 95 % over 30 samples is a weak statistic.
@@ -633,3 +635,9 @@ found 16 to 20. Both sets are listed in the next table with their fixes.
        error at most 1 % over 30 samples at slow and fast, on a short
        bench of five transients.
      - harmonic_error_sigma (harmonic_error bench), open at slow
+
+With the core drawn again, the kit's deck reports no error on it and
+signoff reports that nothing fails under the row
+spequad_core:drc:spequad_core of R6, so that row was removed from
+signoff/pending. The own rows wide_space and wide_edges still measure
+the spaces that the deck leaves out.

@@ -163,7 +163,7 @@ C {lab_pin.sym} 1980 -160 0 0 {name=l702 lab=pdb}
 C {lab_pin.sym} 2020 -130 0 0 {name=l703 lab=vss}
 C {lab_pin.sym} 2020 -160 0 0 {name=l704 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 60 0 0 {name=MPL l=2u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {diode of MLOAD, local to the channel} 540 20 0 0 0.2 0.2 {}
+T {diode of MLOAD, local to the channel: 5 um by 2 um, 1/64 of MLOAD, so 1.25 uA sets its 80 uA} 540 20 0 0 0.2 0.2 {}
 C {lab_pin.sym} 520 30 0 0 {name=l801 lab=vdd}
 C {lab_pin.sym} 480 60 0 0 {name=l802 lab=pload}
 C {lab_pin.sym} 520 90 0 0 {name=l803 lab=pload}

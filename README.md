@@ -125,8 +125,8 @@ the quiescent sigma at ff, 1.32 V, 0 C, bcs (20.8 mV against 20 mV).
 The pair's phase error there is +0.14 deg. The datasheet gives the
 whole set, the model's records and the noise estimate. signoff/pending
 lists what is open: that quiescent sigma, the harmonic error over
-mismatch at slow, a gap in the kit's deck, and the parts not built yet
-(the layout of the other blocks and of both tops).
+mismatch at slow, and the parts not built yet (the layout of the other
+blocks and of both tops).
 
 ## 3. Use
 
