@@ -869,8 +869,10 @@ rests at the level of its load (VDD/2 for the specified 100 kohm and
 2 pF), and draws no current from it beyond the leakage given below.
 When pd falls, the start-up branch starts the reference as after a
 supply ramp, and the centring servo brings ncent up from vss. out dips
-to near vss for about 2 us during the wake and rises by up to 0.17 V for
-less than 1 us when pd rises (figure below).
+to near vss for about 2 us during the wake and rises by up to 0.24 V for
+less than 1 us when pd rises (fast; 0.17 V at typical and 0.14 V at
+slow, extracted core, wake testbench of the sign-off run of
+signoff/spequad.toml; figure below).
 
 .. figure:: figures/wake.png
 

@@ -1361,8 +1361,10 @@ scale of its own. Over the ten corners spequad wakes in 4.0 to 7.6 us
 (slow) and the pair in 6.3 to 10.1 us (slow_hot), and a 300 ns pulse
 wakes faster than a long power-down. In power-down out rests at the
 level of its load. It falls to near vss for about 2 us after pd falls,
-while ncent is still low, and it rises by up to 0.17 V for less than
-1 us when pd rises.
+while ncent is still low, and it rises by up to 0.24 V for less than
+1 us when pd rises (fast; 0.17 V at typical and 0.14 V at slow,
+extracted core, wake testbench of the sign-off run of
+signoff/spequad.toml).
 
 8.4 Layout
 ----------
